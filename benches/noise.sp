@@ -1,0 +1,97 @@
+* Centaz noise bench
+* ==================================================================================================
+* noise.sp  Input-referred noise in the comparison and auto-zero states
+* ==================================================================================================
+
+.include ../spice/centaz_channel.spice
+.param vdd=1.8
+
+* Integration-node capacitance of one StrongARM side, for the latch's kT/C estimate
+.param latch_cint=20f
+
+* --------------------------------------------------------------------------------------------------
+* Supplies and held phases
+* --------------------------------------------------------------------------------------------------
+
+* The bench resistors belong to the sensor and the clock drivers, not to the channel, so they are
+* noiseless here.
+vdd     vdd     0  {vdd}
+vss     vss     0  0
+
+vphi1   phi1s   0  dc 0
+vphi1e  phi1es  0  dc 0
+vphi2   phi2s   0  dc {vdd}
+vclk    clks    0  dc 0
+rphi1   phi1s   phi1   200  noisy=0
+rphi1e  phi1es  phi1e  200  noisy=0
+rphi2   phi2s   phi2   200  noisy=0
+rclk    clks    clk    200  noisy=0
+
+* --------------------------------------------------------------------------------------------------
+* Inputs through 1 kohm
+* --------------------------------------------------------------------------------------------------
+
+vcm     vcms    0      dc 1.0
+vpos    inps    vcms   dc 0  ac 0.5
+vneg    vcms    inns   dc 0  ac 0.5
+rinp    inps    inp    1k   noisy=0
+rinn    inns    inn    1k   noisy=0
+rvcm    vcms    vcm    1k   noisy=0
+
+* --------------------------------------------------------------------------------------------------
+* Channel, load and DC paths
+* --------------------------------------------------------------------------------------------------
+
+xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk out outb  centaz_channel
+xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
+xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
+
+* The open storage switches leave op/on floating, and their junction leakage would pull them to a
+* rail at 125 C. A noiseless 10 Mohm holds them (14 kHz corner, far below the band).
+rholdp  xdut.op  xdut.vref  10meg  noisy=0
+rholdn  xdut.on  xdut.vref  10meg  noisy=0
+
+* Differential voltage stored across the two storage capacitors
+bstore  stored  0  v = v(xdut.dp, xdut.dn) - v(xdut.op, xdut.on)
+rstore  stored  0  1meg  noisy=0
+
+.control
+
+* --------------------------------------------------------------------------------------------------
+* Comparison state
+* --------------------------------------------------------------------------------------------------
+
+op
+set supply = "$&v(vdd)"
+let drift_p = (v(xdut.op) - v(xdut.vref)) * 1e3
+let drift_n = (v(xdut.on) - v(xdut.vref)) * 1e3
+echo "op_drift_mv = $&drift_p"
+echo "on_drift_mv = $&drift_n"
+
+ac lin 1 1meg 1meg
+let chain = abs(v(xdut.gp, xdut.gn))
+let first = abs(v(xdut.dp, xdut.dn))
+echo "chain_gain = $&chain"
+echo "preamp_gain = $&first"
+
+echo "noise state comparison"
+noise v(xdut.gp, xdut.gn) vpos dec 20 10k 10g 1
+print all
+
+* --------------------------------------------------------------------------------------------------
+* Auto-zero state
+* --------------------------------------------------------------------------------------------------
+
+alter vphi2 dc = 0
+alter vphi1 dc = $supply
+alter vphi1e dc = $supply
+op
+echo "noise state autozero"
+noise v(stored) vpos dec 20 10k 10g 1
+print all
+echo "noise state end"
+
+echo "latch_cint_ff = 20"
+.endc
+
+.end

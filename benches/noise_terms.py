@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# noise_terms.py  Input-referred noise terms from the noise bench log
+# ==================================================================================================
+"""Reads the log of benches/noise.sp and prints the input-referred noise, block by block.
+
+Usage: noise_terms.py [LOG] (default: $SIGNOFF_DIR/run.log); the temperature comes from $SIGNOFF_TEMP.
+"""
+
+import math
+import os
+import re
+import sys
+
+BOLTZMANN = 1.380649e-23
+DRIFT_LIMIT_MV = 1.0
+CLOSURE = 0.01
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*(onoise_total\S*)\s*=\s*({NUMBER})\s*$")
+FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+
+
+class Garbled(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------------------------------
+# Reading the log
+# --------------------------------------------------------------------------------------------------
+
+def sections(text):
+    """{state: {key: rms volts}} of each '.noise' block, and {name: value} of the plain figures."""
+    states, figures, state = {}, {}, None
+    for line in text.splitlines():
+        marker = re.match(r"^\s*noise state (\w+)\s*$", line)
+        if marker:
+            state = None if marker[1] == "end" else marker[1]
+            if state in states:
+                raise Garbled(f"the state {state} appears twice")
+            if state:
+                states[state] = {}
+            continue
+        total = LINE.match(line)
+        if total and state:
+            states[state][total[1]] = float(total[2])
+        elif (figure := FIGURE.match(line)) and not state:
+            figures[figure[1].lower()] = float(figure[2])
+    return states, figures
+
+
+def block_of(key):
+    """The channel block that a noise source sits in, or 'bench' for the bench's own devices."""
+    path = re.sub(r"^onoise_total[._]?", "", key).split(".")
+    if "xdut" in path[:-1]:
+        name = path[path.index("xdut") + 1]
+        return name[1:] if name.startswith("x") else name
+    return "bench"
+
+
+def by_block(totals):
+    """{block: rms volts} from the device totals, checked against the grand total."""
+    if "onoise_total" not in totals:
+        raise Garbled("no onoise_total in a noise state")
+    keys = [key for key in totals if key != "onoise_total"]
+    # A partial source (.id, .1overf, rbody_thermal) extends its device's key, and is already in that total.
+    devices = [key for key in keys if not any(key.startswith(other + ".") or key.startswith(other + "_") for other in keys)]
+    if not devices:
+        raise Garbled("a noise state lists no device")
+    squares = {}
+    for key in devices:
+        block = block_of(key)
+        squares[block] = squares.get(block, 0.0) + totals[key] ** 2
+    whole = totals["onoise_total"]
+    if abs(math.sqrt(sum(squares.values())) - whole) > CLOSURE * whole:
+        raise Garbled(f"the device terms do not add up to onoise_total = {whole:g}")
+    return {block: math.sqrt(value) for block, value in squares.items()}
+
+
+# --------------------------------------------------------------------------------------------------
+# Terms
+# --------------------------------------------------------------------------------------------------
+
+def terms(text, temperature):
+    states, figures = sections(text)
+    for state in ("comparison", "autozero"):
+        if state not in states:
+            raise Garbled(f"the log has no {state} state")
+    for name in ("op_drift_mv", "on_drift_mv", "chain_gain", "preamp_gain", "latch_cint_ff"):
+        if name not in figures:
+            raise Garbled(f"the log has no {name}")
+    for name in ("op_drift_mv", "on_drift_mv"):
+        if abs(figures[name]) > DRIFT_LIMIT_MV:
+            raise Garbled(f"{name} = {figures[name]:g} mV: the comparison-state operating point has drifted")
+    if figures["chain_gain"] <= 0 or figures["preamp_gain"] <= 0 or figures["latch_cint_ff"] <= 0:
+        raise Garbled("a gain or the latch capacitance is not positive")
+
+    comparison = {block: value / figures["chain_gain"] for block, value in by_block(states["comparison"]).items()}
+    stored = {block: value / figures["preamp_gain"] for block, value in by_block(states["autozero"]).items()}
+    kelvin = temperature + 273.15
+    latch = math.sqrt(2 * BOLTZMANN * kelvin / (figures["latch_cint_ff"] * 1e-15)) / figures["chain_gain"]
+
+    out = {f"comparison_{block}_uv": value * 1e6 for block, value in sorted(comparison.items())}
+    out |= {f"stored_{block}_uv": value * 1e6 for block, value in sorted(stored.items())}
+    out["comparison_uv"] = math.sqrt(sum(value ** 2 for value in comparison.values())) * 1e6
+    out["stored_uv"] = math.sqrt(sum(value ** 2 for value in stored.values())) * 1e6
+    out["latch_uv"] = latch * 1e6
+    out["input_uv"] = math.sqrt(out["comparison_uv"] ** 2 + out["stored_uv"] ** 2 + out["latch_uv"] ** 2)
+    return out
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", ""), "run.log")
+    if "SIGNOFF_TEMP" not in os.environ:
+        print("noise_terms: SIGNOFF_TEMP is not set", file=sys.stderr)
+        return 2
+    try:
+        with open(path, encoding="utf-8", errors="replace") as handle:
+            found = terms(handle.read(), float(os.environ["SIGNOFF_TEMP"]))
+    except (OSError, ValueError, Garbled) as error:
+        print(f"noise_terms: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,168 @@
+* Centaz offset bench
+* ==================================================================================================
+* offset.sp  Residual offset after auto-zero by decision search
+* ==================================================================================================
+
+.include ../spice/centaz_channel.spice
+.param vdd=1.8
+
+* --------------------------------------------------------------------------------------------------
+* Supplies and phases
+* --------------------------------------------------------------------------------------------------
+
+vdd     vdd     0  {vdd}
+vss     vss     0  0
+
+vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 89n 200n)
+vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
+vphi2   phi2s   0  pulse(0 {vdd} 95n  1n 1n 99n 200n)
+vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
+rphi1   phi1s   phi1   200
+rphi1e  phi1es  phi1e  200
+rphi2   phi2s   phi2   200
+rclk    clks    clk    200
+
+* --------------------------------------------------------------------------------------------------
+* Inputs through 1 kohm
+* --------------------------------------------------------------------------------------------------
+
+vcm     vcms    0      dc 0.8
+vpos    inps    vcms   dc 0
+vneg    vcms    inns   dc 0
+rinp    inps    inp    1k
+rinn    inns    inn    1k
+rvcm    vcms    vcm    1k
+
+* --------------------------------------------------------------------------------------------------
+* Channel and its load
+* --------------------------------------------------------------------------------------------------
+
+xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk out outb  centaz_channel
+xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
+xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
+
+* Storage plates start about 100 mV either side of vref, so the first auto-zero has to settle.
+.ic v(xdut.op)=1.05 v(xdut.on)=0.85
+
+.control
+save v(out) v(vdd) v(xdut.op) v(xdut.on)
+
+* --------------------------------------------------------------------------------------------------
+* Settling cycle
+* --------------------------------------------------------------------------------------------------
+
+stop when time > 201e-9
+tran 1n 5001n
+
+let period = 200e-9
+let width = 0.1e-3
+let step0 = 0.4e-3
+let budget = 8
+compose levels values 0.8 1.0 1.2
+let trips = vector(3) * 0
+let spent = 0
+
+* --------------------------------------------------------------------------------------------------
+* Search at each vcm
+* --------------------------------------------------------------------------------------------------
+
+* Each probe is one cycle. The bracket [low, high] closes on the input where out turns to 1,
+* widening by doubling steps from the start and then halving to width.
+let level = 0
+let probe = 0
+let cycle = 1
+let failed = 0
+while level lt 3
+  let count = 0
+  let haslow = 0
+  let hashigh = 0
+  let low = 0
+  let high = 0
+  let step = step0
+  let vcmnow = levels[level]
+  alter vcm dc = $&vcmnow
+  let closed = 0
+  while closed eq 0
+    let half = probe / 2
+    alter vpos dc = $&half
+    alter vneg dc = $&half
+    delete all
+    let until = (cycle + 1) * period + 1e-9
+    stop when time > $&until
+    resume
+    let cycle = cycle + 1
+    let count = count + 1
+    let now = length(time) - 1
+    if v(out)[now] gt v(vdd)[now] / 2
+      if (hashigh eq 0) or (probe lt high)
+        let high = probe
+      end
+      let hashigh = 1
+    else
+      if (haslow eq 0) or (probe gt low)
+        let low = probe
+      end
+      let haslow = 1
+    end
+    if (haslow eq 1) and (hashigh eq 1)
+      if high - low le width
+        let closed = 1
+      else
+        let probe = (low + high) / 2
+      end
+    else
+      if hashigh eq 1
+        let probe = high - step
+      else
+        let probe = low + step
+      end
+      let step = step * 2
+    end
+    if (closed eq 0) and (count ge budget)
+      let closed = 1
+      let failed = 1
+    end
+  end
+  if failed eq 1
+    echo "offset search did not close at vcm = $&vcmnow"
+    let level = 3
+  else
+    let trips[level] = (low + high) / 2
+    let probe = trips[level]
+    let spent = spent + count
+    let level = level + 1
+  end
+end
+
+* --------------------------------------------------------------------------------------------------
+* Figures
+* --------------------------------------------------------------------------------------------------
+
+let plates = v(xdut.op) - v(xdut.on)
+meas tran first find plates at=84n
+meas tran second find plates at=284n
+let settle = abs(first - second) * 1e3
+echo "settle_mv = $&settle"
+if failed eq 0
+  let trips = trips * 1e3
+  let worst = trips[0]
+  if abs(trips[1]) gt abs(worst)
+    let worst = trips[1]
+  end
+  if abs(trips[2]) gt abs(worst)
+    let worst = trips[2]
+  end
+  let shift = vecmax(trips) - vecmin(trips)
+  let lowcm = trips[0]
+  let midcm = trips[1]
+  let highcm = trips[2]
+  echo "offset_0v8_mv = $&lowcm"
+  echo "offset_1v0_mv = $&midcm"
+  echo "offset_1v2_mv = $&highcm"
+  echo "residual_mv = $&worst"
+  echo "cm_shift_mv = $&shift"
+  echo "search_cycles = $&spent"
+end
+.endc
+
+.end

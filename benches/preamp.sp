@@ -1,0 +1,51 @@
+Centaz preamplifier offset and gain before auto-zero
+* ==================================================================================================
+* preamp.sp  Preamplifier offset and gain from a DC sweep
+* ==================================================================================================
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/centaz_preamp.spice
+.include ../spice/centaz_bias.spice
+
+.param vdd=1.8
+.param vcm=1.0
+
+* ---- Supply and bias -----------------------------------------------------------------------------
+vdd    vdd   0      {vdd}
+xbias  vdd   0      nbias  vref  centaz_bias
+
+* ---- Storage switches closed ---------------------------------------------------------------------
+vphi   phi   0      {vdd}
+rphi   phi   phi1e  200
+
+* ---- Differential input --------------------------------------------------------------------------
+vcm    cm    0      {vcm}
+vdiff  diff  0      0
+eap    apx   cm     diff  0   0.5
+ean    anx   cm     diff  0  -0.5
+rap    apx   ap     1k
+ran    anx   an     1k
+
+* ---- Device under test ---------------------------------------------------------------------------
+xdut   vdd 0 ap an nbias vref phi1e dp dn op on  centaz_preamp
+
+* Gain stage input pair as the load
+xlp    gd  op  gs  0  sky130_fd_pr__nfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58
+xln    gd  on  gs  0  sky130_fd_pr__nfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58
+vgd    gd  0   {vdd}
+igs    gs  0   80u
+
+.control
+dc vdiff -50m 50m 0.1m
+let vin  = v(ap) - v(an)
+let vout = v(dp) - v(dn)
+let slope = deriv(vout) / deriv(vin)
+meas dc vin_zero   find vin   when vout=0
+meas dc slope_zero find slope when vout=0
+let offset_mv = 1000 * vin_zero
+echo "offset_mv = $&offset_mv"
+let gain = slope_zero
+echo "gain = $&gain"
+.endc
+
+.end

@@ -1,0 +1,137 @@
+=====================
+Centaz design notes
+=====================
+
+1 Purpose
+=========
+
+Each design failure met while building the channel is kept here with its cause and its fix.
+Figures come from the schematic, at the corner and in the run named beside them. Runs named
+"scratch" were made by hand during design and are not part of the project.
+
+2 Bias and reference
+====================
+
+2.1 PMOS mirror headroom
+------------------------
+
+The first beta-multiplier core used a pfet_01v8 W=8 L=2 mirror. Its threshold near 1.05 V put
+pbias at 0.47 V at 12.5 uA at tt, and at ss, -40 C it would have left the four-unit NMOS near
+triode. The mirror and the vref source were moved to pfet_01v8_lvt, which puts pbias at 0.80 to
+1.25 V over the corners (scratch operating-point runs of the bias alone).
+
+2.2 Spread of vref over the corners
+-----------------------------------
+
+The first headroom device under the vref diode was an nfet_01v8 of W=1 to 1.5 at L=1. vref then
+ran from 0.907 V at ss to 0.999 V at ff, almost the whole 0.9 to 1.0 V window, because a long
+triode device's Vds follows the constant-gm overdrive, which grows by about 120 mV from ss to ff.
+The device was shortened to W=0.6 L=0.3, and vref now holds 0.930 to 0.959 V over the three
+corners while the gain tail keeps 87 to 99 mV above Vdsat.
+
+2.3 Source impedance of vref
+----------------------------
+
+With a 10 uA branch vref showed 17 kohm, and with the two 1 pF storage capacitors attached the
+time constant was 61 ns, too slow for the 85 ns auto-zero phase. The branch was raised to 15 uA,
+inside the 40 uA budget, and 3.4 pF of NMOS gate capacitance was added. The impedance fell to about
+11 kohm, but the time constant only fell to about 55 ns because of the larger capacitance, so only
+about 80% of a common-mode step on vref settles within one auto-zero phase. The disturbance is
+common mode, and the offset bench (which keeps cycling) shows no effect of it. A lower impedance
+would need a vref buffer.
+
+2.4 Start-up bench measures
+---------------------------
+
+The first startup deck used ``meas ... cross=last`` to find when the current last leaves the 2%
+band. Where the current never leaves the band that measure fails, and a failed measure that the
+deck uses again voids the run. The operating-point result was also lost once ``tran`` ran, because
+ngspice moves to the new plot. The crossing times now come from vector arithmetic over masked time
+vectors, and the started current is carried across ``tran`` as a string variable.
+
+2.5 Parameter names in a scratch deck
+-------------------------------------
+
+A scratch deck with global parameters named wn, ln, wp and lp stopped with "Undefined parameter
+[swx_nrds]" inside the kit's FET models, and ran once the parameters were renamed. The colliding
+name was not isolated. Project decks define no global parameter besides vdd.
+
+3 Gain stage
+============
+
+3.1 Output common mode
+----------------------
+
+The first loads, pfet_01v8_lvt W=8 L=5, needed 1.36 V of source-gate voltage at 38 uA and put
+gp/gn at 0.44 V at tt. The loads became W=13 L=3.08 (W*L still 40 um2) and the pair W=20 L=1
+(W*L 20 um2). This gives A2 of 3.35 to 3.67 with the common mode at 0.62 V or more at
+ss_1v70_m40c (scratch run of bias and gain stage together).
+
+4 Sampler and preamplifier
+==========================
+
+4.1 Switch resistance
+---------------------
+
+The first transmission gate (nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 8/0.35) reached 2.2 kohm near
+0.95 V at ss, 1.7 V, -40 C, against 960 ohm at tt. At mid-rail both devices sit close to threshold
+when the supply is low and the temperature cold, and the NMOS also has body effect. The gate was
+widened to 8/0.15 with 24/0.35, which gives a worst case of 759 ohm at ss_1v70_m40c (switches
+run). The storage switches use the same gate.
+
+4.2 Preamplifier gain below target
+----------------------------------
+
+With a 7.2 kohm load the DC sweep gave a gain of 6.5 instead of the 6.8 that gm*RL predicts,
+because the pair's output resistance sits in parallel with the load. The load was lengthened, and
+7.7 kohm with the wider fingers gives 6.90 at tt_1v80_27c (preamp bench).
+
+4.3 Load drop at 125 C
+----------------------
+
+With W=10 fingers and the bias holding gm at its 27 C value, Id*RL reached 0.505 V at 125 C,
+1.7 V, where gm/Id falls to 15.8 and the drop is about A1 divided by gm/Id. The fingers were
+widened to W=12, which raises gm/Id to 16.3 and cuts the 3-sigma offset to about 5 mV, and the load
+was set to 7.7 kohm. With the bias block the drop is 0.48 to 0.49 V at 125 C, 1.7 V (scratch
+operating-point runs).
+
+4.4 Settling test from overdrive alone
+--------------------------------------
+
+A fully overdriven comparison phase (0.73 V at dp - dn) left only 65 nV on op - on after
+auto-zero, because op/on float during phi2, keep their charge and return to vref by themselves
+when dp/dn come back. So overdrive alone does not exercise the storage loop. A 0.95 V differential
+error injected onto op/on during phi2 settled to 1.3 uV or less within 84.5 ns at every corner,
+with a time constant near 7.6 ns from (RL + Ron)*Cs (scratch transients). The offset bench starts
+with op/on set about 100 mV off vref for the same reason.
+
+5 Benches
+=========
+
+5.1 Redirection in ngspice control expressions
+----------------------------------------------
+
+The first decide deck compared vectors with ``>``, which ngspice's control language reads as
+output redirection: the comparison went into files named ``0`` and ``v(vdd)[now]``, and every
+decision was counted wrong. The decks compare with ``gt``, ``lt``, ``ge`` and ``le`` only.
+
+5.2 Negative numbers in compose
+-------------------------------
+
+``compose group values 0.1 0.003 -0.1`` subtracts the third value from the second and gives a
+shorter vector. Negative entries are written in parentheses.
+
+5.3 Offset search at the default tolerance
+------------------------------------------
+
+At ngspice's default reltol of 1e-3 the trip point found for one mismatch sample wandered by
+0.4 mV from one search to the next at a fixed vcm (-0.35, -0.3 and -0.78 mV in three searches
+in a row at 1.0 V), and the first whole sign-off run failed cm_shift with 0.925 mV in 8 of 90
+samples. The charge stored at each auto-zero is integrated only to that tolerance. At reltol=1e-4
+the three searches agree within 0.05 mV, as they do at 1e-5, and every run now uses 1e-4.
+
+5.4 Differential vectors in meas
+--------------------------------
+
+``meas tran ... find v(xdut.op,xdut.on)`` fails with "no such vector". The difference is formed
+as a vector first and then measured.

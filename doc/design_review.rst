@@ -1,0 +1,151 @@
+==============================
+Centaz design review findings
+==============================
+
+1 Scope
+=======
+
+The plan of the channel was reviewed before design by reading and hand calculation, in three
+parts: ordinary operation, limits and mode changes, and the budgets. A second reading of the plan
+and the specification added two cases (R1 and R2). Each finding is kept below with its failing
+case, its severity, the fix, and the test or run that covers it. Results name the run that made
+them, and every figure so far is from the schematic.
+
+2 Findings
+==========
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - pfet_01v8 diode loads put gp/gn at 0.15 to 0.35 V at ss, -40 C, 1.7 V, so the gain pair
+       is in triode and an NMOS StrongARM never turns on in the clk window.
+     - Serious
+     - pfet_01v8_lvt diode loads (A2 near 3.5) and a StrongARM with a pfet_01v8_lvt input pair;
+       offset budget redone with 10.89 mV*um.
+     - ``make corners`` (operating run: gp/gn common mode and margins at the three corners) and
+       the decide bench at ss_1v70_m40c. gp/gn sit at 0.62 V at ss_1v70_m40c.
+   * - DR2
+     - Transmission gates of standard devices have no conducting device near 0.85 to 1.05 V at
+       ss, -40 C, 1.7 V, so auto-zero does not settle.
+     - Serious
+     - nfet_01v8_lvt with pfet_01v8_lvt in every switch, sized for 1 kohm or less over 0.8 to
+       1.2 V.
+     - The switches run (conductance sweep) at the three corners, and decide with same-sign
+       history.
+   * - DR3
+     - The decide sequence only put each 3 mV input after 100 mV of the other sign, and each
+       offset step restarted from an operating point with op/on at vref.
+     - Serious
+     - decide runs 24 decisions with both history orders at each vcm; the offset bench runs one
+       transient a sample, starting with op/on about 100 mV off vref, and prints its settling
+       error.
+     - The decide and offset benches themselves.
+   * - DR4
+     - Switches near 10 kohm and a noisy 1 kohm source push noise_125c to about 270 uV.
+     - Serious
+     - Switches of 1 kohm or less, the chain band-limited near 50 MHz by the gain stage's load,
+       noiseless bench source resistors, each term printed.
+     - The noise bench at the three corners at 125 C, term by term.
+   * - DR5
+     - A reset-high StrongARM with a NAND latch gives out = outb = 1 during reset, so the test mode
+       sampling at phi1 counts 1024 at every code.
+     - Serious
+     - PMOS-input StrongARM resetting low, inverters, NAND latch that holds during reset; decide
+       reads out and outb at each phi1 edge and checks outb against out.
+     - The decide bench. The transistor run with the test-mode logic attached comes with the
+       test-mode logic.
+   * - DR6
+     - With the start-up device inactive the bias current stays near zero and settles at once,
+       so settle_us = 0 passes a dead core.
+     - Serious
+     - The startup bench compares the current with the started core's operating point and prints
+       no figure unless the current ends within 10% of it after crossing 50% of it.
+     - The startup bench. The planted fault that removes the start-up device is not built yet and
+       stands in signoff/pending.
+   * - DR7
+     - The test mode has no end of range, so the sweep wraps or records the start code twice.
+     - Serious
+     - Saturation, ``done`` with an out-of-range flag, a flag for a start code already at 50%, a
+       code sized for +/-(1.5 mV + 4 sigma) at sigma/16.
+     - The self-checking test-mode bench, which comes with the test-mode logic (pending).
+   * - DR8
+     - Under constant-gm bias the preamp load drop rises to 0.8 to 0.95 V at 125 C, which puts the
+       pair in triode at vcm 1.2 V and 1.7 V.
+     - Serious
+     - Drop set at 125 C (0.5 V or less) with the pair in weak to moderate inversion (gm/Id of 14
+       or more at 125 C); tail of W/L 80.
+     - The operating run at vcm 0.8 and 1.2 V. At ff_1v90_125c the drop is 0.49 to 0.51 V and
+       gm/Id 15.6. The crossing at 125 C and 1.7 V is run with the corner work.
+   * - DR9
+     - The model delay t0 + tau*ln(Vsw/(A*|v|)) is infinite at v = 0 and negative for large v.
+     - Serious
+     - Floor on abs(v), delay clamped at zero or more, previous out held past the clk window.
+     - Model tests and self-check cases, which come with the model (pending).
+   * - DR10
+     - A one-cycle-a-step bisection at three vcm costs 115 to 145 s a sample, so CI would pass
+       120 minutes on 2 cores.
+     - Serious
+     - The offset search steps the source between cycles of one transient; faults aimed at short
+       rows.
+     - The CPU time of each bench and of one whole sign-off run, recorded in the README.
+   * - DR11
+     - A 1 Tohm DC path cannot hold op/on against junction leakage at 125 C in the comparison-state
+       noise run.
+     - Serious
+     - A noiseless 10 Mohm path to vref, with v(op) - vref and v(on) - vref printed and held
+       within 1 mV.
+     - The noise bench; its post script fails the run beyond 1 mV.
+   * - DR12
+     - The preamp tail has only 0.11 to 0.16 V at vcm 0.8 V, ss, -40 C.
+     - Minor
+     - Tail of W/L 80 or more.
+     - The operating run. The tail keeps 119 mV above Vdsat at ss_1v70_m40c, vcm 0.8 V.
+   * - DR13
+     - The noise-recovery error is 6 to 9%, not 5%, because both crossings count and a coarse step
+       quantises them.
+     - Minor
+     - LSB of sigma/16 and interpolation between the recorded counts.
+     - The model bench, which comes with the model (pending).
+   * - DR14
+     - The latch term cannot come from .noise, since the StrongARM is in reset in both states, and
+       the switch kT/C is already in the auto-zero integration.
+     - Minor
+     - The latch term is an integration-phase kT/C estimate, stated as such, and kT/C is not added
+       twice.
+     - The noise bench's term list (``latch_uv`` is the estimate).
+
+The cases of the second reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every row sits in one configuration of kind models, which judges schematics. A drawn core
+       with 5 fF more coupling from phi1e to op than to on moves the offset by about 0.7 mV at
+       the input, which no schematic bench sees.
+     - Serious
+     - A kind analog configuration for the drawn core, with DRC and LVS, whose extracted netlist
+       the offset and decide benches then use.
+     - Not built yet: the drawn core stands in signoff/pending.
+   * - R2
+     - An offset taken where gp - gn is zero leaves out the latch offset, which is half of the
+       budgeted error variance.
+     - Serious
+     - The offset bench finds the trip point from latch decisions, bracketed to 0.1 mV or less at
+       each vcm. It does not use gp - gn at all.
+     - The offset bench (``residual_mv``, ``cm_shift_mv``).

@@ -1,0 +1,62 @@
+* ==================================================================================================
+* centaz_bias.spice  Constant-gm bias with start-up and vref
+* ==================================================================================================
+
+.subckt centaz_bias vdd vss nbias vref
+
+* ---- Beta multiplier core ------------------------------------------------------------------------
+
+* pmos mirror, long for output resistance
+xmp1  nbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmp2  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* unit reference, 10 uA at tt
+xmn1  nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* four units, K = 4
+xmn2a pbias  nbias  degen  vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn2b pbias  nbias  degen  vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn2c pbias  nbias  degen  vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmn2d pbias  nbias  degen  vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* gm-setting resistor, preamp load type
+xrs   degen  vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=26
+
+* ---- Start-up ------------------------------------------------------------------------------------
+
+* weak pull-up, 0.5 uA
+xms3  wake   vss    vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.12  as=0.12  pd=1.42   ps=1.42
+* running core pulls wake low
+xms2  wake   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+* kick from pbias into nbias
+xms1  pbias  wake   nbias  vss    sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* ---- Reference for the gain stage ----------------------------------------------------------------
+
+* 15 uA, 1.5 units, for a lower vref impedance
+xmp3  vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58
+* gain pair density, 2 uA per um
+xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=7.5   l=1     ad=2.18  as=2.18  pd=15.58  ps=15.58
+
+* Triode device under the diode, gate at vref, so head sits near 90 mV above the tail's Vdsat.
+* It is kept short because a short triode device holds vref within 30 mV over the corners.
+xmn4  head   vref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.17  as=0.17  pd=1.78   ps=1.78
+
+* ---- Decoupling ----------------------------------------------------------------------------------
+
+* 1 pF mim on nbias
+xcn   nbias  vss                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22
+* nmos gate capacitors on vref, 3.4 pF
+xcra  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcrb  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+
+* ---- Wire loads ----------------------------------------------------------------------------------
+
+cw_pbias  pbias  vss  5f   $ wire estimate
+cw_degen  degen  vss  5f   $ wire estimate
+cw_wake   wake   vss  5f   $ wire estimate
+cw_head   head   vss  5f   $ wire estimate
+cw_nbias  nbias  vss  20f  $ wire estimate
+cw_vref   vref   vss  20f  $ wire estimate
+
+.ends centaz_bias

@@ -1,0 +1,42 @@
+* ==================================================================================================
+* centaz_gain.spice  Gain stage with diode-connected PMOS loads
+* ==================================================================================================
+
+.subckt centaz_gain vdd vss op on nbias gp gn
+
+* ---- Input pair ----------------------------------------------------------------------------------
+
+* W*L = 20 for matching
+xm1   gn     op     tail   vss    sky130_fd_pr__nfet_01v8      w=20    l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58
+xm2   gp     on     tail   vss    sky130_fd_pr__nfet_01v8      w=20    l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58
+
+* ---- Loads ---------------------------------------------------------------------------------------
+
+* W*L = 40, W/L sets A2 and output common mode
+xm3   gn     gn     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=13    l=3.08  ad=3.77  as=3.77  pd=26.58  ps=26.58
+xm4   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=13    l=3.08  ad=3.77  as=3.77  pd=26.58  ps=26.58
+
+* ---- Tail, eight units ---------------------------------------------------------------------------
+
+xm5a  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5b  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5c  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5d  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5e  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5f  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5g  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+xm5h  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ---- Output band limit ---------------------------------------------------------------------------
+
+* Sets the output pole near 3 ns (50 MHz) with the latch input as load, to bound noise bandwidth.
+xc1   gp     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
+xc2   gn     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
+
+* ---- Wire loads ----------------------------------------------------------------------------------
+
+cw_tail  tail  vss  5f  $ wire estimate
+cw_gp    gp    vss  5f  $ wire estimate
+cw_gn    gn    vss  5f  $ wire estimate
+
+.ends centaz_gain

@@ -1,0 +1,60 @@
+* ==================================================================================================
+* centaz_preamp.spice  Auto-zeroed preamplifier with output offset storage
+* ==================================================================================================
+
+.subckt centaz_preamp vdd vss ap an nbias vref phi1e dp dn op on
+
+* ---- Input pair ----------------------------------------------------------------------------------
+* Four fingers a side, 24 um2 a side for about 5 mV (3 sigma) of offset
+xmp1   dp   an  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmp2   dp   an  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmp3   dp   an  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmp4   dp   an  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmn1   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmn2   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmn3   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmn4   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* ---- Loads ---------------------------------------------------------------------------------------
+* 7.7 kohm for a gain near 7
+xrlp   vdd  dp  vss  sky130_fd_pr__res_high_po  w=1.41  l=32
+xrln   vdd  dn  vss  sky130_fd_pr__res_high_po  w=1.41  l=32
+
+* ---- Tail ----------------------------------------------------------------------------------------
+* Ten nbias units, 100 uA
+xmt1   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt2   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt3   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt4   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt5   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt6   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt7   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt8   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt9   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xmt10  tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ---- Storage capacitors --------------------------------------------------------------------------
+* 0.98 pF each
+xcsp   dp   op  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+xcsn   dn   on  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+
+* ---- Storage switches ----------------------------------------------------------------------------
+* Low-threshold gates, because standard devices leave a dead band near vref at ss, -40 C
+xsnp   op   phi1e   vref  vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xspp   op   phi1eb  vref  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35  ad=6.96  as=6.96  pd=48.58  ps=48.58
+xsnn   on   phi1e   vref  vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xspn   on   phi1eb  vref  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35  ad=6.96  as=6.96  pd=48.58  ps=48.58
+
+* phi1e complement, about 1 ns on two PMOS gates
+xin    phi1eb  phi1e  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xip    phi1eb  phi1e  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58
+
+* ---- Wiring --------------------------------------------------------------------------------------
+cw_tail    tail    vss  5f   $ wire estimate
+cw_dp      dp      vss  5f   $ wire estimate
+cw_dn      dn      vss  5f   $ wire estimate
+cw_op      op      vss  5f   $ wire estimate
+cw_on      on      vss  5f   $ wire estimate
+cw_phi1eb  phi1eb  vss  10f  $ wire estimate
+
+.ends centaz_preamp
