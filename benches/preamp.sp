@@ -3,7 +3,6 @@ Centaz preamplifier offset and gain before auto-zero
 * preamp.sp  Preamplifier offset and gain from a DC sweep
 * ==================================================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/centaz_preamp.spice
 .include ../spice/centaz_bias.spice
 

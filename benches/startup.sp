@@ -3,7 +3,6 @@ centaz bias start-up from slow and fast supply ramps
 * startup.sp  Bias start-up time over two supply ramps
 * ==================================================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/centaz_bias.spice
 
 .param vdd=1.8

@@ -3,7 +3,6 @@ Centaz sampler and storage switch resistance
 * switches.sp  On-resistance of the sampler and storage gates
 * ==================================================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/centaz_sampler.spice
 .include ../spice/centaz_preamp.spice
 
