@@ -5,7 +5,8 @@
 CONFIG  ?= signoff/centaz.toml
 CORNER  ?= tt_1v80_27c
 SAMPLES ?= 0
-PYTHON  ?= python3
+VENV    ?= build/venv
+PYTHON  ?= $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 
 BENCHES  = decide offset preamp noise startup
@@ -30,7 +31,12 @@ corners:
 # Tests and sign-off
 # --------------------------------------------------------------------------------------------------
 
-test:
+# pytest lives in a virtual environment of its own, made on first use
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
+
+test: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

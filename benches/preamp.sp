@@ -35,7 +35,9 @@ vgd    gd  0   {vdd}
 igs    gs  0   80u
 
 .control
-dc vdiff -50m 50m 0.1m
+* The kit's HSPICE compatibility mode restarts every point of a DC sweep with gmin stepping,
+* so the sweep is kept to 201 points, which still spans more than 7 sigma of offset.
+dc vdiff -40m 40m 0.4m
 let vin  = v(ap) - v(an)
 let vout = v(dp) - v(dn)
 let slope = deriv(vout) / deriv(vin)

@@ -105,23 +105,43 @@ error injected onto op/on during phi2 settled to 1.3 uV or less within 84.5 ns a
 with a time constant near 7.6 ns from (RL + Ron)*Cs (scratch transients). The offset bench starts
 with op/on set about 100 mV off vref for the same reason.
 
-5 Benches
+5 Latch
+=======
+
+5.1 Cross-coupled PMOS at low supply
+------------------------------------
+
+The first StrongARM used pfet_01v8 for the cross-coupled PMOS. At ss_1v70_m40c their threshold
+sat close to what the reset-low nodes could reach in the clk window, and the regeneration was
+slow. They became pfet_01v8_lvt, like the input pair.
+
+5.2 Offset set by the cross-coupled pair
+----------------------------------------
+
+With the input pair's n-well tied to the tail, mid_p and mid_n were dragged up with the tail at
+each decision, and the cross-coupled PMOS, which are small, set the latch offset instead of the
+16 um2 input pair. The well was moved to vdd, the tail lengthened to L=0.5 to limit its current,
+and the cross-coupled PMOS widened to W=8. A scratch sensitivity run of the latch alone then gave
+an offset sigma near 4.2 mV at the gp/gn inputs, and ten mismatch samples gave 2.1 mV; at the input
+of the channel that is divided by the preamp and gain stage gains.
+
+6 Benches
 =========
 
-5.1 Redirection in ngspice control expressions
+6.1 Redirection in ngspice control expressions
 ----------------------------------------------
 
 The first decide deck compared vectors with ``>``, which ngspice's control language reads as
 output redirection: the comparison went into files named ``0`` and ``v(vdd)[now]``, and every
 decision was counted wrong. The decks compare with ``gt``, ``lt``, ``ge`` and ``le`` only.
 
-5.2 Negative numbers in compose
+6.2 Negative numbers in compose
 -------------------------------
 
 ``compose group values 0.1 0.003 -0.1`` subtracts the third value from the second and gives a
 shorter vector. Negative entries are written in parentheses.
 
-5.3 Offset search at the default tolerance
+6.3 Offset search at the default tolerance
 ------------------------------------------
 
 At ngspice's default reltol of 1e-3 the trip point found for one mismatch sample wandered by
@@ -130,8 +150,18 @@ in a row at 1.0 V), and the first whole sign-off run failed cm_shift with 0.925 
 samples. The charge stored at each auto-zero is integrated only to that tolerance. At reltol=1e-4
 the three searches agree within 0.05 mV, as they do at 1e-5, and every run now uses 1e-4.
 
-5.4 Differential vectors in meas
+6.4 Differential vectors in meas
 --------------------------------
 
 ``meas tran ... find v(xdut.op,xdut.on)`` fails with "no such vector". The difference is formed
 as a vector first and then measured.
+
+6.5 Gmin stepping at every point of a DC sweep
+----------------------------------------------
+
+Under the kit's HSPICE compatibility mode (``ngbehavior=hsa``), which the sign-off sets for SKY130,
+every point of the preamp bench's DC sweep started with dynamic gmin stepping, and a sweep of 1001
+points at 0.1 mV took 12 s of CPU. The same deck without that mode took 0.4 s. The curve stays
+smooth, so the sweep was cut to 201 points at 0.4 mV over +/-40 mV. A scratch rerun of one mismatch
+sample at tt_1v80_27c gave the same offset (-2.106 mV) and a gain within 0.001 of the fine sweep,
+in 3.0 s of CPU.

@@ -69,8 +69,9 @@ The findings of the first review are listed in the table below.
      - Serious
      - The startup bench compares the current with the started core's operating point and prints
        no figure unless the current ends within 10% of it after crossing 50% of it.
-     - The startup bench. The planted fault that removes the start-up device is not built yet and
-       stands in signoff/pending.
+     - The startup bench, and the planted fault ``startup_kick_gate`` (the kick device's gate
+       wired to vss), which fails the startup row at tt_1v80_27c and ss_1v70_m40c in the faults
+       check of the sign-off run.
    * - DR7
      - The test mode has no end of range, so the sweep wraps or records the start code twice.
      - Serious

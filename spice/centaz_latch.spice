@@ -6,7 +6,7 @@
 
 * ---- clock inverter ----
 xclk_n    clkb     clk      vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ drives tail and four resets
-xclk_p    clkb     clk      vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xclk_p    clkb     clk      vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice the NMOS for equal edges
 
 * ---- StrongARM core ----
 * The PMOS pair inverts, so latch_p sits on the gn branch and rises when gp > gn.
@@ -21,33 +21,33 @@ xcross_np latch_n  latch_p  vss      vss      sky130_fd_pr__nfet_01v8     w=1   
 xcross_nn latch_p  latch_n  vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ long for matching
 
 * ---- reset low ----
-xreset_mp mid_p    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xreset_mn mid_n    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xreset_lp latch_p  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
-xreset_ln latch_n  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xreset_mp mid_p    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
+xreset_mn mid_n    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
+xreset_lp latch_p  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
+xreset_ln latch_n  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
 
 * ---- output inverters ----
 * Weak NMOS raises the threshold above the common rise of both outputs.
-xinv_pn   setb     latch_p  vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xinv_pn   setb     latch_p  vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width, weak
 xinv_pp   setb     latch_p  vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ high threshold
-xinv_nn   resetb   latch_n  vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xinv_nn   resetb   latch_n  vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum width, weak
 xinv_np   resetb   latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ high threshold
 
 * ---- NAND SR latch ----
-xset_pa   q        setb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xset_pb   q        qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xset_pa   q        setb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
+xset_pb   q        qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
 xset_na   q        setb     stack_q  vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
-xset_nb   stack_q  qb       vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrst_pa   qb       resetb   vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xrst_pb   qb       q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xset_nb   stack_q  qb       vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
+xrst_pa   qb       resetb   vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
+xrst_pb   qb       q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
 xrst_na   qb       resetb   stack_qb vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
-xrst_nb   stack_qb q        vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xrst_nb   stack_qb q        vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
 
 * ---- output drivers ----
 xdrv_pn   out      qb       vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one standard-cell load
-xdrv_pp   out      qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdrv_pp   out      qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice the NMOS for equal edges
 xdrv_nn   outb     q        vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one standard-cell load
-xdrv_np   outb     q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xdrv_np   outb     q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice the NMOS for equal edges
 
 * ---- wiring ----
 cw_clkb    clkb    vss 5f   $ wire estimate
