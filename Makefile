@@ -36,7 +36,7 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check pytest
 
-test: $(PYTHON)
+test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -43,8 +43,6 @@ xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 save v(out) v(outb) v(clk) v(vdd) i(vdd)
 
 * sequence at each vcm: the +/-3 mV decisions follow 100 mV of the same sign and of the other sign

@@ -56,8 +56,6 @@ bstore  stored  0  v = v(xdut.dp, xdut.dn) - v(xdut.op, xdut.on)
 rstore  stored  0  1meg  noisy=0
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 
 * --------------------------------------------------------------------------------------------------
 * Comparison state

@@ -45,8 +45,6 @@ xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 .ic v(xdut.op)=1.05 v(xdut.on)=0.85
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 save v(out) v(vdd) v(xdut.op) v(xdut.on)
 
 * --------------------------------------------------------------------------------------------------

@@ -33,8 +33,6 @@ xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 
 * --------------------------------------------------------------------------------------------------
 * Levels at vcm 0.8 V and 1.2 V

@@ -36,7 +36,7 @@ igs    gs  0   80u
 
 .control
 * The kit's HSPICE compatibility mode restarts every point of a DC sweep with gmin stepping,
-* so the sweep is kept to 201 points, which still spans more than 7 sigma of offset.
+* so the sweep is kept to 201 points over +/-40 mV, above 20 sigma of the preamp offset.
 dc vdiff -40m 40m 0.4m
 let vin  = v(ap) - v(an)
 let vout = v(dp) - v(dn)

@@ -26,8 +26,6 @@ xslow    vdd_slow  0  nbias_slow vref_slow centaz_bias
 .save @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 op
 * Carry the started current across as a string, because the op plot is left behind by tran.
 let i_op = @m.xref.xmn1.msky130_fd_pr__nfet_01v8[id]

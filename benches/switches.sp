@@ -40,8 +40,6 @@ von    on    level  1m
 xp     vdd 0 cm cm nbias level phi1e dp dn op on  centaz_preamp
 
 .control
-* One thread a run, also when the deck is run outside the sign-off.
-set num_threads=1
 dc vlevel 0.8 1.2 5m
 
 let ron_ap1 = 1m / abs(i(vap1))

@@ -21,10 +21,10 @@ xcross_np latch_n  latch_p  vss      vss      sky130_fd_pr__nfet_01v8     w=1   
 xcross_nn latch_p  latch_n  vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ long for matching
 
 * ---- reset low ----
-xreset_mp mid_p    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
-xreset_mn mid_n    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
-xreset_lp latch_p  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
-xreset_ln latch_n  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ minimum, resets in well under the 100 ns low phase
+xreset_mp mid_p    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small, resets well within the low phase of clk
+xreset_mn mid_n    clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small, resets well within the low phase of clk
+xreset_lp latch_p  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small, resets well within the low phase of clk
+xreset_ln latch_n  clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ small, resets well within the low phase of clk
 
 * ---- output inverters ----
 * Weak NMOS raises the threshold above the common rise of both outputs.
@@ -34,12 +34,12 @@ xinv_nn   resetb   latch_n  vss      vss      sky130_fd_pr__nfet_01v8     w=0.42
 xinv_np   resetb   latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ high threshold
 
 * ---- NAND SR latch ----
-xset_pa   q        setb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
-xset_pb   q        qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
+xset_pa   q        setb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small logic size
+xset_pb   q        qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small logic size
 xset_na   q        setb     stack_q  vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
 xset_nb   stack_q  qb       vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
-xrst_pa   qb       resetb   vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
-xrst_pb   qb       q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ minimum logic size
+xrst_pa   qb       resetb   vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small logic size
+xrst_pb   qb       q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small logic size
 xrst_na   qb       resetb   stack_qb vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
 xrst_nb   stack_qb q        vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ series pair
 

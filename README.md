@@ -57,27 +57,27 @@ the table below. All come from the schematic, with estimated wire loads and junc
 offset rows hold mismatch samples with fixed seeds (30 samples a corner, 10 for the 3 mV
 decisions).
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c |
-| function_corners | 0 | 0 | every corner |
-| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample |
-| supply_current | 600 uA | 212.4 uA | tt_1v80_27c |
-| residual_offset, mean and 3 sigma | 1.5 mV | -1.06 mV | ss_1v70_m40c (tt -0.97 mV, ff -0.93 mV) |
-| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.10 mV | tt_1v80_27c sample 3 |
-| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 103.0 uVrms | ff_1v90_125c at 125 C |
-| startup, settling after vdd reaches 95% | 5 us | 0 us | every corner |
-| residual_offset_stretch (stretch) | 0.5 mV | -1.06 mV, missed | ss_1v70_m40c |
-| offset_before_az (reported), 3 sigma | 1.5 mV | 5.18 mV | tt_1v80_27c |
-| model_noise_recovery, model_delay_agreement | 20% | not built | pending |
-| testmode_bench, testmode_reset, testmode_route, testmode slack | | not built | pending |
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | schematic |
+| function_corners | 0 | 0 | every corner | schematic |
+| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | schematic |
+| supply_current | 600 uA | 212.4 uA | tt_1v80_27c | schematic |
+| residual_offset, mean and 3 sigma | 1.5 mV | -1.06 mV | ss_1v70_m40c (tt -0.97 mV, ff -0.93 mV) | schematic |
+| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.10 mV | tt_1v80_27c sample 3 | schematic |
+| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 103.0 uVrms | ff_1v90_125c at 125 C | schematic |
+| startup, settling after vdd reaches 95% | 5 us | 0 us | every corner | schematic |
+| residual_offset_stretch (stretch) | 0.5 mV | -1.06 mV, missed | ss_1v70_m40c | schematic |
+| offset_before_az (reported), 3 sigma | 1.5 mV | 5.18 mV | tt_1v80_27c | schematic |
+| model_noise_recovery, model_delay_agreement | 20% | not built | pending | none |
+| testmode_bench, testmode_reset, testmode_route, testmode slack | | not built | pending | none |
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing (1.26 ns at
 tt_1v80_27c, 1.73 ns at ss_1v70_m40c, 1.10 ns at ff_1v90_125c) and the mean supply current at each
 corner (151 uA at ss_1v70_m40c, 315 uA at ff_1v90_125c).
 
-The own runs (`make corners`) are not rows. Their results at the three corners are listed in the
-table below, from the schematic at vcm 0.8 V unless stated.
+The own runs (`make corners`) are not rows. Their results at the three corners, from one run of
+`make corners` on the schematic at vcm 0.8 V unless stated, are listed in the table below.
 
 | Figure | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
 |---|---|---|---|
