@@ -56,6 +56,16 @@ A scratch deck with global parameters named wn, ln, wp and lp stopped with "Unde
 [swx_nrds]" inside the kit's FET models, and ran once the parameters were renamed. The colliding
 name was not isolated. Project decks define no global parameter besides vdd.
 
+2.6 Model parameter error on the start-up pull-up
+-------------------------------------------------
+
+A decide run of one mismatch sample at ss_1v70_m40c, run by hand without the sign-off's start-up
+file (so without ``ngbehavior=hsa``), stopped at once with "Fatal: Pclm is not positive" on the
+start-up pull-up xms3, a pfet_01v8 of W=0.42 L=20. The kit's mismatch draw for that narrow, long
+device gave a negative Pclm. The same sample under the sign-off's start-up file ran cleanly, as
+has every sign-off run so far. The device is not changed yet. A wider pull-up must be tried
+against the startup bench before the corners are closed.
+
 3 Gain stage
 ============
 
