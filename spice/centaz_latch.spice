@@ -49,16 +49,5 @@ xdrv_pp   out      qb       vdd      vdd      sky130_fd_pr__pfet_01v8     w=2   
 xdrv_nn   outb     q        vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ one standard-cell load
 xdrv_np   outb     q        vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ twice the NMOS for equal edges
 
-* ---- wiring ----
-cw_clkb    clkb    vss 5f   $ wire estimate
-cw_tail    tail    vss 3f   $ wire estimate
-cw_mid_p   mid_p   vss 2f   $ wire estimate
-cw_mid_n   mid_n   vss 2f   $ wire estimate
-cw_latch_p latch_p vss 2f   $ wire estimate
-cw_latch_n latch_n vss 2f   $ wire estimate
-cw_setb    setb    vss 2f   $ wire estimate
-cw_resetb  resetb  vss 2f   $ wire estimate
-cw_q       q       vss 2f   $ wire estimate
-cw_qb      qb      vss 2f   $ wire estimate
 
 .ends centaz_latch

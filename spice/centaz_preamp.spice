@@ -34,9 +34,9 @@ xmt9   tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  
 xmt10  tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * ---- Storage capacitors --------------------------------------------------------------------------
-* 0.98 pF each
-xcsp   dp   op  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
-xcsn   dn   on  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+* 0.98 pF each. op/on on the top plate, so the dp/dn bottom plate shields them from below
+xcsp   op   dp  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
+xcsn   on   dn  sky130_fd_pr__cap_mim_m3_1  w=22  l=22
 
 * ---- Storage switches ----------------------------------------------------------------------------
 * Low-threshold gates, because standard devices leave a dead band near vref at ss, -40 C
@@ -49,12 +49,5 @@ xspn   on   phi1eb  vref  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35  ad=6.9
 xin    phi1eb  phi1e  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xip    phi1eb  phi1e  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* ---- Wiring --------------------------------------------------------------------------------------
-cw_tail    tail    vss  5f   $ wire estimate
-cw_dp      dp      vss  5f   $ wire estimate
-cw_dn      dn      vss  5f   $ wire estimate
-cw_op      op      vss  5f   $ wire estimate
-cw_on      on      vss  5f   $ wire estimate
-cw_phi1eb  phi1eb  vss  10f  $ wire estimate
 
 .ends centaz_preamp
