@@ -6,9 +6,6 @@
 .include ../spice/centaz_channel.spice
 .param vdd=1.8
 
-* Integration-node capacitance of one StrongARM side, for the latch's kT/C estimate
-.param latch_cint=20f
-
 * --------------------------------------------------------------------------------------------------
 * Supplies and held phases
 * --------------------------------------------------------------------------------------------------
@@ -51,6 +48,9 @@ xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 rholdp  xdut.op  xdut.vref  10meg  noisy=0
 rholdn  xdut.on  xdut.vref  10meg  noisy=0
 
+* Probe of one StrongARM integration node, for the latch's kT/C term
+iprobe  0  xdut.xlatch.mid_p  dc 0  ac 0
+
 * Differential voltage stored across the two storage capacitors
 bstore  stored  0  v = v(xdut.dp, xdut.dn) - v(xdut.op, xdut.on)
 rstore  stored  0  1meg  noisy=0
@@ -91,7 +91,18 @@ noise v(stored) vpos dec 20 10k 10g 1
 print all
 echo "noise state end"
 
-echo "latch_cint_ff = 20"
+* --------------------------------------------------------------------------------------------------
+* Latch integration node
+* --------------------------------------------------------------------------------------------------
+
+* At 10 GHz the node's admittance is its capacitance, far above the reset device's conductance.
+alter vpos acmag = 0
+alter vneg acmag = 0
+alter iprobe acmag = 1
+ac lin 1 10g 10g
+let admittance = 1 / v(xdut.xlatch.mid_p)
+let cint = imag(admittance) / (2 * pi * 10e9) * 1e15
+echo "latch_cint_ff = $&cint"
 .endc
 
 .end

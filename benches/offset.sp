@@ -52,7 +52,7 @@ save v(out) v(vdd) v(xdut.op) v(xdut.on)
 * --------------------------------------------------------------------------------------------------
 
 stop when time > 201e-9
-tran 1n 5001n
+tran 1n 6001n
 
 let period = 200e-9
 let width = 0.1e-3
@@ -135,6 +135,41 @@ while level lt 3
 end
 
 * --------------------------------------------------------------------------------------------------
+* Gain to the storage nodes and switch injection
+* --------------------------------------------------------------------------------------------------
+
+* Two more cycles at +/-5 mV. The plates' swing from the end of auto-zero to the decision, over
+* the 10 mV between them, gives the gain from the input to op/on with the offsets cancelled.
+* The plates' step while phi1e opens and phi1 still holds the input, divided by that gain, is
+* the storage switches' injection referred to the input.
+let swings = vector(2) * 0
+let side = 0
+while (side lt 2) and (failed eq 0)
+  let half = 2.5e-3 * (1 - 2 * side)
+  alter vpos dc = $&half
+  alter vneg dc = $&half
+  delete all
+  let until = (cycle + 1) * period + 1e-9
+  stop when time > $&until
+  resume
+  let plates = v(xdut.op) - v(xdut.on)
+  let start = cycle * period
+  let held = start + 89.5e-9
+  let decided = start + 174e-9
+  let before = start + 84.5e-9
+  let plate_held = 0
+  let plate_decided = 0
+  let plate_before = 0
+  meas tran plate_held find plates at=$&held
+  meas tran plate_decided find plates at=$&decided
+  meas tran plate_before find plates at=$&before
+  let swings[side] = plate_decided - plate_held
+  let step_out = plate_held - plate_before
+  let cycle = cycle + 1
+  let side = side + 1
+end
+
+* --------------------------------------------------------------------------------------------------
 * Figures
 * --------------------------------------------------------------------------------------------------
 
@@ -162,6 +197,10 @@ if failed eq 0
   echo "residual_mv = $&worst"
   echo "cm_shift_mv = $&shift"
   echo "search_cycles = $&spent"
+  let a1k = (swings[0] - swings[1]) / 10e-3
+  let injection = step_out / a1k * 1e3
+  echo "a1k = $&a1k"
+  echo "injection_mv = $&injection"
 end
 .endc
 

@@ -4,6 +4,7 @@ Centaz preamplifier offset and gain before auto-zero
 * ==================================================================================================
 
 .include ../spice/centaz_preamp.spice
+.include ../spice/centaz_gain.spice
 .include ../spice/centaz_bias.spice
 
 .param vdd=1.8
@@ -28,11 +29,8 @@ ran    anx   an     1k
 * ---- Device under test ---------------------------------------------------------------------------
 xdut   vdd 0 ap an nbias vref phi1e dp dn op on  centaz_preamp
 
-* Gain stage input pair as the load
-xlp    gd  op  gs  0  sky130_fd_pr__nfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58
-xln    gd  on  gs  0  sky130_fd_pr__nfet_01v8  w=10  l=2  ad=2.9  as=2.9  pd=20.58  ps=20.58
-vgd    gd  0   {vdd}
-igs    gs  0   80u
+* ---- Gain stage as the load ---------------------------------------------------------------------
+xgain  vdd 0 op on nbias gp gn  centaz_gain
 
 .control
 * The kit's HSPICE compatibility mode restarts every point of a DC sweep with gmin stepping,

@@ -1,38 +1,46 @@
-centaz bias start-up from slow and fast supply ramps
+Centaz bias start-up from a supply step and slow and fast ramps
 * ==================================================================================================
-* startup.sp  Bias start-up time over two supply ramps
+* startup.sp  Bias start-up time over three supply ramps
 * ==================================================================================================
 
 .include ../spice/centaz_bias.spice
 
 .param vdd=1.8
 
-* ---- Reference copy, core forced on --------------------------------------------------------------
-
-vdd_ref  vdd_ref   0  {vdd}
-xref     vdd_ref   0  nbias_ref  vref_ref  centaz_bias
-.nodeset v(nbias_ref)=0.65 v(xref.pbias)=1.0
-
 * ---- Ramped copies -------------------------------------------------------------------------------
 
-vdd_fast vdd_fast  0  pwl(0 0 10u {vdd})
+* Each copy is judged against its own started operating point, because mismatch moves a
+* constant-gm core's current by more than the 10% band from one copy to the next. With
+* held at 1 the supplies sit at vdd for that operating point; at 0 they ramp from zero.
+vhold    held      0  dc 1
+bfast    vdd_fast  0  v = {vdd} * max(v(held), min(1, time / 10u))
+bslow    vdd_slow  0  v = {vdd} * max(v(held), min(1, time / 1m))
+bstep    vdd_step  0  v = {vdd} * max(v(held), min(1, time / 100n))
+
 xfast    vdd_fast  0  nbias_fast vref_fast centaz_bias
-
-vdd_slow vdd_slow  0  pwl(0 0 1m {vdd})
 xslow    vdd_slow  0  nbias_slow vref_slow centaz_bias
+xstep    vdd_step  0  nbias_step vref_step centaz_bias
 
-.save v(vdd_fast) v(vdd_slow)
-.save @m.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
+.nodeset v(nbias_fast)=0.65 v(xfast.pbias)=1.0
+.nodeset v(nbias_slow)=0.65 v(xslow.pbias)=1.0
+.nodeset v(nbias_step)=0.65 v(xstep.pbias)=1.0
+
+.save v(vdd_fast) v(vdd_slow) v(vdd_step)
 .save @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 op
-* Carry the started current across as a string, because the op plot is left behind by tran.
-let i_op = @m.xref.xmn1.msky130_fd_pr__nfet_01v8[id]
-set i_on_text = "$&i_op"
+* Carry the started currents across as strings, because the op plot is left behind by tran.
+let i_op = @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id]
+set i_on_1 = "$&i_op"
+let i_op = @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
+set i_on_2 = "$&i_op"
+let i_op = @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
+set i_on_3 = "$&i_op"
 
+alter vhold dc = 0
 tran 20n 1.05m 0 50n
-let i_on = $i_on_text
 
 * Crossing times come from vector arithmetic, not meas, so a band that is never left fails nothing.
 let settle = 0
@@ -40,13 +48,21 @@ let failed = 0
 let never = 1
 let v_end = v(vdd_fast)[length(v(vdd_fast)) - 1]
 
-foreach ramp 1 2
+foreach ramp 1 2 3
   if $ramp = 1
     let i_now = @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id]
     let v_now = v(vdd_fast)
-  else
+    let i_on = $i_on_1
+  end
+  if $ramp = 2
     let i_now = @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
     let v_now = v(vdd_slow)
+    let i_on = $i_on_2
+  end
+  if $ramp = 3
+    let i_now = @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let v_now = v(vdd_step)
+    let i_on = $i_on_3
   end
   let i_end = i_now[length(i_now) - 1]
 

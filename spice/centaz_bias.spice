@@ -24,8 +24,8 @@ xrs   degen  vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=26
 
 * ---- Start-up ------------------------------------------------------------------------------------
 
-* weak pull-up, 0.5 uA
-xms3  wake   vss    vdd    vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=20    ad=0.12  as=0.12  pd=1.42   ps=1.42
+* weak pull-up, 1.2 uA. A minimum-width device this long can draw a negative Pclm in a mismatch sample.
+xms3  wake   vss    vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=20    ad=0.29  as=0.29  pd=2.58   ps=2.58
 * running core pulls wake low
 xms2  wake   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
 * kick from pbias into nbias
@@ -35,8 +35,8 @@ xms1  pbias  wake   nbias  vss    sky130_fd_pr__nfet_01v8      w=1     l=1     a
 
 * 15 uA, 1.5 units, for a lower vref impedance
 xmp3  vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58
-* gain pair density, 2 uA per um
-xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=7.5   l=1     ad=2.18  as=2.18  pd=15.58  ps=15.58
+* gain pair's length and current density, 1 uA per um at L = 2
+xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=15    l=2     ad=4.35  as=4.35  pd=30.58  ps=30.58
 
 * Triode device under the diode, gate at vref, so head sits near 90 mV above the tail's Vdsat.
 * It is kept short because a short triode device holds vref within 30 mV over the corners.

@@ -6,15 +6,15 @@
 
 * ---- Input pair ----------------------------------------------------------------------------------
 
-* W*L = 20 for matching
-xm1   gn     op     tail   vss    sky130_fd_pr__nfet_01v8      w=20    l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58
-xm2   gp     on     tail   vss    sky130_fd_pr__nfet_01v8      w=20    l=1     ad=5.8   as=5.8   pd=40.58  ps=40.58
+* W*L = 80 a side, four times the first cut: this pair's offset is a third of the budget behind A1
+xm1   gn     op     tail   vss    sky130_fd_pr__nfet_01v8      w=40    l=2     ad=11.6  as=11.6  pd=80.58  ps=80.58
+xm2   gp     on     tail   vss    sky130_fd_pr__nfet_01v8      w=40    l=2     ad=11.6  as=11.6  pd=80.58  ps=80.58
 
 * ---- Loads ---------------------------------------------------------------------------------------
 
-* W*L = 40, W/L sets A2 and output common mode
-xm3   gn     gn     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=13    l=3.08  ad=3.77  as=3.77  pd=26.58  ps=26.58
-xm4   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=13    l=3.08  ad=3.77  as=3.77  pd=26.58  ps=26.58
+* W*L = 160, four times the first cut for matching; W/L kept, so A2 and output common mode stay
+xm3   gn     gn     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=26    l=6.16  ad=7.54  as=7.54  pd=52.58  ps=52.58
+xm4   gp     gp     vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=26    l=6.16  ad=7.54  as=7.54  pd=52.58  ps=52.58
 
 * ---- Tail, eight units ---------------------------------------------------------------------------
 
