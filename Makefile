@@ -8,11 +8,13 @@ SAMPLES ?= 0
 VENV    ?= build/venv
 PYTHON  ?= $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
 
-BENCHES  = decide offset preamp noise startup
-OWN_RUNS = operating switches
+BENCHES   = decide offset preamp latch noise startup
+OWN_RUNS  = operating switches
+CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all $(BENCHES) $(OWN_RUNS) corners test signoff clean
+.PHONY: all $(BENCHES) $(OWN_RUNS) corners budget crossings startup-samples layout plots test signoff clean
 
 all: decide
 
@@ -20,12 +22,42 @@ all: decide
 # One bench at one corner
 # --------------------------------------------------------------------------------------------------
 
-$(BENCHES) $(OWN_RUNS):
+$(BENCHES) switches:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/sim/$@
 
-# Own runs at the three corners of the specification
+# Own runs at the three corners of the specification. The operating run reads device
+# parameters by instance name, which only the schematic keeps.
 corners:
-	signoff sim $(CONFIG) $(OWN_RUNS) --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c -j $(JOBS) --out build/sim/corners
+	signoff sim $(CONFIG) switches --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c -j $(JOBS) --out build/sim/corners
+	signoff sim $(CONFIG) operating --schematic --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c -j $(JOBS) --out build/sim/corners_operating
+
+operating:
+	signoff sim $(CONFIG) $@ --schematic --corner $(CORNER) -j $(JOBS) --out build/sim/$@
+
+# Offset budget by block, 30 samples at the typical and slow corners
+budget:
+	signoff sim $(CONFIG) latch offset --corner tt_1v80_27c,ss_1v70_m40c --samples 30 -j $(JOBS) --out build/sim/budget
+	python3 benches/budget.py build/sim/budget tt_1v80_27c ss_1v70_m40c
+
+# Every block once at the crossings of the ranges, decisions and offset with 10 samples
+crossings:
+	signoff sim crossings/centaz_crossings.toml switches preamp latch startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings_blocks
+	signoff sim crossings/centaz_crossings.toml operating --schematic --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings_operating
+	signoff sim crossings/centaz_crossings.toml decide offset --corner $(CROSSINGS) --samples 10 -j $(JOBS) --out build/sim/crossings_channel
+
+# Start-up with mismatch at the three corners
+startup-samples:
+	signoff sim $(CONFIG) startup --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c --samples 5 -j $(JOBS) --out build/sim/startup_samples
+
+# --------------------------------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------------------------------
+
+layout:
+	$(LAYOUT_PYTHON) layout/centaz_core.py build/gds
+
+plots: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds doc/plots
 
 # --------------------------------------------------------------------------------------------------
 # Tests and sign-off

@@ -44,8 +44,8 @@ def sigma(values):
 
 
 def main(folder, corners):
-    print("| Corner | Samples | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Channel |")
-    print("|---|---|---|---|---|---|---|---|---|")
+    print("| Corner | Samples | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|")
     for corner in corners:
         latch = figures(folder, "latch", corner)
         offset = figures(folder, "offset", corner)
@@ -58,10 +58,13 @@ def main(folder, corners):
         injection_term = 3 * sigma(column(offset, "injection_mv"))
         total = math.sqrt(gain_term ** 2 + latch_term ** 2 + injection_term ** 2)
 
+        # what the three terms leave of the channel's own spread
         residual = column(offset, "residual_mv")
-        channel = abs(mean(residual)) + 3 * sigma(residual)
+        spread = 3 * sigma(residual)
+        rest = math.sqrt(max(0.0, spread ** 2 - total ** 2))
+        channel = abs(mean(residual)) + spread
         print(f"| {corner} | {len(offset)} | {a1k:.2f} | {a2:.2f} | {gain_term:.3f} | {latch_term:.3f} "
-              f"| {injection_term:.3f} | {total:.3f} | {channel:.3f} |")
+              f"| {injection_term:.3f} | {total:.3f} | {rest:.3f} | {spread:.3f} | {channel:.3f} |")
 
 
 if __name__ == "__main__":

@@ -63,8 +63,18 @@ A decide run of one mismatch sample at ss_1v70_m40c, run by hand without the sig
 file (so without ``ngbehavior=hsa``), stopped at once with "Fatal: Pclm is not positive" on the
 start-up pull-up xms3, a pfet_01v8 of W=0.42 L=20. The kit's mismatch draw for that narrow, long
 device gave a negative Pclm. The same sample under the sign-off's start-up file ran cleanly, as
-has every sign-off run so far. The device is not changed yet. A wider pull-up must be tried
-against the startup bench before the corners are closed.
+has every sign-off run so far. The pull-up is now W=1 L=20 (1.2 uA), clear of that
+edge, and ``make startup-samples`` runs the startup bench with five mismatch samples a corner.
+
+2.7 Start-up reference copy under mismatch
+------------------------------------------
+
+The first run of the startup bench with five mismatch samples a corner failed 8 of 15 samples
+with "final current off the started core by more than 10 percent", on every ramp. The bench
+compared each ramped copy of the bias with a separate copy forced on, and under mismatch the two
+copies draw different constant-gm currents, by more than the 10% band. Each copy is now judged
+against its own operating point, taken with its supply held at vdd before the ramps start, and
+all 15 samples start within 3.6 us (``make startup-samples``).
 
 3 Gain stage
 ============
@@ -134,6 +144,29 @@ each decision, and the cross-coupled PMOS, which are small, set the latch offset
 and the cross-coupled PMOS widened to W=8. A scratch sensitivity run of the latch alone then gave
 an offset sigma near 4.2 mV at the gp/gn inputs, and ten mismatch samples gave 2.1 mV; at the input
 of the channel that is divided by the preamp and gain stage gains.
+
+5.3 Residual offset from the gain stage and latch
+-------------------------------------------------
+
+The first cut read 1.06 mV (mean and 3 sigma) at ss_1v70_m40c against the 0.75 mV that leaves
+room for the layout. Three attempts were allowed. Each was a scratch run of the offset bench at
+ss_1v70_m40c with 30 samples, on a copy of the cells, so that the same devices drew the same
+mismatch in every run being compared.
+
+Attempt 1 gave the gain stage's pair and loads and the latch's input pair and cross-coupled NMOS
+four times their area, at the same W/L. The residual fell to 0.70 mV, less than the areas
+promised. A decomposition with the gain stage and latch offsets referred to the input showed
+why: the larger gain pair loads the storage capacitors, so the fraction k = Cs/(Cs + Cgain) of
+the preamplifier's output that reaches the gain stage fell to 0.69, and every term behind the
+preamplifier was divided by 4.5 instead of 6.
+
+Attempt 2 kept attempt 1 and doubled Cs to 1.94 pF (31 x 31 um), which brought k back to about
+0.8 and the gain to the storage nodes to 5.3. The vref replica was given the gain pair's new
+length (W=15 L=2) so that vref keeps tracking the gain pair's gate voltage. The residual fell to
+0.60 mV. This is the design now in ``spice/``. Its budget by block is in the README (``make
+budget``). The 2 pF storage raises the auto-zero time constant, and the settling error of the
+first cycle grew from 0.02 to 0.21 mV at ss_1v70_m40c (offset bench ``settle_mv``), still far
+inside one cycle.
 
 6 Benches
 =========

@@ -150,3 +150,69 @@ The cases of the second reading are listed in the table below.
      - The offset bench finds the trip point from latch decisions, bracketed to 0.1 mV or less at
        each vcm. It does not use gp - gn at all.
      - The offset bench (``residual_mv``, ``cm_shift_mv``).
+
+3 Review of the first cut
+=========================
+
+The first cut on transistors was read against the specification and the plan before the core was
+drawn. Its findings, each with the run that now covers it, are listed in the table below. Figures
+are from the schematic unless the run names the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - The startup bench ramped vdd over 10 us and 1 ms only. The core starts while vdd is still
+       rising, so the time from vdd at 95% read 0 us at every corner and a slow start-up could
+       not fail the row.
+     - Serious
+     - A third copy of the bias with vdd stepped in 100 ns. Settling is still measured from vdd
+       at 95%, and each copy is judged against its own started operating point.
+     - The startup bench at every corner (0.07 to 0.15 us, the step included) and the planted
+       fault ``startup_kick_gate``.
+   * - FC2
+     - The residual offset left too little of the 1.5 mV for the layout (1.06 mV at
+       ss_1v70_m40c).
+     - Serious
+     - An offset budget by block (``make budget``), then four times the area in the gain stage
+       and the latch's pair and cross-coupled NMOS, and Cs doubled to 1.94 pF to keep the
+       storage fraction k near 0.8.
+     - The offset bench at the three corners with 30 samples (0.54 to 0.60 mV) and at the five
+       crossings with 10 samples (0.46 to 0.54 mV), ``make budget`` and ``make crossings``.
+   * - FC3
+     - The storage nodes op/on were on the MIM bottom plates, open to coupling from every wire
+       beneath them.
+     - Serious
+     - ``xcsp op dp`` and ``xcsn on dn``: op/on on the top plates, dp/dn beneath, nothing else
+       drawn under the capacitors.
+     - LVS of the drawn preamplifier in ``signoff/centaz_core.toml``, and the offset bench on
+       its extracted netlist.
+   * - FC4
+     - The start-up pull-up, a pfet_01v8 of W=0.42 L=20, sits at the model's edge and drew a
+       negative Pclm in a mismatch sample.
+     - Minor
+     - W=1 L=20 (1.2 uA).
+     - ``make startup-samples``: five mismatch samples at each corner, all started.
+   * - FC5
+     - The preamp bench loaded the preamplifier with a stand-in pair on an ideal source.
+     - Minor
+     - ``centaz_gain`` itself is the load.
+     - The preamp bench.
+   * - FC6
+     - The latch's kT/C term used a typed 20 fF.
+     - Minor
+     - The noise bench measures the integration node's capacitance (mid_p) from the latch's own
+       netlist by its admittance at 10 GHz, on the extracted latch once drawn.
+     - The noise bench (``latch_cint_ff``: 35.5 fF at tt_1v80_27c on the schematic).
+   * - FC7
+     - A larger gain pair for FC2 could lose its 50 mV of headroom at the crossings.
+     - Minor
+     - The gain pair at L=2 with the vref replica at the same length and current density.
+     - The operating run at the three corners and five crossings: every margin is 79 mV or more
+       (gain stage tail at sf_1v70_m40c).
