@@ -8,7 +8,7 @@ SAMPLES ?= 0
 VENV    ?= build/venv
 PYTHON  ?= $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 BENCHES   = decide offset preamp latch noise startup
 OWN_RUNS  = operating switches

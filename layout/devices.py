@@ -136,7 +136,8 @@ def cuts(cell, name, box, size, space, inset=0.0):
 def padded(box, around, area, width, vertical=False):
     """box grown by around, then stretched until it meets the area rule (along y if vertical)."""
     x1, y1, x2, y2 = grow(box, around)
-    w, h = max(x2 - x1, width), max(y2 - y1, width)
+    # On the grid before comparing, so that a square pad is never taken as wider than tall.
+    w, h = snap(max(x2 - x1, width)), snap(max(y2 - y1, width))
     if w * h < area + 1e-4:
         if (w > h or (w == h and not vertical)) and not (vertical and w <= h):
             w = snap(area / h + 0.01)

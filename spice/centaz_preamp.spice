@@ -16,9 +16,12 @@ xmn3   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as
 xmn4   dn   ap  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=12  l=0.5  ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * ---- Loads ---------------------------------------------------------------------------------------
-* 7.7 kohm for a gain near 7
-xrlp   vdd  dp  vss  sky130_fd_pr__res_high_po  w=1.41  l=32
-xrln   vdd  dn  vss  sky130_fd_pr__res_high_po  w=1.41  l=32
+* 7.7 kohm for a gain near 7. Each load is drawn as two segments for an ABBA placement, and
+* every segment carries its own head resistance, so the segments are written out here too.
+xrlp1  vdd   dp_m  vss  sky130_fd_pr__res_high_po  w=1.41  l=16
+xrlp2  dp_m  dp    vss  sky130_fd_pr__res_high_po  w=1.41  l=16
+xrln1  vdd   dn_m  vss  sky130_fd_pr__res_high_po  w=1.41  l=16
+xrln2  dn_m  dn    vss  sky130_fd_pr__res_high_po  w=1.41  l=16
 
 * ---- Tail ----------------------------------------------------------------------------------------
 * Ten nbias units, 100 uA
@@ -46,9 +49,11 @@ xspp   op   phi1eb  vref  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35  ad=6.9
 xsnn   on   phi1e   vref  vss  sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xspn   on   phi1eb  vref  vdd  sky130_fd_pr__pfet_01v8_lvt  w=24  l=0.35  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
-* phi1e complement, about 1 ns on two PMOS gates
-xin    phi1eb  phi1e  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xip    phi1eb  phi1e  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58
+* phi1e complement, about 1 ns on two PMOS gates, in halves either side of the axis
+xin1   phi1eb  phi1e  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xin2   phi1eb  phi1e  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xip1   phi1eb  phi1e  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
+xip2   phi1eb  phi1e  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58
 
 
 .ends centaz_preamp

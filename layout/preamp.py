@@ -1,0 +1,336 @@
+# ==================================================================================================
+# preamp.py  Layout of the auto-zeroed preamplifier centaz_preamp
+# ==================================================================================================
+
+from devices import (CONTACT, NPC_AROUND, POLY_AROUND, LI_END, RES_HEAD, RES_WIDTH, cap_mim_m3_1,
+                     label, mos, rect, res_high_po, res_implants, tap, via, wire)
+
+# --------------------------------------------------------------------------------------------------
+# Floorplan (um, mirror axis at x = 0)
+# --------------------------------------------------------------------------------------------------
+
+EDGE          = 34.5     # half width of the cell
+RAIL          = 1.0
+
+TAIL_Y        = 2.0
+TAIL_W        = 8.0      # one finger a device, in the schematic's model bin
+TAIL_L        = 1.0
+TAIL_BUS_Y    = 3.0
+
+PAIR_Y        = 11.6
+PAIR_W        = 12.0     # one finger a device, in the schematic's model bin
+PAIR_L        = 0.5
+PAIR_ORDER    = "ABBAABBA"
+PAIR_TAIL_Y   = 12.6
+PAIR_DP_Y     = 17.1
+PAIR_DN_Y     = 18.1
+PAIR_TAP_Y    = 24.6
+STRAP_X       = 19.0     # vss riser beside the pair
+DRAIN_X       = 17.0     # dp/dn riser to the capacitor tabs
+
+CAP_Y         = 26.5
+CAP_SIDE      = 31.0
+CAP_GAP       = 1.0      # capm to axis
+OUT_X         = 33.7     # dp/dn riser to the top edge
+
+SW_TAP_Y      = 58.8
+PHI_Y         = 60.0
+NMOS_Y        = 60.365
+NMOS_W        = 8.0
+NVREF_Y       = 61.2
+NOP_Y         = 66.9
+PMOS_Y        = 70.0
+PMOS_W        = 12.0     # two fingers
+PVREF_Y       = 71.0
+POP_Y         = 80.5
+OP_X          = 16.5     # op/on stack and met4 riser
+SWITCH_X      = 14.0
+INV_JOG_X     = 1.2
+NTAP_Y        = 82.9
+
+RES_Y         = 84.5
+RES_SEGMENT   = 16.0     # two segments a load; every segment adds a head resistance
+RES_PITCH     = 2.2
+RES_ORDER     = "ABBA"
+LOAD_X        = 12.0     # vdd risers beside the resistors
+
+TOP           = 106.5
+
+
+def width_of(fingers, length):
+    return fingers * length + (fingers + 1) * 0.29
+
+
+def centred(cell, kind, xc, y, w, l, fingers, **options):
+    return mos(cell, kind, xc - width_of(fingers, l) / 2, y, w, l, fingers, **options)
+
+
+def dummy_gate(cell, device, finger, strip):
+    """Ties one gate to a source/drain strip through li alone, so met1 can pass over it."""
+    gate, cy = device.gates[finger], device.contact_y("top")
+    half = device.l / 2
+    rect(cell, "poly", gate - half, device.top, gate + half, cy + CONTACT / 2 + POLY_AROUND)
+    rect(cell, "licon", gate - CONTACT / 2, cy - CONTACT / 2, gate + CONTACT / 2, cy + CONTACT / 2)
+    rect(cell, "npc", gate - CONTACT / 2 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND,
+         gate + CONTACT / 2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
+    sx = device.strips[strip]
+    rect(cell, "li", min(gate, sx) - CONTACT / 2 - LI_END, cy - CONTACT / 2,
+         max(gate, sx) + CONTACT / 2 + LI_END, cy + CONTACT / 2)
+    rect(cell, "li", sx - CONTACT / 2, device.top - 0.2, sx + CONTACT / 2, cy + CONTACT / 2)
+
+
+# --------------------------------------------------------------------------------------------------
+# Tail
+# --------------------------------------------------------------------------------------------------
+
+def draw_tail(cell):
+    tail = centred(cell, "nfet_01v8", 0.0, TAIL_Y, TAIL_W, TAIL_L, 10, bar="top")
+    for i, x in enumerate(tail.strips):
+        if i % 2 == 0:
+            rect(cell, "met1", x - 0.13, RAIL / 2, x + 0.13, tail.strip_metal[1])
+        else:
+            via(cell, x, TAIL_BUS_Y, "met1", "met2")
+    wire(cell, "met2", tail.strips[1], TAIL_BUS_Y, tail.strips[-2], TAIL_BUS_Y, 0.3)
+
+    bar = tail.bars["top"]
+    nbias_y = (bar[1] + bar[3]) / 2
+    wire(cell, "met1", -EDGE + 0.145, nbias_y, bar[2], nbias_y, 0.29)
+    label(cell, "met1", "nbias", -EDGE + 0.1, nbias_y)
+    return tail
+
+
+# --------------------------------------------------------------------------------------------------
+# Input pair
+# --------------------------------------------------------------------------------------------------
+
+def draw_pair(cell):
+    fingers = len(PAIR_ORDER)
+    pads = {finger: "top" if side == "A" else "bottom" for finger, side in enumerate(PAIR_ORDER)}
+    pair = centred(cell, "nfet_01v8_lvt", 0.0, PAIR_Y, PAIR_W, PAIR_L, fingers, pads=pads)
+
+    # source and drain buses; neighbours share a strip, so drains alternate dp, dn, dp
+    for i, x in enumerate(pair.strips):
+        if i % 2:
+            via(cell, x, PAIR_TAIL_Y, "met1", "met2")
+            wire(cell, "met2", x, TAIL_BUS_Y, x, PAIR_TAIL_Y, 0.3)
+        else:
+            via(cell, x, PAIR_DP_Y if i % 4 == 0 else PAIR_DN_Y, "met1", "met2")
+    wire(cell, "met2", pair.strips[1], PAIR_TAIL_Y, pair.strips[-2], PAIR_TAIL_Y, 0.3)
+
+    # both drain buses span the whole pair region, so dp and dn load the same
+    wire(cell, "met2", -DRAIN_X, PAIR_DP_Y, DRAIN_X - 1.0, PAIR_DP_Y, 0.3)
+    wire(cell, "met2", -DRAIN_X + 1.0, PAIR_DN_Y, DRAIN_X, PAIR_DN_Y, 0.3)
+
+    # gate lines
+    for name, side in (("an", "top"), ("ap", "bottom")):
+        y = pair.contact_y(side)
+        xs = [pair.pads[f][0] for f in pads if pads[f] == side]
+        wire(cell, "met1", -EDGE + 0.145, y, max(xs), y, 0.29)
+        label(cell, "met1", name, -EDGE + 0.1, y)
+
+    # end dummies and substrate taps; one nsdm over the row and both dummies, because the
+    # 0.27 um diffusion gap leaves a sliver of implant space below the 0.38 um rule
+    reach = pair.box[2] + 0.27 + width_of(1, PAIR_L) + 0.125
+    rect(cell, "nsdm", -reach, PAIR_Y - 0.125, reach, PAIR_Y + PAIR_W + 0.125)
+    for sign in (-1, 1):
+        edge = pair.box[0] if sign < 0 else pair.box[2]
+        inner = edge + sign * 0.27
+        outer = inner + sign * width_of(1, PAIR_L)
+        dummy = mos(cell, "nfet_01v8_lvt", min(inner, outer), PAIR_Y, PAIR_W, PAIR_L, 1)
+        dummy_gate(cell, dummy, 0, 0 if sign < 0 else 1)
+        near, far = outer + sign * 0.5, outer + sign * 1.1
+        tap(cell, "p", min(near, far), PAIR_Y, max(near, far), PAIR_Y + PAIR_W)
+        inner_strip = dummy.strips[1] if sign < 0 else dummy.strips[0]
+        wire(cell, "met1", inner_strip, PAIR_DP_Y, sign * STRAP_X, PAIR_DP_Y, 0.4)
+        via(cell, sign * STRAP_X, PAIR_DP_Y, "met1", "met2")
+
+    # vss risers from the bottom rail to the tap strip above the pair
+    for sign in (-1, 1):
+        via(cell, sign * STRAP_X, RAIL / 2, "met1", "met2", nx=2)
+        via(cell, sign * STRAP_X, PAIR_TAP_Y + 0.2, "met1", "met2", nx=2)
+        wire(cell, "met2", sign * STRAP_X, RAIL / 2, sign * STRAP_X, PAIR_TAP_Y + 0.2, 0.6)
+    tap(cell, "p", -STRAP_X - 0.3, PAIR_TAP_Y, STRAP_X + 0.3, PAIR_TAP_Y + 0.41)
+    rect(cell, "met1", -STRAP_X - 0.4, PAIR_TAP_Y - 0.05, STRAP_X + 0.4, PAIR_TAP_Y + 0.46)
+    return pair
+
+
+# --------------------------------------------------------------------------------------------------
+# Storage capacitors
+# --------------------------------------------------------------------------------------------------
+
+def draw_caps(cell):
+    caps = {}
+    for sign, name in ((-1, "p"), (1, "n")):
+        x = -CAP_GAP - CAP_SIDE if sign < 0 else CAP_GAP
+        cap = cap_mim_m3_1(cell, x, CAP_Y, CAP_SIDE, CAP_SIDE)
+        caps[name] = cap
+        tab_y = (cap.tab[1] + cap.tab[3]) / 2
+
+        # bottom plate from the pair drains and on to the top edge
+        drain_y = PAIR_DP_Y if sign < 0 else PAIR_DN_Y
+        wire(cell, "met2", sign * DRAIN_X, drain_y, sign * DRAIN_X, tab_y, 0.3)
+        via(cell, sign * DRAIN_X, tab_y, "met2", "met3", nx=3)
+        rect(cell, "met3", min(sign * (OUT_X + 0.5), cap.tab[0]), cap.tab[1],
+             max(sign * (OUT_X + 0.5), cap.tab[2]), cap.tab[3])
+        via(cell, sign * OUT_X, tab_y, "met2", "met3")
+        wire(cell, "met2", sign * DRAIN_X, tab_y, sign * OUT_X, tab_y, 0.3)
+        wire(cell, "met2", sign * OUT_X, tab_y, sign * OUT_X, TOP - 0.3, 0.6)
+        label(cell, "met2", "dp" if sign < 0 else "dn", sign * OUT_X, TOP - 0.1)
+
+        # top plate riser to the switches and the top edge
+        rect(cell, "met4", sign * OP_X - 0.5, CAP_Y + CAP_SIDE - 0.5, sign * OP_X + 0.5, TOP)
+        label(cell, "met4", "op" if sign < 0 else "on", sign * OP_X, TOP - 0.1)
+
+    # vss between the capacitors, on the axis
+    rect(cell, "met1", -0.4, PAIR_TAP_Y, 0.4, SW_TAP_Y + 0.41)
+    return caps
+
+
+# --------------------------------------------------------------------------------------------------
+# Storage switches and phi1e inverter
+# --------------------------------------------------------------------------------------------------
+
+def draw_switches(cell):
+    tap(cell, "p", -20.0, SW_TAP_Y, 20.0, SW_TAP_Y + 0.41)
+    vss_y = SW_TAP_Y + 0.205
+
+    # phi1e line, broken on the axis for the inverter's sources
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * EDGE - sign * 0.145, PHI_Y, sign * INV_JOG_X, PHI_Y, 0.29)
+    label(cell, "met1", "phi1e", -EDGE + 0.1, PHI_Y)
+
+    # vref on met3, two lines joined at both ends
+    for y in (NVREF_Y, PVREF_Y):
+        wire(cell, "met3", -EDGE + 0.2, y, EDGE - 0.2, y, 0.4)
+    for sign in (-1, 1):
+        wire(cell, "met3", sign * (EDGE - 0.2), NVREF_Y, sign * (EDGE - 0.2), PVREF_Y, 0.4)
+    label(cell, "met3", "vref", -EDGE + 0.1, NVREF_Y)
+
+    # n-well over the PMOS row and its tap
+    rect(cell, "nwell", -16.8, PMOS_Y - 0.4, 16.8, NTAP_Y + 0.41 + 0.3)
+    tap(cell, "n", -16.0, NTAP_Y, 16.0, NTAP_Y + 0.41, well=False)
+    vdd_y = NTAP_Y + 0.205
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * LOAD_X, vdd_y, sign * LOAD_X, TOP - RAIL / 2, 0.5)
+    rect(cell, "met1", -LOAD_X - 0.25, NTAP_Y - 0.05, LOAD_X + 0.25, NTAP_Y + 0.46)
+
+    # switches, mirrored
+    for sign in (-1, 1):
+        xc = sign * SWITCH_X
+        nmos = centred(cell, "nfet_01v8_lvt", xc, NMOS_Y, NMOS_W, 0.15, 1, bar="bottom")
+        pmos = centred(cell, "pfet_01v8_lvt", xc, PMOS_Y, PMOS_W, 0.35, 2, bar="top", well=False)
+        outer, inner = (nmos.strips[0], nmos.strips[1]) if sign < 0 else (nmos.strips[1], nmos.strips[0])
+        via(cell, inner, NVREF_Y, "met1", "met3")
+        via(cell, outer, NOP_Y, "met1", "met2")
+        for i, x in enumerate(pmos.strips):
+            if i % 2 == 0:
+                via(cell, x, PVREF_Y, "met1", "met3")
+            else:
+                via(cell, x, POP_Y, "met1", "met2")
+        far = sign * OP_X
+        wire(cell, "met2", outer, NOP_Y, far, NOP_Y, 0.3)
+        wire(cell, "met2", pmos.strips[1], POP_Y, far, POP_Y, 0.3)
+        wire(cell, "met2", far, NOP_Y, far, POP_Y, 0.3)
+        via(cell, far, (NOP_Y + PMOS_Y) / 2 + 0.5, "met2", "met4")
+
+        # phi1eb line to the switch bars
+        bar = pmos.bars["top"]
+        bar_y = (bar[1] + bar[3]) / 2
+        wire(cell, "met1", sign * (SWITCH_X + 1.6), bar_y, sign * INV_JOG_X, bar_y, 0.29)
+        via(cell, sign * INV_JOG_X, bar_y, "met1", "met2")
+
+    # inverter on the axis
+    inv_n = centred(cell, "nfet_01v8", 0.0, NMOS_Y, 0.5, 0.15, 2, bar="top")
+    inv_p = centred(cell, "pfet_01v8", 0.0, PMOS_Y, 1.5, 0.15, 2, bar="bottom", well=False)
+    top_bar, bottom_bar = inv_n.bars["top"], inv_p.bars["bottom"]
+    n_bar_y = (top_bar[1] + top_bar[3]) / 2
+    p_bar_y = (bottom_bar[1] + bottom_bar[3]) / 2
+    wire(cell, "met1", -INV_JOG_X, n_bar_y, INV_JOG_X, n_bar_y, 0.29)
+    wire(cell, "met1", -INV_JOG_X, p_bar_y, INV_JOG_X, p_bar_y, 0.29)
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * INV_JOG_X, PHI_Y, sign * INV_JOG_X, p_bar_y, 0.29)
+
+    for x in (inv_n.strips[0], inv_n.strips[2]):
+        rect(cell, "met1", x - 0.13, vss_y, x + 0.13, inv_n.strip_metal[1])
+    for x in (inv_p.strips[0], inv_p.strips[2]):
+        rect(cell, "met1", x - 0.13, inv_p.strip_metal[0], x + 0.13, vdd_y)
+
+    # phi1eb: drains joined on met2 along the axis, bridged over the vdd drops
+    bar_y = PMOS_Y + PMOS_W + 0.365
+    via(cell, 0.0, (inv_n.strip_metal[0] + inv_n.strip_metal[1]) / 2, "met1", "met2", vertical=True)
+    via(cell, 0.0, inv_p.y + 0.5, "met1", "met2", vertical=True)
+    wire(cell, "met2", 0.0, inv_n.y + 0.25, 0.0, bar_y, 0.3)
+    wire(cell, "met2", -INV_JOG_X, bar_y, INV_JOG_X, bar_y, 0.3)
+
+    # vss drops for the resistor dummies
+    for sign in (-1, 1):
+        x = sign * dummy_x()
+        via(cell, x, vss_y, "met1", "met2")
+        wire(cell, "met2", x, vss_y, x, RES_Y + RES_HEAD / 2, 0.3)
+
+
+# --------------------------------------------------------------------------------------------------
+# Load resistors
+# --------------------------------------------------------------------------------------------------
+
+def strip_x(index):
+    return (index - (len(RES_ORDER) + 1) / 2) * RES_PITCH
+
+
+def dummy_x():
+    return -strip_x(0)
+
+
+def draw_loads(cell):
+    count = len(RES_ORDER) + 2
+    units = []
+    for index in range(count):
+        units.append(res_high_po(cell, strip_x(index) - RES_WIDTH / 2, RES_Y, RES_SEGMENT))
+    res_implants(cell, (units[0].box[0], RES_Y, units[-1].box[2], units[0].box[3]))
+
+    def centre(index, side):
+        head = units[index].heads[side]
+        return (head[0] + head[2]) / 2, (head[1] + head[3]) / 2
+
+    # series links at the bottom; array index = pattern position + 1
+    (xa, y), (xb, _) = centre(1, "bottom"), centre(4, "bottom")
+    via(cell, xa, y, "met1", "met2")
+    via(cell, xb, y, "met1", "met2")
+    wire(cell, "met2", xa, y, xb, y, 0.3)
+    (xa, y), (xb, _) = centre(2, "bottom"), centre(3, "bottom")
+    wire(cell, "met1", xa, y, xb, y, 0.5)
+
+    # vdd at positions 1 and 3, dp and dn leave at positions 0 and 2
+    for index in (2, 4):
+        x, y = centre(index, "top")
+        rect(cell, "met1", x - 0.3, y, x + 0.3, TOP - RAIL / 2)
+    for index, sign in ((1, -1), (3, 1)):
+        x, y = centre(index, "top")
+        via(cell, x, y, "met1", "met2")
+        wire(cell, "met2", x, y, sign * OUT_X, y, 0.3)
+
+    # end dummies, both heads on vss
+    for index in (0, count - 1):
+        bottom, top = units[index].heads["bottom"], units[index].heads["top"]
+        rect(cell, "met1", bottom[0], bottom[1], bottom[2], top[3])
+        x, y = centre(index, "bottom")
+        via(cell, x, y, "met1", "met2")
+    return units
+
+
+# --------------------------------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------------------------------
+
+def draw(cell):
+    tap(cell, "p", -EDGE + 0.5, 0.3, EDGE - 0.5, 0.71)
+    rect(cell, "met1", -EDGE, 0.0, EDGE, RAIL)
+    rect(cell, "met1", -EDGE, TOP - RAIL, EDGE, TOP)
+    label(cell, "met1", "vss", -EDGE + 0.1, RAIL / 2)
+    label(cell, "met1", "vdd", -EDGE + 0.1, TOP - RAIL / 2)
+
+    draw_tail(cell)
+    draw_pair(cell)
+    draw_caps(cell)
+    draw_switches(cell)
+    draw_loads(cell)
