@@ -81,6 +81,8 @@ foreach ramp 1 2 3
   if t_out - t_95 gt settle
     let settle = t_out - t_95
   end
+  let each_us = (t_out - t_95) * 1e6 * (t_out gt t_95)
+  echo "settle_us_$ramp = $&each_us"
 end
 
 if failed = 0

@@ -208,3 +208,73 @@ points at 0.1 mV took 12 s of CPU. The same deck without that mode took 0.4 s. T
 smooth, so the sweep was cut to 201 points at 0.4 mV over +/-40 mV. A scratch rerun of one mismatch
 sample at tt_1v80_27c gave the same offset (-2.106 mV) and a gain within 0.001 of the fine sweep,
 in 3.0 s of CPU.
+
+7 Layout
+========
+
+7.1 Implant gaps between neighbours
+-----------------------------------
+
+The first builds of both cells gave KLayout nsdm.1 and psdm.1 errors (0.38 um) between devices
+and their dummies, and between close logic devices of the latch. Each device drew its own
+implant 0.125 um around its diffusion, which leaves a gap of 0.02 to 0.2 um where devices stand
+0.27 to 0.47 um apart. One implant rectangle is now drawn over each row with its dummies.
+
+7.2 Square via pads stretched the wrong way
+-------------------------------------------
+
+KLayout m3.2 and Magic met3.2 were reported at the latch's tail riser, where a via pad meant to
+grow along y grew along x. ``padded`` in ``layout/devices.py`` compared the pad's width and height
+before rounding them to the grid, so a square pad could read as wider than tall. Both are now
+snapped to the grid first. The change moved eight met3 pads of the preamplifier, which still
+passes DRC and LVS.
+
+7.3 Latch-up distance and tap enclosure
+---------------------------------------
+
+Magic reported LU.3 in the latch because the lower pair row and the cross-coupled PMOS were more
+than 15 um from an n-tap when the well was tapped only at the top rail. N-tap columns were added
+down both sides of the well, and then moved 0.1 um inwards for diff/tap.10.
+
+7.4 Wiring asymmetry in the latch
+---------------------------------
+
+The first extracted latch gave 1.09 mV of offset at gp/gn against 0.03 mV on the schematic.
+Averaging every wiring capacitance with its mirror partner brought it back to -0.03 mV, so the
+wiring was the whole cause. The tail risers crossed the lower row's mid_n track but not its mid_p
+track (0.15 fF more on mid_n), and the latch crossing gave clkb 0.09 fF more to latch_p. The
+risers now run past the last track and the crossing is a twisted pair, which brought the
+extracted offset to 0.09 mV at tt_1v80_27c (latch bench on the extracted cell).
+
+7.5 Head resistance of split loads
+----------------------------------
+
+The first preamplifier split each load into four series segments of l = 8 um for an A B B A B A
+A B placement. LVS matched, because netgen adds series lengths, but the extracted channel showed
+a preamplifier gain of 7.12 against 6.87. The res_high_po model adds about 221 ohm of head
+resistance to every instance and lengthens each body by 0.247 um, so four segments came to about
+8.3 kohm against 7.5 kohm. The loads are now two segments of l = 16 um placed A B B A, and the
+schematic writes out the same two segments, which gives the 7.7 kohm that the gain was designed
+for.
+
+7.6 Model bins of narrow fingers
+--------------------------------
+
+With the pair drawn as fingers of 3 um and the tail as fingers of 4 um, the extracted gain fell
+to 6.70. The schematic's 12 um and 8 um devices fall in other width bins of the kit's models, so
+the drawn devices were simulated with other parameter sets. The pair, tail and switches are now
+single fingers of the schematic's widths, and the phi1e inverter, drawn in two halves on the
+axis, is written as two halves in the schematic. The latch's input pair is still one device a
+side in the schematic and 16 fingers of 5.75 um in the layout. Its extracted delays are 0.3 to
+0.4 ns longer at tt_1v80_27c (latch bench), with 42 fF of wiring on the tail and 25 fF on each of
+mid_p and mid_n. How much of that comes from the model bins was not separated.
+
+7.7 Latch offset of the drawn cell
+----------------------------------
+
+The extracted latch's offset at gp/gn has a sigma of 1.14 mV at tt_1v80_27c (``make budget``
+on the drawn core), against 2.12 mV for the schematic, which draws each side of the input pair as
+one device of W=92. A scratch run of 40 samples at tt_1v80_27c gave a Vgs sigma of 1.35 mV for one
+pfet_01v8_lvt of W=92 L=0.7 and 1.16 mV for sixteen fingers of W=5.75 in parallel, so the kit's
+mismatch model accounts for about 15% of the difference. The rest was not separated; the drawn
+latch also carries 25 fF of wiring on each integration node. The sign-off judges the drawn cell.

@@ -84,8 +84,9 @@ The findings of the first review are listed in the table below.
      - Serious
      - Drop set at 125 C (0.5 V or less) with the pair in weak to moderate inversion (gm/Id of 14
        or more at 125 C); tail of W/L 80.
-     - The operating run at vcm 0.8 and 1.2 V. At ff_1v90_125c the drop is 0.49 to 0.51 V and
-       gm/Id 15.6. The crossing at 125 C and 1.7 V is run with the corner work.
+     - The operating run at vcm 0.8 and 1.2 V (``make corners``, ``make crossings``). At
+       ff_1v90_125c the drop is 0.51 to 0.53 V with the loads written as the two drawn segments,
+       gm/Id 15.6, and the pair keeps 637 mV above Vdsat at vcm 1.2 V.
    * - DR9
      - The model delay t0 + tau*ln(Vsw/(A*|v|)) is infinite at v = 0 and negative for large v.
      - Serious

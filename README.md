@@ -7,10 +7,11 @@ by output offset storage: during auto-zero both inputs are tied to the channel's
 `vcm`, and the amplified offset is stored on two MIM capacitors whose far plates sit at the gain
 stage's reference `vref`.
 
-This is the first cut of the channel on transistors. Every block is a hand-written SPICE
-subcircuit on the kit's devices, and every figure below comes from the schematic. The drawn core,
-the real-number model, the test-mode logic and the datasheet are not built yet, and stand in
-`signoff/pending` with the rows that need them.
+Every block is a hand-written SPICE subcircuit on the kit's devices. The preamplifier (with its
+storage capacitors and switches) and the latch are drawn by a klayout.db script, and every channel
+testbench simulates their extracted netlists, with the sampler, gain stage and bias still on the
+schematic. The real-number model, the test-mode logic and the datasheet are not built yet, and
+stand in `signoff/pending` with the rows that need them.
 
 ## 1 Block diagram
 
@@ -31,14 +32,14 @@ The signal path is shown below. The clock and its phases come from the testbench
 
 The cells and their ports are listed in the table below.
 
-| Cell | Ports | Contents |
-|---|---|---|
-| centaz_sampler | vdd vss inp inn vcm phi1 phi2 ap an | four lvt transmission gates with local inverters |
-| centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1 pF cap_mim_m3_1 storage, lvt storage gates |
-| centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair, pfet_01v8_lvt diode loads, MIM band-limiting capacitors |
-| centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM, output inverters, NAND SR latch, drivers |
-| centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch |
-| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk out outb | top level |
+| Cell | Ports | Contents | View in the benches |
+|---|---|---|---|
+| centaz_sampler | vdd vss inp inn vcm phi1 phi2 ap an | four lvt transmission gates with local inverters | schematic |
+| centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1.94 pF cap_mim_m3_1 storage, lvt storage gates | extracted (C) |
+| centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | schematic |
+| centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair W=92 L=0.7), output inverters, NAND SR latch, drivers | extracted (C) |
+| centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | schematic |
+| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk out outb | top level | |
 
 The phases of one 200 ns period are given in the table below. The testbenches drive them through
 200 ohm with 1 ns edges, and the inputs and `vcm` through 1 kohm.
@@ -52,101 +53,215 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 
 ## 2 Results
 
-The results of the sign-off run on 8 cores (`signoff run signoff/centaz.toml -j 8`) are listed in
-the table below. All come from the schematic, with estimated wire loads and junction areas. The
-offset rows hold mismatch samples with fixed seeds (30 samples a corner, 10 for the 3 mV
-decisions).
+The results of one CI run on a clean clone (`.ci/run`, which runs `signoff run` on
+`signoff/centaz.toml` and `signoff/centaz_core.toml` with 8 jobs) are listed in the table below.
+The channel rows simulate the extracted preamplifier and latch (capacitance only) with the
+sampler, gain stage and bias on the schematic, which signoff prints as "on the schematic" because
+part of the netlist is. The offset rows hold mismatch samples with fixed seeds (30 samples a
+corner, 10 for the 3 mV decisions).
+
+| Row | Limit | Result | Where | Run | Source |
+|---|---|---|---|---|---|
+| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | CI | extracted core |
+| function_corners | 0 | 0 | every corner | CI | extracted core |
+| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | CI | extracted core |
+| supply_current | 600 uA | 215.3 uA | tt_1v80_27c | CI | extracted core |
+| residual_offset, mean and 3 sigma | 1.5 mV | 0.574 mV | ss_1v70_m40c (tt 0.505 mV, ff 0.491 mV) | CI | extracted core |
+| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.10 mV | ss_1v70_m40c sample 6 | CI | extracted core |
+| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 67.1 uVrms | ff_1v90_125c at 125 C | CI | extracted core |
+| startup, settling after vdd reaches 95% | 5 us | 0.148 us | ss_1v70_m40c | CI | schematic (bias) |
+| residual_offset_stretch (stretch) | 0.5 mV | 0.574 mV, missed | ss_1v70_m40c | CI | extracted core |
+| offset_before_az (reported), 3 sigma | 1.5 mV | 4.66 mV | tt_1v80_27c | CI | extracted core |
+| model_noise_recovery, model_delay_agreement | 20% | not built | pending | | |
+| testmode_bench, testmode_reset, testmode_route, testmode slack | | not built | pending | | |
+
+The rows of the drawn core alone (`signoff/centaz_core.toml`, same CI run) are listed in the
+table below. Both cells pass the kit's KLayout deck and Magic's full rules with no error, and
+match their schematics in LVS. The planted fault `storage_via3_missing` fails LVS as it must.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | schematic |
-| function_corners | 0 | 0 | every corner | schematic |
-| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | schematic |
-| supply_current | 600 uA | 212.4 uA | tt_1v80_27c | schematic |
-| residual_offset, mean and 3 sigma | 1.5 mV | -1.06 mV | ss_1v70_m40c (tt -0.97 mV, ff -0.93 mV) | schematic |
-| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.10 mV | tt_1v80_27c sample 3 | schematic |
-| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 103.0 uVrms | ff_1v90_125c at 125 C | schematic |
-| startup, settling after vdd reaches 95% | 5 us | 0 us | every corner | schematic |
-| residual_offset_stretch (stretch) | 0.5 mV | -1.06 mV, missed | ss_1v70_m40c | schematic |
-| offset_before_az (reported), 3 sigma | 1.5 mV | 5.18 mV | tt_1v80_27c | schematic |
-| model_noise_recovery, model_delay_agreement | 20% | not built | pending | none |
-| testmode_bench, testmode_reset, testmode_route, testmode slack | | not built | pending | none |
+| preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.68 | ss_1v70_m40c (tt 7.13, ff 7.44) | extracted preamplifier |
+| latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch |
 
-The decide bench also prints the slowest decision delay, from clk rising to out crossing (1.26 ns at
-tt_1v80_27c, 1.73 ns at ss_1v70_m40c, 1.10 ns at ff_1v90_125c) and the mean supply current at each
-corner (151 uA at ss_1v70_m40c, 315 uA at ff_1v90_125c).
+The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
+same CI run: 2.04 ns at tt_1v80_27c, 2.76 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
+mean supply current is 153 uA at ss_1v70_m40c and 319 uA at ff_1v90_125c (`make decide` at those
+corners, extracted core).
+
+## 3 Offset budget
+
+The residual offset is split by block in `make budget`, which runs the latch bench and the offset
+bench with 30 samples at tt_1v80_27c and ss_1v70_m40c and prints the table below through
+`benches/budget.py`. Each term is 3 sigma at the channel's input. The gain stage's offset (at
+op/on) is divided by the gain from the input to the storage nodes, A1k, which the offset bench
+measures from two extra cycles at +/-5 mV. The latch's offset (at gp/gn, by decision search with
+the gain stage as its source) is divided by A1k times the gain stage's gain A2. The injection is
+the step of op - on while the storage switches open, divided by A1k. The rest is what the three
+terms leave of the channel's own spread (root of the difference of squares). It holds the
+search's 0.1 mV bracket, about 0.09 mV at 3 sigma, and whatever the block runs do not see. With
+30 samples each sigma is known only to about 13%, so the rest is a rough figure.
+
+The budget of the extracted core (sampler, gain stage and bias on the schematic) is listed in the
+table below. All figures are in mV except the gains.
+
+| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 5.82 | 3.69 | 0.298 | 0.211 | 0.071 | 0.372 | 0.296 | 0.475 | 0.505 |
+| ss_1v70_m40c | 5.60 | 3.50 | 0.319 | 0.236 | 0.073 | 0.404 | 0.369 | 0.547 | 0.574 |
+
+The same budget on the schematic, before the core was drawn, is listed in the table below. The
+drawn latch's offset is smaller (sigma 1.14 mV at gp/gn at tt_1v80_27c, against 2.12 mV on the
+schematic), as the design notes explain.
+
+| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 5.61 | 3.69 | 0.309 | 0.308 | 0.064 | 0.441 | 0.228 | 0.497 | 0.541 |
+| ss_1v70_m40c | 5.38 | 3.50 | 0.332 | 0.343 | 0.070 | 0.483 | 0.290 | 0.563 | 0.602 |
+
+The first cut read 1.06 mV at ss_1v70_m40c. The gain stage and latch terms were cut by four times
+the area in the gain stage's pair and loads and in the latch's input pair and cross-coupled NMOS,
+and the storage capacitors were doubled to 1.94 pF so that the larger gain pair does not take
+the storage fraction k below 0.8 (design notes 5.3).
+
+## 4 Crossings
+
+`make crossings` runs the switches, preamp, latch and startup benches once and the operating run
+(schematic) at the five crossings of the specification's ranges in `crossings/centaz_crossings.toml`,
+then the decide and offset benches with 10 samples. The crossings are: ff at 1.7 V and 125 C with
+resistors and capacitors high (ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low
+(ss_1v70_m40c_rclo), ss at 1.7 V and 125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The
+results of one run of `make crossings` on the extracted core are listed in the table below, with
+the residual offset of an earlier run on the schematic beside them.
+
+| Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
+|---|---|---|---|---|---|
+| residual offset, mean and 3 sigma of 10 samples, extracted core | 0.559 mV | 0.676 mV | 0.628 mV | 0.670 mV | 0.560 mV |
+| residual offset, the same on the schematic | 0.435 mV | 0.535 mV | 0.492 mV | 0.530 mV | 0.458 mV |
+| wrong decisions, nominal and 10 samples | 0 | 0 | 0 | 0 | 0 |
+| supply current | 224 uA | 213 uA | 254 uA | 176 uA | 262 uA |
+| slowest decision delay | 2.08 ns | 2.68 ns | 2.68 ns | 2.48 ns | 2.50 ns |
+| preamplifier gain (extracted) | 7.33 | 6.69 | 7.09 | 6.75 | 7.28 |
+| latch delay at 1 mV (extracted) | 2.55 ns | 3.27 ns | 3.37 ns | 3.11 ns | 3.11 ns |
+| startup settling | 0.093 us | 0.137 us | 0.129 us | 0.112 us | 0.127 us |
+| worst switch resistance | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 362 ohm |
+| smallest Vds - Vdsat (operating run) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
+| vref | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
+
+Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
+The smallest is the gain stage's tail at sf_1v70_m40c.
+
+## 5 Own runs
 
 The own runs (`make corners`) are not rows. Their results at the three corners, from one run of
 `make corners` on the schematic at vcm 0.8 V unless stated, are listed in the table below.
 
 | Figure | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
 |---|---|---|---|
-| vref | 0.930 V | 0.933 V | 0.959 V |
-| gp/gn common mode | 0.755 V | 0.616 V | 0.865 V |
-| preamp load drop, vcm 0.8 / 1.2 V | 0.36 / 0.38 V | 0.28 / 0.30 V | 0.49 / 0.51 V |
+| vref | 0.924 V | 0.929 V | 0.948 V |
+| gp/gn common mode | 0.741 V | 0.608 V | 0.841 V |
+| preamp load drop, vcm 0.8 / 1.2 V | 0.38 / 0.39 V | 0.29 / 0.31 V | 0.51 / 0.53 V |
 | preamp pair gm/Id | 20.1 | 24.1 | 15.6 |
-| preamp tail, Vds - Vdsat | 133 mV | 119 mV | 132 mV |
-| gain stage tail, Vds - Vdsat | 91 mV | 99 mV | 87 mV |
-| switch resistance, worst over 0.8 to 1.2 V | 328 ohm | 759 ohm | 248 ohm |
+| preamp tail, Vds - Vdsat | 133 mV | 119 mV | 131 mV |
+| gain stage pair, Vds - Vdsat | 410 mV | 338 mV | 405 mV |
+| gain stage tail, Vds - Vdsat | 106 mV | 113 mV | 102 mV |
+| switch resistance, worst over 0.8 to 1.2 V | 328 ohm | 763 ohm | 248 ohm |
 
-## 3 Use
+`make startup-samples` runs the startup bench with 5 mismatch samples at each corner. Every sample
+started. The slowest, 3.6 us, is one sample at ss_1v70_m40c on the 1 ms ramp. There the core is
+running long before vdd reaches 95%, and its current follows the still rising vdd until it comes
+within 2% of its final value. On the 100 ns step the samples settle within 0.08 us at
+tt_1v80_27c, 0.15 us at ss_1v70_m40c and 0.06 us at ff_1v90_125c.
+
+## 6 Latch timing
+
+The latch bench drives the latch from the gain stage and prints its delay from clk to `out` at
+four input levels. The results on the extracted latch, from the CI run of
+`signoff/centaz_core.toml`, are listed in the table below.
+
+| Input at gp - gn | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
+|---|---|---|---|
+| 1 mV | 2.48 ns | 3.40 ns | 2.14 ns |
+| 3 mV | 2.33 ns | 3.18 ns | 2.00 ns |
+| 10 mV | 2.18 ns | 3.00 ns | 1.85 ns |
+| 100 mV | 1.86 ns | 2.49 ns | 1.61 ns |
+
+## 7 Layout
+
+`layout/centaz_core.py` draws the two cells with klayout.db into `build/gds/` (`make layout`), on
+the primitives of `layout/devices.py`. `make plots` writes the views in `doc/plots/`. The cells
+are listed in the table below, with the areas that LVS reports.
+
+| Cell | Size | Matching |
+|---|---|---|
+| centaz_preamp | 69.0 x 106.5 um (7349 um2) | ABBA pair row of 12 um fingers with a shorted dummy at each end; loads as two 16 um segments a side placed A B B A with shorted dummy strips; storage capacitors mirrored side by side with op/on on the met4 top plates and only the dp/dn met3 plates under them; storage switches, phi1e inverter and phi1e/phi1eb wires mirrored about the axis (op and on each see 0.222 fF to phi1e and 0.806 fF to phi1eb in `signoff extract signoff/centaz_core.toml centaz_preamp`) |
+| centaz_latch | 21.2 x 34.8 um (739 um2) | halves mirrored about the axis with clk, clkb and the tail on it; input pair in two rows of 16 fingers of 5.75 um, A B B A B A A B over B A A B A B B A, with a dummy at each end of each row; cross-coupled drains crossed as a twisted pair |
+
+## 8 Use
 
 A fresh clone needs two commands. The first runs the main job, the decide testbench of the whole
 channel at the typical corner, and the second passes the tests of the project's own measurement
 code.
 
 ```
-make decide
+make layout decide
 make test
 ```
 
 `make BENCH CORNER=ss_1v70_m40c SAMPLES=10` runs any testbench at another corner or with mismatch
-samples, `make corners` runs the operating-point and switch runs at the three corners, and
-`make signoff` runs the whole sign-off. Runs go to `build/`.
+samples. `make corners`, `make crossings`, `make budget` and `make startup-samples` run the tables
+above, and `make signoff` runs the whole sign-off of the channel. Runs go to `build/`. The channel
+benches need the drawn core, so `make layout` comes first.
 
-## 4 Tools
+## 9 Tools
 
 The project needs the tools listed in the table below. They are found on PATH, and the kit under
 `$PDK_ROOT`.
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: runs every testbench at every corner and judges each row |
+| signoff | the project's sign-off: DRC, LVS and extraction of the drawn core, every testbench at every corner, each row judged |
 | ngspice 45 | every simulation |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, run by signoff |
+| Python with the klayout module (`$PYTHON_EXE`) | the layout script and its plots |
 | sky130A PDK (sky130_fd_pr, sky130_fd_sc_hd) | devices and the standard-cell load on out |
-| Python 3 with pytest | the noise post script and the tests |
+| Python 3 with pytest | the noise post script, the budget script and the tests |
 | GNU make | the targets above |
 
-Only SIGNOFF PASS on the last line of `signoff run` is signed off. The channel now ends with
-SIGNOFF OPEN, because the rows in `signoff/pending` are not met yet.
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. The drawn core ends with
+SIGNOFF PASS. The channel ends with SIGNOFF OPEN, because the rows in `signoff/pending` are not
+met yet.
 
-## 5 Run time
+## 10 Run time
 
-The CPU time of one run of each testbench, one ngspice thread, measured with `signoff sim` and
-`-j 1` so that the command's own start-up is included, is listed in the table below. The offset
-and preamp figures are half of a run of two samples.
+The CPU time of one run of each testbench at tt_1v80_27c on nominal devices, one ngspice thread,
+measured with `signoff sim` and `-j 1` on the extracted core so that the command's own start-up
+and the extraction are included, is listed in the table below.
 
-| Testbench | Corner | CPU of one run | Runs in a sign-off |
-|---|---|---|---|
-| decide | tt_1v80_27c | 6.5 s | 33 |
-| offset | tt_1v80_27c, one mismatch sample | 4.8 s | 90 |
-| preamp | tt_1v80_27c, one mismatch sample | 3.7 s | 30 |
-| noise | ff_1v90_125c at 125 C | 2.1 s | 3 |
-| startup | ss_1v70_m40c | 3.5 s | 3, and 3 with the planted fault |
-| operating, switches (own runs) | tt_1v80_27c | 1.5 s each | none |
+| Testbench | CPU of one run | Runs in a sign-off |
+|---|---|---|
+| decide | 12.8 s | 33 |
+| offset | 8.0 s | 90 |
+| preamp | 5.4 s | 30, and 3 on the drawn core |
+| latch | 12.9 s | 3 on the drawn core |
+| noise | 3.8 s | 3 |
+| startup | 4.0 s | 3, and 3 with the planted fault |
 
-The whole `signoff run signoff/centaz.toml -j 8` took 1 min 36 s of wall time and 11 min 51 s of
-CPU time (user and system) on 8 cores, the planted fault included. On the 2 cores of CI the same
-CPU time gives about 6 minutes, well inside the 100-minute budget.
+One CI run on a clean clone with 8 cores (both configurations, the layout build and the tests)
+took 2 min 44 s of wall time and 18 min 53 s of CPU time (user and system). On the 2 cores of CI
+that CPU time gives about 10 minutes, inside the 100-minute budget.
 
-## 6 Files
+## 11 Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a cell |
-| `benches/` | ngspice testbenches, and the noise post script |
-| `signoff/` | sign-off configuration, the locked limits, and the open items |
+| `benches/` | ngspice testbenches, the noise post script and the budget script |
+| `layout/` | the layout script of the drawn core, its device primitives and its plot script |
+| `signoff/` | sign-off configurations, the locked limits, and the open items |
+| `crossings/` | configuration of the crossings, run by `make crossings` and not by CI |
 | `tests/` | tests of the noise post script, and the planted faults |
 | `doc/design_review.rst` | review findings with their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
+| `doc/plots/` | views of the drawn cells |
 | `.ci/run` | continuous integration |
