@@ -86,8 +86,8 @@ match their schematics in LVS. The planted fault `storage_via3_missing` fails LV
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
 same CI run: 2.04 ns at tt_1v80_27c, 2.76 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
-mean supply current is 153 uA at ss_1v70_m40c and 319 uA at ff_1v90_125c (`make decide` at those
-corners, extracted core).
+mean supply current is 153 uA at ss_1v70_m40c and 319 uA at ff_1v90_125c (one `signoff sim` run
+of the decide bench at the three corners, extracted core).
 
 ## 3 Offset budget
 
