@@ -3,6 +3,8 @@
 * operating.sp  Quiescent levels and saturation margins of the channel
 * ==================================================================================================
 
+* Device parameters are read by instance name, which only the schematic keeps: run with --schematic.
+
 .include ../spice/centaz_channel.spice
 .param vdd=1.8
 
