@@ -247,9 +247,16 @@ and the extraction are included, is listed in the table below.
 | noise | 3.8 s | 3 |
 | startup | 4.0 s | 3, and 3 with the planted fault |
 
-One CI run on a clean clone with 8 cores (both configurations, the layout build and the tests)
-took 2 min 44 s of wall time and 18 min 53 s of CPU time (user and system). On the 2 cores of CI
-that CPU time gives about 10 minutes, inside the 100-minute budget.
+The times of one CI run on a clean clone with 8 cores are listed in the table below (CPU is user
+and system).
+
+| Step | Wall | CPU |
+|---|---|---|
+| `signoff run signoff/centaz.toml`, the planted start-up fault included | 2 min 30 s | 18 min 43 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 15 s | 55 s |
+| whole `.ci/run` (layout build, both configurations and the tests) | 2 min 53 s | 19 min 44 s |
+
+On the 2 cores of CI that CPU time gives about 10 minutes, inside the 100-minute budget.
 
 ## 11 Files
 
