@@ -95,7 +95,8 @@ echo "noise state end"
 * Latch integration node
 * --------------------------------------------------------------------------------------------------
 
-* At 10 GHz the node's admittance is its capacitance, far above the reset device's conductance.
+* The imaginary part of the node's admittance is its capacitance. The reset device adds only a
+* real part, and 1 GHz and 10 GHz agree within 1%.
 alter vpos acmag = 0
 alter vneg acmag = 0
 alter iprobe acmag = 1

@@ -209,6 +209,14 @@ smooth, so the sweep was cut to 201 points at 0.4 mV over +/-40 mV. A scratch re
 sample at tt_1v80_27c gave the same offset (-2.106 mV) and a gain within 0.001 of the fine sweep,
 in 3.0 s of CPU.
 
+6.6 Variable names run into text in echo
+----------------------------------------
+
+The startup deck's first per-ramp figures were written as ``echo "settle_ramp$ramp""_us = ..."``
+and printed ``settle_ramp1""_us``, which no figure reader takes. ngspice does not join two quoted
+strings, and ``$ramp_us`` would name another variable. The variable now ends the name
+(``settle_us_$ramp``).
+
 7 Layout
 ========
 
@@ -227,7 +235,8 @@ KLayout m3.2 and Magic met3.2 were reported at the latch's tail riser, where a v
 grow along y grew along x. ``padded`` in ``layout/devices.py`` compared the pad's width and height
 before rounding them to the grid, so a square pad could read as wider than tall. Both are now
 snapped to the grid first. The change moved eight met3 pads of the preamplifier, which still
-passes DRC and LVS.
+passes DRC and LVS, and the latch's own via stacks, drawn to avoid the fault, gave way to the
+shared ``via`` with the same merged geometry.
 
 7.3 Latch-up distance and tap enclosure
 ---------------------------------------

@@ -184,8 +184,10 @@ are from the schematic unless the run names the extracted core.
      - An offset budget by block (``make budget``), then four times the area in the gain stage
        and the latch's pair and cross-coupled NMOS, and Cs doubled to 1.94 pF to keep the
        storage fraction k near 0.8.
-     - The offset bench at the three corners with 30 samples (0.54 to 0.60 mV) and at the five
-       crossings with 10 samples (0.46 to 0.54 mV), ``make budget`` and ``make crossings``.
+     - The offset bench at the three corners with 30 samples (0.53 to 0.60 mV on the schematic,
+       0.49 to 0.57 mV on the extracted core) and at the five crossings with 10 samples (0.44 to
+       0.54 mV on the schematic, 0.56 to 0.68 mV on the extracted core), ``make budget`` and
+       ``make crossings``.
    * - FC3
      - The storage nodes op/on were on the MIM bottom plates, open to coupling from every wire
        beneath them.
@@ -210,7 +212,8 @@ are from the schematic unless the run names the extracted core.
      - Minor
      - The noise bench measures the integration node's capacitance (mid_p) from the latch's own
        netlist by its admittance at 10 GHz, on the extracted latch once drawn.
-     - The noise bench (``latch_cint_ff``: 35.5 fF at tt_1v80_27c on the schematic).
+     - The noise bench (``latch_cint_ff`` at tt_1v80_27c: 35.5 fF on the schematic, 45.6 fF on
+       the extracted latch).
    * - FC7
      - A larger gain pair for FC2 could lose its 50 mV of headroom at the crossings.
      - Minor

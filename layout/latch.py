@@ -3,7 +3,7 @@
 # ==================================================================================================
 
 from devices import (CONTACT, GATE_CONTACT, LI_END, NPC_AROUND, POLY_AROUND, SD_WIDTH,
-                     cuts, label, mos, path, rect, snap, tap, via, wire)
+                     label, mos, path, rect, snap, tap, via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, the cell's axis at x = 0, y falls from the top rail)
@@ -72,17 +72,8 @@ def gate_bar(cell, device, fingers, side):
 
 
 def riser(cell, x, y, bottom="met2"):
-    """Via stack up to met3 with pads stretched along y only.
-
-    devices.via compares pad sides as floats, so a square pad can still grow along x with
-    vertical set; these pads are drawn here to keep met3 risers to their own width.
-    """
-    if bottom == "met1":
-        cuts(cell, "via1", (x - 0.075, y - 0.075, x + 0.075, y + 0.075), 0.15, 0.17)
-        rect(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    cuts(cell, "via2", (x - 0.1, y - 0.1, x + 0.1, y + 0.1), 0.2, 0.2)
-    rect(cell, "met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect(cell, "met3", x - 0.185, y - 0.33, x + 0.185, y + 0.33)
+    """Via stack up to met3, its pads stretched along y to keep each riser to its own width."""
+    via(cell, x, y, bottom, "met3", vertical=True)
 
 
 def strip_to(cell, device, index, y):

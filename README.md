@@ -110,7 +110,8 @@ table below. All figures are in mV except the gains.
 | tt_1v80_27c | 5.82 | 3.69 | 0.298 | 0.211 | 0.071 | 0.372 | 0.296 | 0.475 | 0.505 |
 | ss_1v70_m40c | 5.60 | 3.50 | 0.319 | 0.236 | 0.073 | 0.404 | 0.369 | 0.547 | 0.574 |
 
-The same budget on the schematic, before the core was drawn, is listed in the table below. The
+The same budget on the schematic, before the core was drawn and while each load was still one
+32 um device, is listed in the table below. The
 drawn latch's offset is smaller (sigma 1.14 mV at gp/gn at tt_1v80_27c, against 2.12 mV on the
 schematic), as the design notes explain.
 
@@ -131,8 +132,10 @@ the storage fraction k below 0.8 (design notes 5.3).
 then the decide and offset benches with 10 samples. The crossings are: ff at 1.7 V and 125 C with
 resistors and capacitors high (ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low
 (ss_1v70_m40c_rclo), ss at 1.7 V and 125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The
-results of one run of `make crossings` on the extracted core are listed in the table below, with
-the residual offset of an earlier run on the schematic beside them.
+results of one run of `make crossings` are listed in the table below. The decide, offset,
+preamp and latch rows simulate the extracted preamplifier and latch. The switches, startup and
+operating rows are on the schematic, and the second row is an earlier run of the whole channel
+on the schematic, made before the loads were written as their two drawn segments.
 
 | Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
 |---|---|---|---|---|---|
@@ -143,10 +146,10 @@ the residual offset of an earlier run on the schematic beside them.
 | slowest decision delay | 2.08 ns | 2.68 ns | 2.68 ns | 2.48 ns | 2.50 ns |
 | preamplifier gain (extracted) | 7.33 | 6.69 | 7.09 | 6.75 | 7.28 |
 | latch delay at 1 mV (extracted) | 2.55 ns | 3.27 ns | 3.37 ns | 3.11 ns | 3.11 ns |
-| startup settling | 0.093 us | 0.137 us | 0.129 us | 0.112 us | 0.127 us |
-| worst switch resistance | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 362 ohm |
-| smallest Vds - Vdsat (operating run) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
-| vref | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
+| startup settling (schematic) | 0.093 us | 0.137 us | 0.129 us | 0.112 us | 0.127 us |
+| worst switch resistance (schematic) | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 362 ohm |
+| smallest Vds - Vdsat (operating run, schematic) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
+| vref (schematic) | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
 
 Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
 The smallest is the gain stage's tail at sf_1v70_m40c.
