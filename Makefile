@@ -10,11 +10,11 @@ PYTHON  ?= $(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-BENCHES   = decide offset preamp latch noise startup
+BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all $(BENCHES) $(OWN_RUNS) corners budget crossings startup-samples layout plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout plots test signoff clean
 
 all: decide
 
@@ -24,6 +24,9 @@ all: decide
 
 $(BENCHES) switches:
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS) --out build/sim/$@
+
+cosim: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out build/sim/$@
 
 # Own runs at the three corners of the specification. The operating run reads device
 # parameters by instance name, which only the schematic keeps.
@@ -49,6 +52,27 @@ crossings:
 startup-samples:
 	signoff sim $(CONFIG) startup --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c --samples 5 -j $(JOBS) --out build/sim/startup_samples
 
+# Runs behind the datasheet's tables and curves, at the three corners
+CORNERS = tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c
+
+datasheet-runs:
+	signoff sim $(CONFIG) decide latch model --corner $(CORNERS) -j $(JOBS) --out build/sim/datasheet
+	signoff sim $(CONFIG) noise --corner $(CORNERS) --at temp=125 -j $(JOBS) --out build/sim/datasheet_noise
+	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/sim/datasheet_offset
+	signoff sim $(CONFIG) preamp --corner tt_1v80_27c --samples 30 -j $(JOBS) --out build/sim/datasheet_preamp
+
+# --------------------------------------------------------------------------------------------------
+# Test-mode logic for the cosim bench
+# --------------------------------------------------------------------------------------------------
+
+COSIM_VVP = build/rtl/centaz_testmode_cosim.vvp
+
+rtl: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/cosim/centaz_testmode_cosim.sv rtl/centaz_testmode.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # --------------------------------------------------------------------------------------------------
 # Layout
 # --------------------------------------------------------------------------------------------------
@@ -56,8 +80,11 @@ startup-samples:
 layout:
 	$(LAYOUT_PYTHON) layout/centaz_core.py build/gds
 
-plots: layout
+# Curves of the datasheet from the runs above, with matplotlib in the project's own environment
+plots: layout $(VENV)/bin/python
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc/plots
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/curves.py build/sim doc/plots
 
 # --------------------------------------------------------------------------------------------------
 # Tests and sign-off
@@ -71,7 +98,7 @@ $(VENV)/bin/python:
 test: $(VENV)/bin/python
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: rtl
 	signoff run $(CONFIG) -j $(JOBS)
 
 clean:

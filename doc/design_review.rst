@@ -220,3 +220,54 @@ are from the schematic unless the run names the extracted core.
      - The gain pair at L=2 with the vref replica at the same length and current density.
      - The operating run at the three corners and five crossings: every margin is 79 mV or more
        (gain stage tail at sf_1v70_m40c).
+
+4 Review of the model and test mode
+===================================
+
+The plan for the drawn core, the model, the test-mode logic and the datasheet was read against
+the specification once more before that work began. Its findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NI1
+     - A band-limiting capacitor of the gain stage typed ten times too large slows the gain
+       stage, but the channel still settles in its window, so the delay at 1 mV moves by less
+       than 2% and no row fails. A model fault that the model cannot see catches nothing.
+     - Serious
+     - The circuit fault changes a parameter that the model takes from the block runs and
+       fails a short row. The preamplifier's loads at a tenth of their length were tried first
+       and brought the noise at 125 C only to 200 uV, under the limit. The fault kept is the
+       bias resistor at a tenth of its length, which moves the model's noise to about 0.2 V.
+     - The fault ``bias_resistor_length`` in ``signoff/centaz.toml`` (fails noise_125c), run
+       with ``signoff sim`` on a patched copy before it was entered.
+   * - NI2
+     - A co-simulated search on transistors costs 33 to 39 CPU-minutes a corner at 300 or more
+       code steps.
+     - Serious
+     - Start code, step sizes and count window are parameters of the logic. The transistor
+       run counts 4 cycles a step from about 20 steps below the trip and judges the trip
+       code, ``done`` and the flags, never the noise.
+     - The cosim bench at the three corners (run time in the datasheet).
+   * - NI3
+     - A layout fault runs in a copy of the project, so a patch to the layout script changes
+       nothing unless the entry rebuilds the layout. A slip that keeps the wiring connected
+       passes DRC and LVS.
+     - Moderate
+     - A connectivity slip, one storage capacitor's top-plate via3 left out, with
+       ``build = "make layout"`` and ``fails = "lvs"``. The layout script writes by relative
+       paths.
+     - The fault ``storage_via3_missing`` in ``signoff/centaz_core.toml``.
+   * - NI4
+     - Icarus's ``$dist_normal(seed, 0, 1)`` returns an integer, so a model noise of
+       sigma * N(0,1) takes a few values and the recovered sigma is wrong.
+     - Moderate
+     - The model draws in millionths, ``$dist_normal(seed, 0, 1000000) / 1.0e6``.
+     - ``tests/test_model.py``: over 100,000 draws P(N > 0.5) and P(\|N\| < 0.1) lie within
+       0.5% and 0.3% of 30.9% and 8.0%, and an integer draw of the same count is rejected.

@@ -56,6 +56,7 @@ module centaz_testmode #(
     typedef enum logic [1:0] {IDLE, SEARCH_50, SEARCH_84, FINISHED} state_t;
 
     state_t state;
+    logic   start_held;
     logic   fine;
     logic   has_below;
     count_t cycle;
@@ -91,6 +92,7 @@ module centaz_testmode #(
     always_ff @(posedge phi1 or negedge rst_n) begin
         if (!rst_n) begin
             state          <= IDLE;
+            start_held     <= 1'b0;
             code           <= START;
             fine           <= 1'b0;
             has_below      <= 1'b0;
@@ -107,11 +109,14 @@ module centaz_testmode #(
             below_84_count <= '0;
             above_84_count <= '0;
         end else begin
+            start_held <= start;
+
             case (state)
 
-                // start of a search
+                // A search starts on a rising start, so a start held high does not repeat it and
+                // the finished results stay readable.
                 IDLE, FINISHED: begin
-                    if (start) begin
+                    if (start && !start_held) begin
                         state          <= SEARCH_50;
                         code           <= START;
                         fine           <= (COARSE_STEP == FINE_STEP);

@@ -1,0 +1,545 @@
+// =================================================================================================
+// centaz_testmode_tb.sv  Self-checking bench of the test-mode search
+// =================================================================================================
+
+`timescale 1ns / 1ps
+
+module centaz_testmode_tb;
+
+    // ---------------------------------------------------------------------------------------------
+    // Constants
+    // ---------------------------------------------------------------------------------------------
+
+    localparam int  CODE_BITS       = 12;
+    localparam int  WINDOW          = 1024;
+    localparam int  START_CODE      = -2048;
+    localparam int  TOP_CODE        = 2047;
+    localparam int  THRESHOLD_50    = WINDOW / 2;
+    localparam int  THRESHOLD_84    = (WINDOW * 1723 + 1024) / 2048;
+    localparam real POINT_84        = 0.8413;
+    localparam real STEPS_PER_SIGMA = 16.0;
+
+    localparam real PHI1_HIGH_NS    = 90.0;
+    localparam real CLK_RISE_NS     = 175.0;
+    localparam real CLK_HIGH_NS     = 23.0;
+    localparam real PERIOD_NS       = 200.0;
+
+    localparam real T0_NS           = 2.2;
+    localparam real TAU_NS          = 0.13;
+    localparam real GAIN            = 20.0;
+    localparam real VSW_V           = 1.8;
+    localparam real VFLOOR_V        = 1.0e-9;
+    localparam real WINDOW_NS       = 22.0;
+
+    // The interpolated 50% point spreads by 1.25/sqrt(WINDOW) = 0.04 sigma from the binomial
+    // counts, the 84% point by 0.05 sigma. The offset bound is thus nearly eight spreads, and the
+    // bound on sigma, whose spread is 0.06 sigma, about three.
+    localparam real OFFSET_BOUND    = 0.3;
+    localparam real SIGMA_BOUND     = 0.2;
+
+    // The longest case, the whole range in coarse steps, takes 257 windows. The bench limit lies
+    // above the sum of every case's watchdog, so it only trips on a fault of the bench itself.
+    localparam int  WATCHDOG        = 300 * WINDOW;
+    localparam int  BENCH_LIMIT     = 16 * WATCHDOG;
+
+    // ---------------------------------------------------------------------------------------------
+    // Cases of the channel model
+    // ---------------------------------------------------------------------------------------------
+
+    typedef enum int {CROSSING, ON_CODE, BELOW_RANGE, ABOVE_RANGE} outcome_t;
+
+    localparam int  MODELS      = 10;
+    localparam int  RESET_CASE  = 9;
+
+    // The on-code case puts the zero input on this code, with a source step of 100 uV / 16.
+    localparam int  ZERO_CODE   = -1200;
+    localparam real ZERO_LSB_V  = 100.0e-6 / STEPS_PER_SIGMA;
+
+    function automatic string case_name(input int index);
+        case (index)
+            0:       return "positive offset, sigma 50 uV";
+            1:       return "negative offset, sigma 50 uV";
+            2:       return "negative offset, sigma 100 uV";
+            3:       return "positive offset, sigma 100 uV";
+            4:       return "positive offset, sigma 250 uV";
+            5:       return "negative offset, sigma 250 uV";
+            6:       return "offset on a code, sigma 0";
+            7:       return "offset below the range";
+            8:       return "offset above the range";
+            default: return "reset in mid-sweep";
+        endcase
+    endfunction
+
+    function automatic real case_offset(input int index);
+        case (index)
+            0:       return  0.80e-3;
+            1:       return -1.23e-3;
+            2:       return -2.47e-3;
+            3:       return  3.11e-3;
+            4:       return 11.90e-3;
+            5:       return -7.30e-3;
+            6:       return -(ZERO_CODE * ZERO_LSB_V);
+            7:       return 20.00e-3;
+            8:       return -20.00e-3;
+            default: return -0.42e-3;
+        endcase
+    endfunction
+
+    function automatic real case_sigma(input int index);
+        case (index)
+            0, 1:    return  50.0e-6;
+            4, 5:    return 250.0e-6;
+            6:       return   0.0;
+            default: return 100.0e-6;
+        endcase
+    endfunction
+
+    function automatic real case_lsb(input int index);
+        return (index == 6) ? ZERO_LSB_V : case_sigma(index) / STEPS_PER_SIGMA;
+    endfunction
+
+    function automatic outcome_t case_outcome(input int index);
+        case (index)
+            6:       return ON_CODE;
+            7:       return BELOW_RANGE;
+            8:       return ABOVE_RANGE;
+            default: return CROSSING;
+        endcase
+    endfunction
+
+    // ---------------------------------------------------------------------------------------------
+    // Phases of one period
+    // ---------------------------------------------------------------------------------------------
+
+    logic phi1 = 1'b0;
+    logic clk  = 1'b0;
+
+    always begin
+        phi1 = 1'b1;
+        #(PHI1_HIGH_NS) phi1 = 1'b0;
+        #(CLK_RISE_NS - PHI1_HIGH_NS) clk = 1'b1;
+        #(CLK_HIGH_NS) clk = 1'b0;
+        #(PERIOD_NS - CLK_RISE_NS - CLK_HIGH_NS);
+    end
+
+    // ---------------------------------------------------------------------------------------------
+    // Source, models and logic
+    // ---------------------------------------------------------------------------------------------
+
+    logic                        rst_n       = 1'b0;
+    logic                        start       = 1'b0;
+    logic [3:0]                  addr        = 4'd0;
+    logic                        stuck       = 1'b0;
+    logic                        stuck_level = 1'b0;
+    int                          selected    = 0;
+    real                         lsb_v       = 1.0e-6;
+    real                         inn         = 0.0;
+    real                         inp;
+    logic [MODELS-1:0]           decision;
+    logic                        out;
+    logic signed [CODE_BITS-1:0] code;
+    logic                        busy, done, range_flag, start_flag;
+    logic [15:0]                 rdata;
+
+    assign inp = code * lsb_v;
+    assign out = stuck ? stuck_level : decision[selected];
+
+    // Only the selected model sees clk, which keeps the others from drawing noise every period.
+    for (genvar i = 0; i < MODELS; i++) begin : channel
+        logic model_clk;
+        assign model_clk = clk && (selected == i);
+
+        centaz_channel_model #(
+            .OFFSET_V  (case_offset(i)),
+            .SIGMA_V   (case_sigma(i)),
+            .GAIN      (GAIN),
+            .T0_NS     (T0_NS),
+            .TAU_NS    (TAU_NS),
+            .VSW_V     (VSW_V),
+            .VFLOOR_V  (VFLOOR_V),
+            .WINDOW_NS (WINDOW_NS),
+            .SEED      (1001 + 17 * i)
+        ) model (
+            .inp (inp), .inn (inn), .clk (model_clk), .out (decision[i]), .outb ()
+        );
+    end
+
+    centaz_testmode dut (
+        .phi1       (phi1),
+        .rst_n      (rst_n),
+        .start      (start),
+        .out        (out),
+        .addr       (addr),
+        .code       (code),
+        .busy       (busy),
+        .done       (done),
+        .range_flag (range_flag),
+        .start_flag (start_flag),
+        .rdata      (rdata)
+    );
+
+    // ---------------------------------------------------------------------------------------------
+    // Checks and register reads
+    // ---------------------------------------------------------------------------------------------
+
+    int          failures = 0;
+    string       current  = "start-up";
+    logic [15:0] registers [0:15];
+
+    task automatic expect_true(input bit condition, input string what);
+        if (!condition) begin
+            failures++;
+            $display("FAIL %s: %s", current, what);
+        end
+    endtask
+
+    function automatic int as_code(input logic [15:0] value);
+        return int'($signed(value));
+    endfunction
+
+    // Reads happen in the low half of phi1, one nanosecond apart, far from both clock edges.
+    task automatic read_registers();
+        for (int a = 0; a < 16; a++) begin
+            addr = 4'(a);
+            #1 registers[a] = rdata;
+        end
+        addr = 4'd0;
+    endtask
+
+    // Icarus's $isunknown reports every concatenation as unknown, so the reduction XOR stands in.
+    function automatic bit known(input logic [31:0] value);
+        return (^value) !== 1'bx;
+    endfunction
+
+    task automatic check_outputs_known();
+        expect_true(known({code, busy, done, range_flag, start_flag}), "unknown output bit");
+        for (int a = 0; a < 16; a++)
+            expect_true(known(registers[a]), $sformatf("unknown bit in register %0d", a));
+    endtask
+
+    // Reset values, read back while rst_n is low
+    task automatic check_reset_values();
+        read_registers();
+        check_outputs_known();
+        expect_true(code == START_CODE, $sformatf("code %0d under reset", code));
+        expect_true(!busy && !done && !range_flag && !start_flag, "status output set under reset");
+        for (int a = 0; a < 16; a++)
+            expect_true(registers[a] == ((a == 1) ? 16'(START_CODE) : 16'd0),
+                        $sformatf("register %0d reads %h under reset", a, registers[a]));
+    endtask
+
+    task automatic pulse_reset();
+        @(negedge phi1) rst_n = 1'b0;
+        repeat (2) @(negedge phi1);
+        rst_n = 1'b1;
+    endtask
+
+    // ---------------------------------------------------------------------------------------------
+    // One search
+    // ---------------------------------------------------------------------------------------------
+
+    // Starts a search and waits for done under the watchdog; the registers are read at the end.
+    task automatic run_search(output bit finished, output int cycles);
+        @(negedge phi1) start = 1'b1;
+        @(negedge phi1) start = 1'b0;
+
+        // cleared at the start edge
+        read_registers();
+        check_outputs_known();
+        expect_true(busy && !done && !range_flag && !start_flag, "status not cleared at start");
+        expect_true(code == START_CODE, $sformatf("first code %0d", code));
+        for (int a = 2; a < 10; a++)
+            expect_true(registers[a] == 16'd0, $sformatf("register %0d not cleared at start", a));
+
+        cycles = 1;
+        while (!done && cycles < WATCHDOG) begin
+            @(negedge phi1);
+            cycles++;
+        end
+        finished = done;
+
+        // A hung search is reset so that the next case starts clean.
+        if (!finished) begin
+            expect_true(1'b0, $sformatf("watchdog expired after %0d cycles", cycles));
+            pulse_reset();
+            return;
+        end
+
+        read_registers();
+        check_outputs_known();
+        expect_true(!busy, "busy together with done");
+        expect_true(registers[0] == {12'd0, start_flag, range_flag, done, busy},
+                    $sformatf("status register %h", registers[0]));
+        expect_true(registers[1] == 16'($signed(code)), $sformatf("code register %h", registers[1]));
+        for (int a = 10; a < 16; a++)
+            expect_true(registers[a] == 16'd0, $sformatf("unused register %0d reads %h", a, registers[a]));
+    endtask
+
+    // ---------------------------------------------------------------------------------------------
+    // Judging a finished search
+    // ---------------------------------------------------------------------------------------------
+
+    // Point of the window fraction between the codes below and above it
+    function automatic real crossing(input int low_code, input int low_count,
+                                     input int high_code, input int high_count, input real target);
+        return low_code + (target - low_count) / (high_count - low_count) * (high_code - low_code);
+    endfunction
+
+    task automatic judge_crossing(input real offset_v, input real sigma_v, input real lsb,
+                                  input bit on_code, output string summary);
+        int  below_50_code, below_50_count, above_50_code, above_50_count;
+        int  below_84_code, below_84_count, above_84_code, above_84_count;
+        real x50, x84, offset_read, sigma_read;
+
+        below_50_code  = as_code(registers[2]);
+        below_50_count = registers[3];
+        above_50_code  = as_code(registers[4]);
+        above_50_count = registers[5];
+        below_84_code  = as_code(registers[6]);
+        below_84_count = registers[7];
+        above_84_code  = as_code(registers[8]);
+        above_84_count = registers[9];
+
+        expect_true(!range_flag && !start_flag, "flag set on an in-range crossing");
+
+        // brackets of both points
+        expect_true(above_50_code == below_50_code + 1,
+                    $sformatf("50%% codes %0d and %0d not adjacent", below_50_code, above_50_code));
+        expect_true(below_50_count < THRESHOLD_50 && above_50_count >= THRESHOLD_50,
+                    $sformatf("50%% counts %0d and %0d", below_50_count, above_50_count));
+        expect_true(above_84_code == below_84_code + 1,
+                    $sformatf("84%% codes %0d and %0d not adjacent", below_84_code, above_84_code));
+        expect_true(below_84_count < THRESHOLD_84 && above_84_count >= THRESHOLD_84,
+                    $sformatf("84%% counts %0d and %0d", below_84_count, above_84_count));
+        expect_true(above_84_code >= above_50_code, "84% point below the 50% point");
+        if (above_50_count == below_50_count || above_84_count == below_84_count) begin
+            summary = "no reading, equal counts in a bracket";
+            return;
+        end
+
+        // the tester's reading
+        x50         = crossing(below_50_code, below_50_count, above_50_code, above_50_count,
+                               WINDOW / 2.0);
+        x84         = crossing(below_84_code, below_84_count, above_84_code, above_84_count,
+                               POINT_84 * WINDOW);
+        offset_read = -x50 * lsb;
+        sigma_read  = (x84 - x50) * lsb;
+        summary     = $sformatf("offset %.3f mV read %.3f mV, sigma %.1f uV read %.1f uV",
+                                offset_v * 1.0e3, offset_read * 1.0e3, sigma_v * 1.0e6,
+                                sigma_read * 1.0e6);
+
+        // The noiseless channel steps from all 0 to all 1 on the code after the zero input.
+        if (on_code) begin
+            expect_true(below_50_code == ZERO_CODE && below_50_count == 0,
+                        $sformatf("below 50%%: code %0d count %0d", below_50_code, below_50_count));
+            expect_true(above_50_count == WINDOW,
+                        $sformatf("above 50%%: count %0d", above_50_count));
+            expect_true(below_84_code == ZERO_CODE && above_84_count == WINDOW,
+                        $sformatf("84%% bracket %0d to %0d", below_84_code, above_84_code));
+            expect_true((offset_read - offset_v) <= lsb && (offset_v - offset_read) <= lsb,
+                        "offset off by more than one step");
+            expect_true(sigma_read < lsb, "noise of a noiseless channel reads a step or more");
+        end else begin
+            expect_true((offset_read - offset_v) <= OFFSET_BOUND * sigma_v
+                        && (offset_v - offset_read) <= OFFSET_BOUND * sigma_v,
+                        $sformatf("offset error %.1f uV", (offset_read - offset_v) * 1.0e6));
+            expect_true((sigma_read - sigma_v) <= SIGMA_BOUND * sigma_v
+                        && (sigma_v - sigma_read) <= SIGMA_BOUND * sigma_v,
+                        $sformatf("sigma error %.1f%%", (sigma_read / sigma_v - 1.0) * 100.0));
+        end
+    endtask
+
+    // At the bottom of the range the first window ends the search.
+    task automatic judge_below_range(input int cycles, output string summary);
+        expect_true(start_flag && !range_flag, "start_flag not alone");
+        expect_true(cycles <= WINDOW + 1, $sformatf("start_flag after %0d cycles", cycles));
+        summary = $sformatf("start_flag %0d, range_flag %0d", start_flag, range_flag);
+    endtask
+
+    // At the top the last code counted is the top one, still below 50%.
+    task automatic judge_above_range(input int highest_count, output string summary);
+        expect_true(range_flag && !start_flag, "range_flag not alone");
+        expect_true(code == TOP_CODE, $sformatf("last code %0d", code));
+        expect_true(as_code(registers[2]) == TOP_CODE, $sformatf("below 50%% code %0d",
+                                                                 as_code(registers[2])));
+        expect_true(int'(registers[3]) <= highest_count,
+                    $sformatf("below 50%% count %0d at the top", registers[3]));
+        summary = $sformatf("start_flag %0d, range_flag %0d, top count %0d",
+                            start_flag, range_flag, registers[3]);
+    endtask
+
+    // ---------------------------------------------------------------------------------------------
+    // Cases
+    // ---------------------------------------------------------------------------------------------
+
+    task automatic report(input int failures_before, input int cycles, input string summary);
+        $display("case %s: %s, %0d cycles, %s", current,
+                 (failures == failures_before) ? "pass" : "FAIL", cycles, summary);
+    endtask
+
+    task automatic model_case(input int index);
+        bit    finished;
+        int    cycles;
+        int    failures_before;
+        string summary;
+
+        current         = case_name(index);
+        failures_before = failures;
+        summary         = "watchdog";
+        selected        = index;
+        lsb_v           = case_lsb(index);
+        stuck           = 1'b0;
+
+        run_search(finished, cycles);
+        if (finished) begin
+            case (case_outcome(index))
+                BELOW_RANGE: judge_below_range(cycles, summary);
+                ABOVE_RANGE: judge_above_range(THRESHOLD_50 - 1, summary);
+                default:     judge_crossing(case_offset(index), case_sigma(index), lsb_v,
+                                            case_outcome(index) == ON_CODE, summary);
+            endcase
+        end
+        report(failures_before, cycles, summary);
+    endtask
+
+    task automatic stuck_case(input logic level);
+        bit    finished;
+        int    cycles;
+        int    failures_before;
+        string summary;
+
+        current         = $sformatf("out stuck at %0d", level);
+        failures_before = failures;
+        summary         = "watchdog";
+        stuck           = 1'b1;
+        stuck_level     = level;
+
+        run_search(finished, cycles);
+        if (finished) begin
+            if (level)
+                judge_below_range(cycles, summary);
+            else
+                judge_above_range(0, summary);
+        end
+        report(failures_before, cycles, summary);
+        stuck = 1'b0;
+    endtask
+
+    // Resets in the 84% search, then runs a whole search on the same channel.
+    task automatic reset_case();
+        int    failures_before;
+        int    cycles;
+        bit    finished;
+        string summary;
+
+        current         = case_name(RESET_CASE);
+        failures_before = failures;
+        summary         = "watchdog";
+        selected        = RESET_CASE;
+        lsb_v           = case_lsb(RESET_CASE);
+        stuck           = 1'b0;
+
+        // wait for the 84% search
+        @(negedge phi1) start = 1'b1;
+        @(negedge phi1) start = 1'b0;
+        addr = 4'd5;
+        #1 cycles = 1;
+        while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
+            @(negedge phi1);
+            cycles++;
+        end
+        repeat (3 * WINDOW + WINDOW / 2) @(negedge phi1);
+        read_registers();
+        expect_true(busy && registers[5] != 16'd0 && registers[7] != 16'd0,
+                    "not in the 84% search at the reset");
+
+        // Reset falls in the low half of phi1, away from every edge of phi1 and clk.
+        #23 rst_n = 1'b0;
+        #1 check_reset_values();
+
+        // start is ignored while reset is held
+        @(negedge phi1) start = 1'b1;
+        repeat (3) @(negedge phi1);
+        start = 1'b0;
+        check_reset_values();
+        #30 rst_n = 1'b1;
+
+        // idle after the release
+        repeat (2) @(negedge phi1);
+        expect_true(!busy && !done && code == START_CODE, "not idle after the reset");
+
+        run_search(finished, cycles);
+        if (finished)
+            judge_crossing(case_offset(RESET_CASE), case_sigma(RESET_CASE), lsb_v, 1'b0, summary);
+        report(failures_before, cycles, summary);
+    endtask
+
+    // start held high through a whole search and two windows past done: one search only, and
+    // its results stay readable
+    task automatic held_start_case();
+        int          failures_before;
+        int          cycles;
+        string       summary;
+        logic [15:0] finished_registers [0:15];
+
+        current         = "start held high";
+        failures_before = failures;
+        summary         = "watchdog";
+        selected        = 0;
+        lsb_v           = case_lsb(0);
+        stuck           = 1'b0;
+
+        @(negedge phi1) start = 1'b1;
+        @(negedge phi1);
+        expect_true(busy && !done, "no search at the rising start");
+        cycles = 1;
+        while (!done && cycles < WATCHDOG) begin
+            @(negedge phi1);
+            cycles++;
+        end
+        expect_true(done, $sformatf("watchdog expired after %0d cycles", cycles));
+        if (done) begin
+            read_registers();
+            for (int a = 0; a < 16; a++)
+                finished_registers[a] = registers[a];
+            judge_crossing(case_offset(0), case_sigma(0), lsb_v, 1'b0, summary);
+            repeat (2 * WINDOW) @(negedge phi1);
+            read_registers();
+            expect_true(done && !busy, "search started again while start was held");
+            for (int a = 0; a < 16; a++)
+                expect_true(registers[a] == finished_registers[a],
+                            $sformatf("register %0d changed while start was held", a));
+        end else begin
+            pulse_reset();
+        end
+        start = 1'b0;
+        report(failures_before, cycles, summary);
+    endtask
+
+    // ---------------------------------------------------------------------------------------------
+    // Sequence
+    // ---------------------------------------------------------------------------------------------
+
+    initial begin
+        repeat (3) @(negedge phi1);
+        check_reset_values();
+        rst_n = 1'b1;
+
+        for (int i = 0; i < RESET_CASE; i++)
+            model_case(i);
+        stuck_case(1'b0);
+        stuck_case(1'b1);
+        reset_case();
+        held_start_case();
+
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // A bench that hangs outside a case prints no figure at all.
+    initial begin
+        repeat (BENCH_LIMIT) @(posedge phi1);
+        $fatal(1, "bench limit of %0d cycles reached", BENCH_LIMIT);
+    end
+
+endmodule
