@@ -287,3 +287,54 @@ one device of W=92. A scratch run of 40 samples at tt_1v80_27c gave a Vgs sigma 
 pfet_01v8_lvt of W=92 L=0.7 and 1.16 mV for sixteen fingers of W=5.75 in parallel, so the kit's
 mismatch model accounts for about 15% of the difference. The rest was not separated; the drawn
 latch also carries 25 fF of wiring on each integration node. The sign-off judges the drawn cell.
+
+8 Model, test mode and logic
+============================
+
+8.1 A circuit fault the noise row did not see
+---------------------------------------------
+
+The first circuit fault for the model typed the preamplifier's load segments as l=1.6 instead of
+l=16, in the schematic and the layout script alike. Each segment's head resistance stays, so the
+loads fell to about a fifth, not a tenth, and the preamplifier's gain fell from 7.1 to 1.26. The
+noise at 125 C rose from 66 to 200 uV, still under the 250 uV limit (``signoff sim`` of the
+noise bench on a patched copy at tt_1v80_27c and ff_1v90_125c). The fault kept types the bias
+resistor as l=2.6 instead of l=26. On a patched copy the noise bench read 0.18 to 0.24 V at
+125 C at the three corners, and noise_125c failed.
+
+8.2 Start held high repeated the search
+---------------------------------------
+
+The first cut of the logic started a search whenever ``start`` was high in the idle or finished
+state. The cosim bench found that a start held high clears the recorded codes one cycle after
+``done``, so the results stay readable for one cycle. A search now starts on a rising
+``start``, seen at an edge of phi1, and the testmode bench has a case that holds ``start`` high
+through a whole search and two windows beyond it. The level-sensitive logic fails that case with
+11 failed checks.
+
+8.3 A logic fault that changed nothing
+--------------------------------------
+
+The first planted logic fault compared the running ``count`` with the 84% threshold in place of
+``total``. The two differ only when the count before the last sample is exactly 861 and that
+sample is 1, and the testmode bench printed no failure. A fault in the 50% search's own 84% test
+was also silent, because no code just above 50% reaches 862 at 16 codes a sigma. The fault kept
+compares the 84% search's count with the 50% threshold, and the testmode bench prints 15 failures.
+
+8.4 Testmode bench details
+--------------------------
+
+Icarus's ``$isunknown`` reports every concatenation as unknown, even a known one, so the bench
+tests for X with a reduction XOR. Clocking all ten model instances in every period cost 70 s of
+CPU. Only the selected model is now clocked, and the bench takes about 13 s. Register reads wait
+1 ns after ``addr`` is set, because a read in the same time step returns the old value.
+
+8.5 d_cosim
+-----------
+
+Without a timescale in the design, Icarus under d_cosim runs but passes no events, and the code
+stays at 0. The wrapper carries its own. The first node of a d_cosim vector is its most
+significant bit. The sign-off links the compiled ``.vvp`` into each run folder, so the logic must
+not be rebuilt while cosim runs are starting. The first ``stop when`` of a transient prints
+"doAnalyses: Too many iterations without convergence", which reports the pause and not a
+convergence failure.

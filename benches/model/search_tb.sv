@@ -62,6 +62,11 @@ module search_tb;
         .start_flag (start_flag), .rdata (rdata)
     );
 
+    // Every counted step, for the datasheet's curve of count against code
+    always @(posedge phi1)
+        if (logic_under_test.busy && logic_under_test.window_end)
+            $display("step %0d %0d", code, logic_under_test.total);
+
     // ---------------------------------------------------------------------------------------------
     // Search and register read
     // ---------------------------------------------------------------------------------------------

@@ -1,0 +1,565 @@
+=====================================
+Centaz auto-zeroed comparator channel
+=====================================
+
+1 Description
+=============
+
+Centaz is a precision comparator channel in SKY130 for the limit detectors of an industrial
+sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its preamplifier's offset is
+removed by output offset storage, which leaves a residual input offset of 0.57 mV or less
+(mean and 3 sigma) at every corner. A built-in test mode lets a production tester read back the
+channel's offset and input-referred noise from counts of decisions.
+
+The signal path is shown below. During auto-zero (phi1) both preamplifier inputs are tied to the
+channel's common mode ``vcm``, and the amplified offset is stored on two 1.94 pF MIM capacitors
+whose far plates sit at the gain stage's reference ``vref``. In the comparison phase (phi2) the
+inputs reach the preamplifier, its output step passes the storage capacitors to the gain stage,
+and the StrongARM latch decides at the rising edge of ``clk``. A NAND SR latch holds the decision
+through the latch's reset.
+
+::
+
+          phi1  phi2                phi1e                                 clk
+            |    |                    |                                    |
+   inp ---------[TG]--+              [S]-- vref      gain stage       StrongARM       NAND SR
+   vcm ---[TG]--------+-- ap -+-----+ |              nfet_01v8 pair,  pfet_lvt input, latch,
+   vcm ---[TG]--------+-- an -| lvt |-dp--||--op-->  pfet_lvt diode -gp-> resets low -> holds in --> out, outb
+   inn ---------[TG]--+       | pair|-dn--||--on-->  loads          -gn-> inverters     reset
+                              +-----+      Cs  |
+          sampler             preamp, res_high_po [S]-- vref
+                              loads, MIM storage
+                    bias: constant-gm beta multiplier with start-up --> nbias, vref
+
+          test-mode logic: phi1, out --> code (to the tester's source), done, flags, registers
+
+The blocks of the channel are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Block
+     - Circuit
+     - View in the figures below
+   * - Sampler
+     - Four lvt transmission gates with local inverters
+     - schematic with wire estimates
+   * - Preamplifier
+     - nfet_01v8_lvt pair, res_high_po loads (gain about 7), 1.94 pF cap_mim_m3_1 storage, lvt
+       storage switches
+     - extracted layout (capacitance)
+   * - Gain stage
+     - nfet_01v8 pair W=40 L=2, pfet_01v8_lvt diode loads (gain about 3.6), MIM band limit
+     - schematic with wire estimates
+   * - Latch
+     - PMOS-input StrongARM resetting low, inverters, NAND SR latch, output drivers
+     - extracted layout (capacitance)
+   * - Bias
+     - Constant-gm beta multiplier with start-up, vref branch
+     - schematic with wire estimates
+   * - Test-mode logic
+     - Synthesisable SystemVerilog (``rtl/centaz_testmode.sv``), 135 flip-flops on sky130hd
+     - RTL, and the stock flow's routed netlist for timing
+
+2 Pins
+======
+
+The pins of the analog channel (``centaz_channel``) are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.7 to 1.9 V
+   * - inp, inn
+     - input
+     - Differential input, common mode 0.8 to 1.2 V
+   * - vcm
+     - input
+     - Common mode applied to both preamplifier inputs during auto-zero
+   * - phi1
+     - input
+     - Auto-zero phase, samples ``vcm`` onto the preamplifier inputs
+   * - phi1e
+     - input
+     - Early auto-zero phase, closes the storage switches
+   * - phi2
+     - input
+     - Comparison phase, connects inp and inn
+   * - clk
+     - input
+     - Latch clock, the latch decides on the rising edge
+   * - out, outb
+     - output
+     - Decision (out high when inp - inn exceeds the offset) and its complement, held until
+       the next decision, each rated for one standard-cell input
+
+The pins of the test-mode logic (``centaz_testmode``) are listed in the table below. Every output
+is defined while ``rst_n`` is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 62
+
+   * - Pin
+     - Direction
+     - Width
+     - Description
+   * - phi1
+     - input
+     - 1
+     - Clock, the channel's phi1 (200 ns). Rising edges sample ``out``.
+   * - rst_n
+     - input
+     - 1
+     - Asynchronous reset, active low
+   * - start
+     - input
+     - 1
+     - A rising ``start``, seen at an edge of phi1 while idle or finished, starts a search
+   * - out
+     - input
+     - 1
+     - The channel's decision
+   * - addr
+     - input
+     - 4
+     - Register address for ``rdata``
+   * - code
+     - output
+     - 12
+     - Signed difference code for the tester's source, inp - inn = code x LSB
+   * - busy, done
+     - output
+     - 1 each
+     - Search running, search finished
+   * - range_flag
+     - output
+     - 1
+     - The code reached the top of its range before the crossing (offset beyond the range, or
+       ``out`` stuck at 0)
+   * - start_flag
+     - output
+     - 1
+     - The first step was already at or past 50% (offset beyond the bottom of the range, or
+       ``out`` stuck at 1)
+   * - rdata
+     - output
+     - 16
+     - Register addressed by ``addr`` (section 9)
+
+3 Phases
+========
+
+The phases of one 200 ns period are given in the table below. The figures of this datasheet
+drive them through 200 ohm with 1 ns edges, and the inputs and ``vcm`` through 1 kohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 66
+
+   * - Phase
+     - High
+     - Purpose
+   * - phi1
+     - 0 to 90 ns
+     - Auto-zero, ap and an tied to vcm
+   * - phi1e
+     - 0 to 85 ns
+     - Storage switches closed, opened before phi1 falls
+   * - phi2
+     - 95 to 195 ns
+     - Comparison, inputs on ap and an
+   * - clk
+     - 175 to 198 ns
+     - Latch evaluates, then resets low while the SR latch holds ``out``
+
+``out`` settles about 2 to 3 ns after ``clk`` rises and holds until the next decision, so the
+test-mode logic reads it at the next rising edge of phi1. A code that the logic sets at one edge
+of phi1 is applied during that period's phi2, and its decision is read at the following edge.
+
+4 Electrical characteristics
+============================
+
+The characteristics at the three corners of the specification are listed in the table below.
+The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C with resistors and capacitors high,
+and ff at 1.9 V and 125 C with them low. Unless the run column says otherwise, each figure comes
+from one run of ``make datasheet-runs`` (``signoff sim`` of the decide, latch, model, noise,
+offset and preamp benches), and the source is the extracted core: the preamplifier and the latch
+as extracted layout (capacitance only), the sampler, gain stage and bias as schematic. Mismatch
+samples use the sign-off's fixed seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 9 9 9 11 18
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Run, source
+   * - Residual offset after auto-zero, \|mean\| + 3 sigma
+     - 30 samples, worst vcm
+     - 0.505 mV
+     - 0.574 mV
+     - 0.491 mV
+     - 1.5 mV
+     - datasheet runs
+   * - Offset before auto-zero, 3 sigma
+     - 30 samples
+     - 4.66 mV
+     -
+     -
+     - reported
+     - datasheet runs
+   * - Offset shift over vcm 0.8 to 1.2 V
+     - worst of 30 samples
+     - 0.075 mV
+     - 0.10 mV
+     - 0.10 mV
+     - 0.5 mV
+     - datasheet runs
+   * - Input-referred noise at 125 C
+     - estimate
+     - 66.4 uV
+     - 66.4 uV
+     - 67.1 uV
+     - 250 uVrms
+     - datasheet runs
+   * - Input-referred noise at the corner's temperature
+     - estimate
+     - 55.7 uV
+     - 49.2 uV
+     - 67.1 uV
+     -
+     - model bench
+   * - Wrong decisions at +/-3 mV, 5 MS/s, vcm 0.8 to 1.2 V
+     - nominal and 10 samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - datasheet runs
+   * - Supply current
+     - 5 MS/s
+     - 215 uA
+     - 153 uA
+     - 319 uA
+     - 600 uA at tt
+     - datasheet runs
+   * - Delay, clk to out, at 1 mV overdrive
+     - channel
+     - 2.09 ns
+     - 2.91 ns
+     - 1.76 ns
+     -
+     - model bench
+   * - Slowest delay in the 3 mV sequence
+     - after 100 mV of either sign
+     - 2.04 ns
+     - 2.76 ns
+     - 1.75 ns
+     -
+     - datasheet runs
+   * - Bias start-up, settling after vdd reaches 95%
+     - 10 us and 1 ms ramps, 100 ns step
+     - 0.069 us
+     - 0.148 us
+     - 0.033 us
+     - 5 us
+     - CI, schematic (bias)
+   * - Test-mode noise recovery error
+     - model, 1024 decisions a step
+     - +3.6%
+     - -6.8%
+     - +4.0%
+     - +/-20%
+     - model bench, model
+   * - Model delay error at 1 mV
+     - model against channel
+     - -0.5%
+     - -1.8%
+     - +0.3%
+     - +/-20%
+     - model bench
+
+5 Offset
+========
+
+The preamplifier's own offset, 4.66 mV at 3 sigma before auto-zero, is stored on the MIM
+capacitors in every auto-zero phase. What remains is the gain stage's offset divided by the gain
+ahead of it (A1k, about 5.7), the latch's offset divided by A1k times the gain stage's gain (about
+21), the charge that the opening storage switches inject, and the stored charge's own error. The
+residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is largest, is
+plotted below with its mean and 3 sigma band. The offset bench finds each sample's trip point by
+a decision search with a 0.05 mV bracket.
+
+.. image:: plots/residual_offset.png
+
+6 Noise
+=======
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
+is an estimate. The noise bench runs ``.noise`` in the comparison state (to the latch input,
+divided by the gain) and in the auto-zero state (integrated on the stored difference), and adds
+the StrongARM's kT/C on its integration nodes (45.6 fF each on the extracted latch at tt),
+divided by the gain ahead of the latch. The terms at 125 C are plotted below. The preamplifier
+dominates in both states, and the switches' kT/C is already in the auto-zero state's integral.
+
+.. image:: plots/noise_terms.png
+
+7 Supply current
+================
+
+The supply current is the mean over the decide bench's 5 MS/s sequence, the bias and the latch's
+clock inverter included. It is listed with its spread over 10 mismatch samples in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Corner
+     - Nominal
+     - 10 samples
+   * - tt_1v80_27c
+     - 215.3 uA
+     - 199 to 246 uA
+   * - ss_1v70_m40c
+     - 153.0 uA
+     - 138 to 183 uA
+   * - ff_1v90_125c
+     - 319.0 uA
+     - 301 to 351 uA
+
+8 Delay against overdrive
+=========================
+
+The delay from the rising edge of ``clk`` to ``out`` crossing half the supply is plotted below
+against the overdrive at the channel's input. The dots are the latch bench (the latch driven by
+the gain stage, at 1, 3, 10 and 100 mV at its input), placed at the channel's input by dividing
+by the gain ahead of the latch. The lines are the model's delay, t0 + tau ln(vdd / (A v)), with
+t0 and tau fitted through the 10 mV and 100 mV points, and the squares are the whole channel on
+transistors at 1 mV. Below about 0.1 mV the latch is faster than the fitted line, because the
+fit serves the model's search and its 1 mV check.
+
+.. image:: plots/delay_overdrive.png
+
+The model's parameters from the block runs of the model bench are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+   * - A1k, input to op - on at decision time
+     - 5.71
+     - 5.45
+     - 5.82
+   * - A2, gain stage
+     - 3.69
+     - 3.50
+     - 3.65
+   * - A, input to gp - gn at decision time
+     - 21.1
+     - 19.1
+     - 21.2
+   * - t0
+     - 1.461 ns
+     - 1.866 ns
+     - 1.308 ns
+   * - tau
+     - 0.138 ns
+     - 0.221 ns
+     - 0.103 ns
+   * - Offset (nominal devices)
+     - -4.5 uV
+     - -1.6 uV
+     - -7.4 uV
+   * - Noise sigma
+     - 55.7 uV
+     - 49.2 uV
+     - 67.1 uV
+
+9 Test mode
+===========
+
+9.1 Operation
+-------------
+
+The test-mode logic finds the input at which ``out`` is high in half of the decisions (the
+offset) and the input at which it is high in 84.13% of them (one sigma above). Their distance is
+the input-referred noise. At each code it counts ``out`` over a window of 1024 decisions. It
+steps the code from the bottom of its range in coarse steps until a window reaches 512, goes back
+to the last coarse code below 512, and steps finely from there through the 50% and the 84%
+points. Every recorded step has a full window. For each crossing it keeps the code and the count
+on both sides, so the tester can interpolate.
+
+The logic's parameters are listed in the table below. The short-window values are those of the
+transistor run in section 9.4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 18 46
+
+   * - Parameter
+     - Default
+     - Short window
+     - Meaning
+   * - CODE_BITS
+     - 12
+     - 12
+     - Width of the signed code, -2048 to 2047
+   * - WINDOW
+     - 1024
+     - 4
+     - Decisions counted at each code
+   * - START_CODE
+     - -2048
+     - -10
+     - First code of a search
+   * - COARSE_STEP
+     - 16
+     - 1
+     - Step before the 50% point is found
+   * - FINE_STEP
+     - 1
+     - 1
+     - Step from the last coarse code below 50%
+
+The tester's source sets the LSB. At an LSB of sigma/16 the range of +/-2048 codes covers
++/-(1.5 mV + 4 sigma) for any sigma from 12 uV up, and the 50% and 84% points are each found to
+about 4 to 5% of sigma from their counts' binomial spread.
+
+9.2 Registers
+-------------
+
+The registers read through ``addr`` and ``rdata`` are listed in the table below. Codes are sign
+extended to 16 bits, and addresses 10 to 15 read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 60
+
+   * - addr
+     - Register
+     - Contents
+   * - 0
+     - status
+     - bit 3 start_flag, bit 2 range_flag, bit 1 done, bit 0 busy
+   * - 1
+     - code
+     - Present code
+   * - 2, 3
+     - below_50 code, count
+     - Last code counted below 512, and its count
+   * - 4, 5
+     - above_50 code, count
+     - First fine code at 512 or more, and its count
+   * - 6, 7
+     - below_84 code, count
+     - Last code counted below 862, and its count
+   * - 8, 9
+     - above_84 code, count
+     - First code at 862 or more, and its count
+
+9.3 Procedure
+-------------
+
+A search is run and read as follows.
+
+1. Set the source's LSB (sigma/16 of the expected noise) and hold ``rst_n`` low for a cycle of
+   phi1, then high.
+2. Raise ``start`` and wait for ``done``. A search from the bottom of the range takes about
+   150,000 cycles (30 ms) at the channel's own offset.
+3. Read the status. A raised ``range_flag`` or ``start_flag`` means that the offset lies outside
+   the range or that ``out`` is stuck, and the registers do not bracket a crossing.
+4. Read registers 2 to 9 and interpolate each crossing,
+   x50 = c_lo + (512 - n_lo) / (n_hi - n_lo) x (c_hi - c_lo), and x84 likewise at 861.5.
+5. The offset is -x50 x LSB (``out`` is high when inp - inn exceeds minus the offset), and the
+   noise sigma is (x84 - x50) x LSB.
+
+The counts of a search on the model at tt_1v80_27c (model bench, datasheet runs) are plotted
+below against the applied difference.
+
+.. image:: plots/testmode_counts.png
+
+9.4 Verification
+----------------
+
+The runs of the test mode are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Run
+     - What it does
+     - Result
+   * - model bench, three corners
+     - The search in Icarus on the model, with the noise, offset, gain and delay that the
+       block runs give at that corner, at an LSB of sigma/16
+     - noise recovered within -6.8% to +4.0% (section 4)
+   * - testmode bench
+     - Self-checking bench around the model and the RTL: six offset and sigma cases from 50 to
+       250 uV, an offset on a code with zero noise, the offset beyond each end of the range,
+       ``out`` stuck at 0 and at 1, reset in the 84% search, and ``start`` held high
+     - 0 failures
+   * - reset test
+     - Every output bit and every register under reset, in Icarus
+     - 0 unknown bits
+   * - cosim bench, three corners
+     - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4
+       decisions, steps of 0.1 mV from -1 mV, against an applied offset of 1.0 mV
+     - trip at code 11, offset read 0.1 mV, no flag, at every corner
+   * - flow bench
+     - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
+       1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
+     - no route violation, worst slack 0.886 ns (slow) and 0.239 ns (fast), hold binding
+
+The cosim run judges the code where the count trips, ``done`` and the flags, never the noise,
+because ngspice's devices are silent in a transient. Its 0.1 mV reading is the upper edge of a
+0.1 mV bracket around the channel's own nominal offset.
+
+10 Layout
+=========
+
+The preamplifier (with its storage capacitors and switches) and the latch are drawn by
+``layout/centaz_core.py`` and pass the kit's DRC and LVS. The cells are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Cell
+     - Size
+     - Matching
+   * - centaz_preamp
+     - 69.0 x 106.5 um (7349 um2)
+     - ABBA pair with dummies, interdigitated loads, mirrored storage capacitors with op/on on
+       the top plates and only dp/dn beneath
+   * - centaz_latch
+     - 21.2 x 34.8 um (739 um2)
+     - Mirrored halves with clk on the axis, common-centroid input pair
+   * - centaz_testmode
+     - 17,017 um2 die, 8,671 um2 of cells
+     - Placed and routed by the stock flow (not part of the drawn core)
+
+The sampler, gain stage and bias are not drawn yet and are simulated as schematics with wire
+estimates. The two drawn cells are shown below.
+
+.. image:: plots/centaz_preamp_layout.png
+
+.. image:: plots/centaz_latch_layout.png
