@@ -338,3 +338,14 @@ significant bit. The sign-off links the compiled ``.vvp`` into each run folder, 
 not be rebuilt while cosim runs are starting. The first ``stop when`` of a transient prints
 "doAnalyses: Too many iterations without convergence", which reports the pause and not a
 convergence failure.
+
+8.6 Flow
+--------
+
+The flow reads the clock period off the SDC with ``sed`` and hands it to abc in picoseconds, so
+a period written as a Tcl variable reached abc as literal text. The SDC now gives the period as
+a number, and the configuration sets ``ABC_CLOCK_PERIOD_IN_PS``. The slack script first counted
+every driver without parasitics, which named the clock tree's dummy loads and one unused
+half-adder output, and its net lookups through the timer printed warnings that voided the
+figure. It now counts only nets with loads, found through the database. Hold at the fast Liberty
+corner binds both slack figures, so the flow repairs hold to 0.1 ns past zero.
