@@ -7,7 +7,7 @@ Centaz auto-zeroed comparator channel
 
 Centaz is a precision comparator channel in SKY130 for the limit detectors of an industrial
 sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its preamplifier's offset is
-removed by output offset storage, which leaves a residual input offset of 0.57 mV or less
+removed by output offset storage, which leaves a residual input offset of 0.574 mV or less
 (mean and 3 sigma) at every corner. A built-in test mode lets a production tester read back the
 channel's offset and input-referred noise from counts of decisions.
 
@@ -300,7 +300,7 @@ ahead of it (A1k, about 5.7), the latch's offset divided by A1k times the gain s
 21), the charge that the opening storage switches inject, and the stored charge's own error. The
 residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is largest, is
 plotted below with its mean and 3 sigma band. The offset bench finds each sample's trip point by
-a decision search with a 0.05 mV bracket.
+a decision search that closes a bracket of 0.1 mV or less and takes its middle.
 
 .. image:: plots/residual_offset.png
 
@@ -348,8 +348,8 @@ against the overdrive at the channel's input. The dots are the latch bench (the 
 the gain stage, at 1, 3, 10 and 100 mV at its input), placed at the channel's input by dividing
 by the gain ahead of the latch. The lines are the model's delay, t0 + tau ln(vdd / (A v)), with
 t0 and tau fitted through the 10 mV and 100 mV points, and the squares are the whole channel on
-transistors at 1 mV. Below about 0.1 mV the latch is faster than the fitted line, because the
-fit serves the model's search and its 1 mV check.
+transistors at 1 mV. At the smallest inputs the latch is faster than the fitted line, most at
+ss_1v70_m40c, because the fit serves the model's 1 mV check.
 
 .. image:: plots/delay_overdrive.png
 
@@ -498,7 +498,8 @@ below against the applied difference.
 9.4 Verification
 ----------------
 
-The runs of the test mode are listed in the table below.
+The runs of the test mode, every one a part of the sign-off, are listed in the table below with
+the results of one CI run on a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +527,7 @@ The runs of the test mode are listed in the table below.
    * - flow bench
      - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
        1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
-     - no route violation, worst slack 0.886 ns (slow) and 0.239 ns (fast), hold binding
+     - no route violation, worst slack 0.905 ns (slow) and 0.245 ns (fast), hold binding
 
 The cosim run judges the code where the count trips, ``done`` and the flags, never the noise,
 because ngspice's devices are silent in a transient. Its 0.1 mV reading is the upper edge of a
@@ -554,7 +555,7 @@ below.
      - 21.2 x 34.8 um (739 um2)
      - Mirrored halves with clk on the axis, common-centroid input pair
    * - centaz_testmode
-     - 17,017 um2 die, 8,671 um2 of cells
+     - 18,002 um2 die, 9,026 um2 of cells
      - Placed and routed by the stock flow (not part of the drawn core)
 
 The sampler, gain stage and bias are not drawn yet and are simulated as schematics with wire

@@ -252,9 +252,9 @@ the specification once more before that work began. Its findings are listed in t
        code steps.
      - Serious
      - Start code, step sizes and count window are parameters of the logic. The transistor
-       run counts 4 cycles a step from about 20 steps below the trip and judges the trip
-       code, ``done`` and the flags, never the noise.
-     - The cosim bench at the three corners (run time in the datasheet).
+       run counts 4 decisions a step in steps of 0.1 mV, from about 20 steps below the trip,
+       and judges the trip code, ``done`` and the flags, never the noise.
+     - The cosim bench at the three corners, about a minute of CPU each (README, run time).
    * - NI3
      - A layout fault runs in a copy of the project, so a patch to the layout script changes
        nothing unless the entry rebuilds the layout. A slip that keeps the wiring connected

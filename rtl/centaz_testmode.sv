@@ -89,27 +89,47 @@ module centaz_testmode #(
     // Search
     // ---------------------------------------------------------------------------------------------
 
+    // Records and flags of a search, cleared at reset and at every start
+    task automatic clear_search();
+        fine           <= (COARSE_STEP == FINE_STEP);
+        has_below      <= 1'b0;
+        cycle          <= '0;
+        count          <= '0;
+        range_flag     <= 1'b0;
+        start_flag     <= 1'b0;
+        below_50_code  <= '0;
+        above_50_code  <= '0;
+        below_84_code  <= '0;
+        above_84_code  <= '0;
+        below_50_count <= '0;
+        above_50_count <= '0;
+        below_84_count <= '0;
+        above_84_count <= '0;
+    endtask
+
+    // Next fine or coarse code, or the end of the range
+    task automatic step_or_finish();
+        if (code == TOP) begin
+            range_flag <= 1'b1;
+            state      <= FINISHED;
+        end else begin
+            code <= saturate(step_code);
+        end
+    endtask
+
     always_ff @(posedge phi1 or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= IDLE;
-            start_held     <= 1'b0;
-            code           <= START;
-            fine           <= 1'b0;
-            has_below      <= 1'b0;
-            cycle          <= '0;
-            count          <= '0;
-            range_flag     <= 1'b0;
-            start_flag     <= 1'b0;
-            below_50_code  <= '0;
-            above_50_code  <= '0;
-            below_84_code  <= '0;
-            above_84_code  <= '0;
-            below_50_count <= '0;
-            above_50_count <= '0;
-            below_84_count <= '0;
-            above_84_count <= '0;
+            state      <= IDLE;
+            start_held <= 1'b0;
+            code       <= START;
+            clear_search();
         end else begin
             start_held <= start;
+
+            if (busy) begin
+                cycle <= window_end ? '0 : cycle + 1'b1;
+                count <= window_end ? '0 : total;
+            end
 
             case (state)
 
@@ -117,40 +137,20 @@ module centaz_testmode #(
                 // the finished results stay readable.
                 IDLE, FINISHED: begin
                     if (start && !start_held) begin
-                        state          <= SEARCH_50;
-                        code           <= START;
-                        fine           <= (COARSE_STEP == FINE_STEP);
-                        has_below      <= 1'b0;
-                        cycle          <= '0;
-                        count          <= '0;
-                        range_flag     <= 1'b0;
-                        start_flag     <= 1'b0;
-                        below_50_code  <= '0;
-                        above_50_code  <= '0;
-                        below_84_code  <= '0;
-                        above_84_code  <= '0;
-                        below_50_count <= '0;
-                        above_50_count <= '0;
-                        below_84_count <= '0;
-                        above_84_count <= '0;
+                        state <= SEARCH_50;
+                        code  <= START;
+                        clear_search();
                     end
                 end
 
                 // 50% point, coarse steps and then fine ones from the last code below it
                 SEARCH_50: begin
-                    cycle <= window_end ? '0 : cycle + 1'b1;
-                    count <= window_end ? '0 : total;
                     if (window_end) begin
                         if (total < HALF) begin
                             below_50_code  <= code;
                             below_50_count <= total;
                             has_below      <= 1'b1;
-                            if (code == TOP) begin
-                                range_flag <= 1'b1;
-                                state      <= FINISHED;
-                            end else begin
-                                code <= saturate(step_code);
-                            end
+                            step_or_finish();
                         end else if (!has_below) begin
                             start_flag <= 1'b1;
                             state      <= FINISHED;
@@ -170,12 +170,7 @@ module centaz_testmode #(
                                 below_84_code  <= code;
                                 below_84_count <= total;
                                 state          <= SEARCH_84;
-                                if (code == TOP) begin
-                                    range_flag <= 1'b1;
-                                    state      <= FINISHED;
-                                end else begin
-                                    code <= saturate(step_code);
-                                end
+                                step_or_finish();
                             end
                         end
                     end
@@ -183,8 +178,6 @@ module centaz_testmode #(
 
                 // 84% point, fine steps
                 SEARCH_84: begin
-                    cycle <= window_end ? '0 : cycle + 1'b1;
-                    count <= window_end ? '0 : total;
                     if (window_end) begin
                         if (total >= SIGMA) begin
                             above_84_code  <= code;
@@ -193,12 +186,7 @@ module centaz_testmode #(
                         end else begin
                             below_84_code  <= code;
                             below_84_count <= total;
-                            if (code == TOP) begin
-                                range_flag <= 1'b1;
-                                state      <= FINISHED;
-                            end else begin
-                                code <= saturate(step_code);
-                            end
+                            step_or_finish();
                         end
                     end
                 end

@@ -10,8 +10,11 @@ stage's reference `vref`.
 Every block is a hand-written SPICE subcircuit on the kit's devices. The preamplifier (with its
 storage capacitors and switches) and the latch are drawn by a klayout.db script, and every channel
 testbench simulates their extracted netlists, with the sampler, gain stage and bias still on the
-schematic. The real-number model, the test-mode logic and the datasheet are not built yet, and
-stand in `signoff/pending` with the rows that need them.
+schematic. A test mode in synthesisable SystemVerilog (`rtl/centaz_testmode.sv`) lets a
+production tester read back the channel's offset and noise from counts of decisions, and a
+real-number SystemVerilog model of the channel (`model/centaz_channel_model.sv`) runs that search
+with parameters taken from block simulations at each corner. The datasheet is
+`doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -72,8 +75,28 @@ corner, 10 for the 3 mV decisions).
 | startup, settling after vdd reaches 95% | 5 us | 0.148 us | ss_1v70_m40c | CI | schematic (bias) |
 | residual_offset_stretch (stretch) | 0.5 mV | 0.574 mV, missed | ss_1v70_m40c | CI | extracted core |
 | offset_before_az (reported), 3 sigma | 1.5 mV | 4.66 mV | tt_1v80_27c | CI | extracted core |
-| model_noise_recovery, model_delay_agreement | 20% | not built | pending | | |
-| testmode_bench, testmode_reset, testmode_route, testmode slack | | not built | pending | | |
+| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.6%, ff +4.0%) | CI | model, parameters from the extracted core |
+| model_delay_agreement at 1 mV | +/-20% | -1.8% | ss_1v70_m40c (tt -0.5%, ff +0.3%) | CI | model against extracted core |
+| testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
+| testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
+| testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
+| testmode_slack_slow, 5% derate | 0 ns or more | 0.905 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
+| testmode_slack_fast, 5% derate | 0 ns or more | 0.245 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
+| testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | extracted core and RTL |
+| testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | extracted core and RTL |
+
+The characteristics at the three corners, the test mode's registers and procedure, and the
+curves are in the datasheet, `doc/datasheet.rst`.
+
+The planted faults of the channel configuration are listed in the table below. Each is a patch
+in `tests/faults/` that the sign-off applies to a copy of the project, and each was caught in the
+same CI run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_kick_gate | the start-up kick's gate wired to vss | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
+| bias_resistor_length | the bias resistor typed l=2.6 instead of l=26, which moves the noise that the model takes | noise_125c: 0.18 to 0.24 V |
+| testmode_sigma_count | the 84% search compares its count with the 50% threshold | testmode_bench: 15 failed checks |
 
 The rows of the drawn core alone (`signoff/centaz_core.toml`, same CI run) are listed in the
 table below. Both cells pass the kit's KLayout deck and Magic's full rules with no error, and
@@ -214,7 +237,10 @@ make test
 `make BENCH CORNER=ss_1v70_m40c SAMPLES=10` runs any testbench at another corner or with mismatch
 samples. `make corners`, `make crossings`, `make budget` and `make startup-samples` run the tables
 above, and `make signoff` runs the whole sign-off of the channel. Runs go to `build/`. The channel
-benches need the drawn core, so `make layout` comes first.
+benches need the drawn core, so `make layout` comes first, and the cosim bench needs the logic
+compiled for Icarus (`make rtl`). `make datasheet-runs` makes the runs behind the datasheet, and
+`make plots` draws its curves and the layout views into `doc/plots/`, with matplotlib installed
+in the project's own virtual environment.
 
 ## 9 Tools
 
@@ -228,12 +254,15 @@ The project needs the tools listed in the table below. They are found on PATH, a
 | Magic, Netgen, KLayout | extraction, LVS and DRC, run by signoff |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout script and its plots |
 | sky130A PDK (sky130_fd_pr, sky130_fd_sc_hd) | devices and the standard-cell load on out |
-| Python 3 with pytest | the noise post script, the budget script and the tests |
+| Icarus Verilog 13 (iverilog, vvp) | the model, the test-mode benches, and the logic under d_cosim |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the flow bench on sky130hd |
+| Python 3 with pytest | the noise post script, the budget script, the model bench and the tests |
+| matplotlib, in `build/venv` | the datasheet's curves (`make plots`) |
 | GNU make | the targets above |
 
-Only SIGNOFF PASS on the last line of `signoff run` is signed off. The drawn core ends with
-SIGNOFF PASS. The channel ends with SIGNOFF OPEN, because the rows in `signoff/pending` are not
-met yet.
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. Both configurations end with
+SIGNOFF PASS. The stretch rows gate nothing, and the two that are missed are listed in
+`signoff/pending` under keys of the project's own.
 
 ## 10 Run time
 
@@ -247,31 +276,42 @@ and the extraction are included, is listed in the table below.
 | offset | 8.0 s | 90 |
 | preamp | 5.4 s | 30, and 3 on the drawn core |
 | latch | 12.9 s | 3 on the drawn core |
-| noise | 3.8 s | 3 |
-| startup | 4.0 s | 3, and 3 with the planted fault |
+| noise | 3.8 s | 3, and 3 with the planted bias fault |
+| startup | 4.0 s | 3, and 3 with the planted start-up fault |
+| model (command: gains, latch and noise runs, the search in Icarus, the channel at 1 mV) | 28.5 s | 3 |
+| cosim (channel on transistors with the logic under d_cosim) | 57 s | 3 |
+| testmode (command: self-checking bench and reset test in Icarus) | 13.4 s | 1, and 1 with the planted logic fault |
+| flow (command: the stock flow and two timing runs) | 4 min 43 s | 1 |
+
+The model, cosim, testmode and flow times are single `signoff sim` runs at tt_1v80_27c with
+`-j 1` (CPU as user and system time). The flow runs its tools on two cores, and its run took
+3 min 21 s of wall time.
 
 The times of one CI run on a clean clone with 8 cores are listed in the table below (CPU is user
 and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the planted start-up fault included | 2 min 30 s | 18 min 43 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 15 s | 55 s |
-| whole `.ci/run` (layout build, both configurations and the tests) | 2 min 53 s | 19 min 44 s |
-
-On the 2 cores of CI that CPU time gives about 10 minutes, inside the 100-minute budget.
+| `signoff run signoff/centaz.toml`, the three planted faults included | 6 min 12 s | 27 min 13 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 16 s | 54 s |
+| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 6 min 36 s | 28 min 15 s |
 
 ## 11 Files
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a cell |
-| `benches/` | ngspice testbenches, the noise post script and the budget script |
+| `rtl/` | the test-mode logic |
+| `model/` | the real-number model of the channel |
+| `flow/` | the flow's configuration, constraints and run script |
+| `benches/` | ngspice testbenches, the noise post script, the budget script, the model bench and the test-mode benches |
 | `layout/` | the layout script of the drawn core, its device primitives and its plot script |
 | `signoff/` | sign-off configurations, the locked limits, and the open items |
 | `crossings/` | configuration of the crossings, run by `make crossings` and not by CI |
-| `tests/` | tests of the noise post script, and the planted faults |
+| `tests/` | tests of the noise post script, the model and the model bench, and the planted faults |
 | `doc/design_review.rst` | review findings with their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
-| `doc/plots/` | views of the drawn cells |
+| `doc/datasheet.rst` | the datasheet |
+| `doc/curves.py` | the datasheet's curves from the runs of `make datasheet-runs` |
+| `doc/plots/` | the datasheet's curves and views of the drawn cells |
 | `.ci/run` | continuous integration |
