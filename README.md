@@ -292,9 +292,9 @@ and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the three planted faults included | 6 min 12 s | 27 min 13 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 16 s | 54 s |
-| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 6 min 36 s | 28 min 15 s |
+| `signoff run signoff/centaz.toml`, the three planted faults included | 6 min 2 s | 27 min 13 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 18 s | 62 s |
+| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 6 min 29 s | 28 min 24 s |
 
 ## 11 Files
 
