@@ -29,6 +29,7 @@ DELAY_LEVELS_V = (10e-3, 100e-3)
 OVERDRIVE_V = 1e-3
 SEED = 1
 CYCLE_LIMIT = 400000
+ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
 class Failed(Exception):
@@ -166,12 +167,14 @@ def search(folder, offset, sigma, gain, t0, tau, swing, lsb):
 # --------------------------------------------------------------------------------------------------
 
 def main():
+    missing = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if missing:
+        raise Failed(f"the sign-off environment lacks {', '.join(missing)}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
         swing = float(os.environ["SIGNOFF_VDD"])
-        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except (KeyError, ValueError) as missing:
-        raise Failed(f"the sign-off environment is incomplete ({missing})")
+    except ValueError:
+        raise Failed(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']})")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
                                        "set numdgt=10\nset ngbehavior=hsa\n")

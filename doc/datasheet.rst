@@ -212,63 +212,63 @@ samples use the sign-off's fixed seeds.
      - 0.574 mV
      - 0.491 mV
      - 1.5 mV
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Offset before auto-zero, 3 sigma
      - 30 samples
      - 4.66 mV
      -
      -
      - reported
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Offset shift over vcm 0.8 to 1.2 V
      - worst of 30 samples
      - 0.075 mV
      - 0.10 mV
      - 0.10 mV
      - 0.5 mV
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Input-referred noise at 125 C
      - estimate
      - 66.4 uV
      - 66.4 uV
      - 67.1 uV
      - 250 uVrms
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Input-referred noise at the corner's temperature
      - estimate
      - 55.7 uV
      - 49.2 uV
      - 67.1 uV
      -
-     - model bench
+     - model bench (datasheet runs), extracted core
    * - Wrong decisions at +/-3 mV, 5 MS/s, vcm 0.8 to 1.2 V
      - nominal and 10 samples
      - 0
      - 0
      - 0
      - 0
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Supply current
      - 5 MS/s
      - 215 uA
      - 153 uA
      - 319 uA
      - 600 uA at tt
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Delay, clk to out, at 1 mV overdrive
      - channel
      - 2.09 ns
      - 2.91 ns
      - 1.76 ns
      -
-     - model bench
+     - model bench (datasheet runs), extracted core
    * - Slowest delay in the 3 mV sequence
      - after 100 mV of either sign
      - 2.04 ns
      - 2.76 ns
      - 1.75 ns
      -
-     - datasheet runs
+     - datasheet runs, extracted core
    * - Bias start-up, settling after vdd reaches 95%
      - 10 us and 1 ms ramps, 100 ns step
      - 0.069 us
@@ -282,14 +282,14 @@ samples use the sign-off's fixed seeds.
      - -6.8%
      - +4.0%
      - +/-20%
-     - model bench, model
+     - model bench (datasheet runs), model
    * - Model delay error at 1 mV
      - model against channel
      - -0.5%
      - -1.8%
      - +0.3%
      - +/-20%
-     - model bench
+     - model bench (datasheet runs), model against extracted core
 
 5 Offset
 ========
@@ -320,8 +320,8 @@ dominates in both states, and the switches' kT/C is already in the auto-zero sta
 ================
 
 The supply current is the mean over the decide bench's 5 MS/s sequence, the bias and the latch's
-clock inverter included. It is listed with its spread over 10 mismatch samples in the table
-below.
+clock inverter included. It is listed with its spread over 10 mismatch samples, from the
+datasheet runs on the extracted core, in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,8 @@ ss_1v70_m40c, because the fit serves the model's 1 mV check.
 
 .. image:: plots/delay_overdrive.png
 
-The model's parameters from the block runs of the model bench are listed in the table below.
+The model's parameters from the block runs of the model bench (datasheet runs, extracted core)
+are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -508,26 +509,26 @@ the results of one CI run on a clean clone.
    * - Run
      - What it does
      - Result
-   * - model bench, three corners
+   * - model bench, three corners (model)
      - The search in Icarus on the model, with the noise, offset, gain and delay that the
        block runs give at that corner, at an LSB of sigma/16
      - noise recovered within -6.8% to +4.0% (section 4)
-   * - testmode bench
+   * - testmode bench (RTL and model)
      - Self-checking bench around the model and the RTL: six offset and sigma cases from 50 to
        250 uV, an offset on a code with zero noise, the offset beyond each end of the range,
        ``out`` stuck at 0 and at 1, reset in the 84% search, and ``start`` held high
      - 0 failures
-   * - reset test
+   * - reset test (RTL)
      - Every output bit and every register under reset, in Icarus
      - 0 unknown bits
-   * - cosim bench, three corners
+   * - cosim bench, three corners (extracted core and RTL)
      - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4
        decisions, steps of 0.1 mV from -1 mV, against an applied offset of 1.0 mV
      - trip at code 11, offset read 0.1 mV, no flag, at every corner
-   * - flow bench
+   * - flow bench (routed netlist)
      - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
        1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
-     - no route violation, worst slack 0.905 ns (slow) and 0.245 ns (fast), hold binding
+     - no route violation, worst slack 0.883 ns (slow) and 0.238 ns (fast), hold binding
 
 The cosim run judges the code where the count trips, ``done`` and the flags, never the noise,
 because ngspice's devices are silent in a transient. Its 0.1 mV reading is the upper edge of a
@@ -538,7 +539,8 @@ because ngspice's devices are silent in a transient. Its 0.1 mV reading is the u
 
 The preamplifier (with its storage capacitors and switches) and the latch are drawn by
 ``layout/centaz_core.py`` and pass the kit's DRC and LVS. The cells are listed in the table
-below.
+below, with the drawn cells' areas from the CI run of ``signoff/centaz_core.toml`` (extracted
+layout) and the logic's from the flow bench in the same CI run (routed layout).
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +557,7 @@ below.
      - 21.2 x 34.8 um (739 um2)
      - Mirrored halves with clk on the axis, common-centroid input pair
    * - centaz_testmode
-     - 18,002 um2 die, 9,026 um2 of cells
+     - 18,002 um2 die, 9,004 um2 of cells
      - Placed and routed by the stock flow (not part of the drawn core)
 
 The sampler, gain stage and bias are not drawn yet and are simulated as schematics with wire

@@ -319,7 +319,8 @@ The first planted logic fault compared the running ``count`` with the 84% thresh
 ``total``. The two differ only when the count before the last sample is exactly 861 and that
 sample is 1, and the testmode bench printed no failure. A fault in the 50% search's own 84% test
 was also silent, because no code just above 50% reaches 862 at 16 codes a sigma. The fault kept
-compares the 84% search's count with the 50% threshold, and the testmode bench prints 15 failures.
+compares every window's count with the 50% threshold in the 84% test, which both searches share,
+and the testmode bench prints 16 failures.
 
 8.4 Testmode bench details
 --------------------------
@@ -349,3 +350,12 @@ every driver without parasitics, which named the clock tree's dummy loads and on
 half-adder output, and its net lookups through the timer printed warnings that voided the
 figure. It now counts only nets with loads, found through the database. Hold at the fast Liberty
 corner binds both slack figures, so the flow repairs hold to 0.1 ns past zero.
+
+8.7 Bench slips
+---------------
+
+The first case with ``start`` held high waited for ``done`` straight after raising ``start``,
+saw the previous search's ``done`` and judged its registers. The case now waits one cycle of
+phi1 and checks ``busy`` before it waits for ``done``. The first curve script looked for the
+noise runs in folders named ``CORNER_temp_125``, while ``signoff sim`` names them
+``CORNER_temp_125.0``, and it stopped with a missing file, as it should.

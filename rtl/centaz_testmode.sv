@@ -117,6 +117,20 @@ module centaz_testmode #(
         end
     endtask
 
+    // The 84% test of a counted window: the crossing, or the next fine code
+    task automatic judge_84();
+        if (total >= SIGMA) begin
+            above_84_code  <= code;
+            above_84_count <= total;
+            state          <= FINISHED;
+        end else begin
+            below_84_code  <= code;
+            below_84_count <= total;
+            state          <= SEARCH_84;
+            step_or_finish();
+        end
+    endtask
+
     always_ff @(posedge phi1 or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
@@ -158,37 +172,21 @@ module centaz_testmode #(
                             fine <= 1'b1;
                             code <= saturate(fine_code);
                         end else begin
+                            // The code below 50% stands as the one below 84% unless this
+                            // window falls short of 84% too.
                             above_50_code  <= code;
                             above_50_count <= total;
-                            if (total >= SIGMA) begin
-                                below_84_code  <= below_50_code;
-                                below_84_count <= below_50_count;
-                                above_84_code  <= code;
-                                above_84_count <= total;
-                                state          <= FINISHED;
-                            end else begin
-                                below_84_code  <= code;
-                                below_84_count <= total;
-                                state          <= SEARCH_84;
-                                step_or_finish();
-                            end
+                            below_84_code  <= below_50_code;
+                            below_84_count <= below_50_count;
+                            judge_84();
                         end
                     end
                 end
 
                 // 84% point, fine steps
                 SEARCH_84: begin
-                    if (window_end) begin
-                        if (total >= SIGMA) begin
-                            above_84_code  <= code;
-                            above_84_count <= total;
-                            state          <= FINISHED;
-                        end else begin
-                            below_84_code  <= code;
-                            below_84_count <= total;
-                            step_or_finish();
-                        end
-                    end
+                    if (window_end)
+                        judge_84();
                 end
 
                 default: state <= IDLE;

@@ -157,3 +157,15 @@ def test_failure_lines_are_caught():
     assert model.FAILURE.match("meas tran tout when ... failed!")
     assert model.FAILURE.match("latch offset search did not close")
     assert not model.FAILURE.match("a1k = 5.7")
+
+
+def test_bench_fails_without_its_environment(tmp_path):
+    bench = ROOT / "benches/model.py"
+    result = subprocess.run([sys.executable, bench], capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert result.returncode == 1
+    assert "SIGNOFF_HEADER" in result.stderr
+    garbled = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+               "SIGNOFF_VDD": "1.8V", "SIGNOFF_TEMP": "27"}
+    result = subprocess.run([sys.executable, bench], capture_output=True, text=True, env=garbled)
+    assert result.returncode == 1
+    assert "SIGNOFF_VDD" in result.stderr

@@ -80,8 +80,8 @@ corner, 10 for the 3 mV decisions).
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
-| testmode_slack_slow, 5% derate | 0 ns or more | 0.905 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
-| testmode_slack_fast, 5% derate | 0 ns or more | 0.245 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
+| testmode_slack_slow, 5% derate | 0 ns or more | 0.883 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
+| testmode_slack_fast, 5% derate | 0 ns or more | 0.238 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
 | testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | extracted core and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | extracted core and RTL |
 
@@ -90,13 +90,14 @@ curves are in the datasheet, `doc/datasheet.rst`.
 
 The planted faults of the channel configuration are listed in the table below. Each is a patch
 in `tests/faults/` that the sign-off applies to a copy of the project, and each was caught in the
-same CI run.
+same CI run (the start-up row on the bias schematic, the noise row on the extracted core,
+the testmode row on the RTL).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_gate | the start-up kick's gate wired to vss | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
 | bias_resistor_length | the bias resistor typed l=2.6 instead of l=26, which moves the noise that the model takes | noise_125c: 0.18 to 0.24 V |
-| testmode_sigma_count | the 84% search compares its count with the 50% threshold | testmode_bench: 15 failed checks |
+| testmode_sigma_count | the 84% test compares the count with the 50% threshold | testmode_bench: 16 failed checks |
 
 The rows of the drawn core alone (`signoff/centaz_core.toml`, same CI run) are listed in the
 table below. Both cells pass the kit's KLayout deck and Magic's full rules with no error, and
@@ -108,7 +109,7 @@ match their schematics in LVS. The planted fault `storage_via3_missing` fails LV
 | latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch |
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
-same CI run: 2.04 ns at tt_1v80_27c, 2.76 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
+same CI run on the extracted core: 2.04 ns at tt_1v80_27c, 2.76 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
 mean supply current is 153 uA at ss_1v70_m40c and 319 uA at ff_1v90_125c (one `signoff sim` run
 of the decide bench at the three corners, extracted core).
 
