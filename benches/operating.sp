@@ -20,17 +20,19 @@ vphi1   phi1s   0  dc 0
 vphi1e  phi1es  0  dc {vdd}
 vphi2   phi2s   0  dc {vdd}
 vclk    clks    0  dc 0
+vchop   chops   0  dc 0
 rphi1   phi1s   phi1   200
 rphi1e  phi1es  phi1e  200
 rphi2   phi2s   phi2   200
 rclk    clks    clk    200
+rchop   chops   chop   200
 
 vcm     vcms    0      dc 0.8
 rinp    vcms    inp    1k
 rinn    vcms    inn    1k
 rvcm    vcms    vcm    1k
 
-xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk out outb  centaz_channel
+xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb  centaz_channel
 xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 

@@ -24,12 +24,12 @@ vlevel level 0  1.0
 * ---- Common-mode gates, phi1 ---------------------------------------------------------------------
 vap1   ap1   level  1m
 van1   an1   level  1m
-xs1    vdd 0 level level level s1phi1 s1phi2 ap1 an1  centaz_sampler
+xs1    vdd 0 level level level s1phi1 s1phi2 low ap1 an1  centaz_sampler
 
 * ---- Input gates, phi2 ---------------------------------------------------------------------------
 vap2   ap2   level  1m
 van2   an2   level  1m
-xs2    vdd 0 level level level s2phi1 s2phi2 ap2 an2  centaz_sampler
+xs2    vdd 0 level level level s2phi1 s2phi2 low ap2 an2  centaz_sampler
 
 * ---- Storage gates, phi1e ------------------------------------------------------------------------
 ibias  vdd   nbias  10u

@@ -8,13 +8,13 @@
 .include centaz_latch.spice
 .include centaz_bias.spice
 
-.subckt centaz_channel vdd vss inp inn vcm phi1 phi1e phi2 clk out outb
+.subckt centaz_channel vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb
 
 * --------------------------------------------------------------------------------------------------
 * Signal path
 * --------------------------------------------------------------------------------------------------
 
-xsampler  vdd vss inp inn vcm phi1 phi2 ap an                 centaz_sampler
+xsampler  vdd vss inp inn vcm phi1 phi2 chop ap an            centaz_sampler
 xpreamp   vdd vss ap an nbias vref phi1e dp dn op on          centaz_preamp
 xgain     vdd vss op on nbias gp gn                           centaz_gain
 xlatch    vdd vss gp gn clk out outb                          centaz_latch

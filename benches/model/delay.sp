@@ -17,10 +17,12 @@ vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 89n 200n)
 vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
 vphi2   phi2s   0  pulse(0 {vdd} 95n  1n 1n 99n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
+vchop   chops   0  dc 0
 rphi1   phi1s   phi1   200
 rphi1e  phi1es  phi1e  200
 rphi2   phi2s   phi2   200
 rclk    clks    clk    200
+rchop   chops   chop   200
 
 * --------------------------------------------------------------------------------------------------
 * Inputs through 1 kohm, -1, +1, -1, +1 mV
@@ -38,7 +40,7 @@ rvcm    vcms    vcm    1k
 * Channel and its load
 * --------------------------------------------------------------------------------------------------
 
-xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk out outb  centaz_channel
+xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb  centaz_channel
 xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
