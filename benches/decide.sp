@@ -13,9 +13,9 @@
 vdd     vdd     0  {vdd}
 vss     vss     0  0
 
-vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 89n 200n)
-vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
-vphi2   phi2s   0  pulse(0 {vdd} 95n  1n 1n 99n 200n)
+vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
+vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
+vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
 vchop   chops   0  dc 0
 rphi1   phi1s   phi1   200

@@ -1,6 +1,6 @@
 * Centaz noise bench
 * ==================================================================================================
-* noise.sp  Input-referred noise in the comparison and auto-zero states
+* noise.sp  Input-referred noise in the comparison, held and auto-zero states
 * ==================================================================================================
 
 .include ../spice/centaz_channel.spice
@@ -46,7 +46,9 @@ xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
 * The open storage switches leave op/on floating, and their junction leakage would pull them to a
-* rail at 125 C. A noiseless 10 Mohm holds them (14 kHz corner, far below the band).
+* rail at 125 C. A noiseless 10 Mohm holds them. With the 1.94 pF storage capacitors and the gain
+* stage's input it puts a high-pass corner of 5.7 to 6.9 kHz (125 C) on the chain, so the gain
+* stage's 1 kHz density is read with op/on held by the closed storage switches instead.
 rholdp  xdut.op  xdut.vref  10meg  noisy=0
 rholdn  xdut.on  xdut.vref  10meg  noisy=0
 
@@ -76,8 +78,35 @@ let first = abs(v(xdut.dp, xdut.dn))
 echo "chain_gain = $&chain"
 echo "preamp_gain = $&first"
 
+ac lin 1 10meg 10meg
+let chain_10m = abs(v(xdut.gp, xdut.gn))
+echo "chain_gain_10m = $&chain_10m"
+
 echo "noise state comparison"
 noise v(xdut.gp, xdut.gn) vpos dec 20 10k 10g 1
+print all
+
+* The preamplifier's own density is read on dp/dn, ahead of the hold's high-pass
+echo "noise state preamp_1k"
+noise v(xdut.dp, xdut.dn) vpos lin 1 1k 1k 1
+print all
+
+* White part, above every flicker corner
+echo "noise state white_10m"
+noise v(xdut.gp, xdut.gn) vpos lin 1 10meg 10meg
+print frequency onoise_spectrum
+
+* --------------------------------------------------------------------------------------------------
+* Held state
+* --------------------------------------------------------------------------------------------------
+
+* The comparison state with the storage switches closed, so op/on sit at vref through the
+* switches. The input no longer reaches gp/gn, and the post script refers this state by the
+* comparison state's chain gain.
+alter vphi1e dc = $supply
+op
+echo "noise state held_1k"
+noise v(xdut.gp, xdut.gn) vpos lin 1 1k 1k 1
 print all
 
 * --------------------------------------------------------------------------------------------------
@@ -86,7 +115,6 @@ print all
 
 alter vphi2 dc = 0
 alter vphi1 dc = $supply
-alter vphi1e dc = $supply
 op
 echo "noise state autozero"
 noise v(stored) vpos dec 20 10k 10g 1

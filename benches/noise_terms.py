@@ -16,8 +16,11 @@ BOLTZMANN = 1.380649e-23
 DRIFT_LIMIT_MV = 1.0
 CLOSURE = 0.01
 
+# frequency of each single-point .noise state
+SPOT = {"preamp_1k": 1e3, "white_10m": 10e6, "held_1k": 1e3}
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LINE = re.compile(rf"^\s*(onoise_total\S*)\s*=\s*({NUMBER})\s*$")
+LINE = re.compile(rf"^\s*(onoise\S*|frequency)\s*=\s*({NUMBER})\s*$")
 FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 
 
@@ -30,7 +33,11 @@ class Garbled(Exception):
 # --------------------------------------------------------------------------------------------------
 
 def sections(text):
-    """{state: {key: rms volts}} of each '.noise' block, and {name: value} of the plain figures."""
+    """{state: {key: value}} of each '.noise' block, and {name: value} of the plain figures.
+
+    A swept state holds rms volts (onoise_total...), a single-point state densities in V/rtHz
+    (onoise_spectrum, onoise.DEVICE...) and its frequency.
+    """
     states, figures, state = {}, {}, None
     for line in text.splitlines():
         marker = re.match(r"^\s*noise state (\w+)\s*$", line)
@@ -43,6 +50,8 @@ def sections(text):
             continue
         total = LINE.match(line)
         if total and state:
+            if total[1] in states[state]:
+                raise Garbled(f"{total[1]} appears twice in the state {state}")
             states[state][total[1]] = float(total[2])
         elif (figure := FIGURE.match(line)) and not state:
             figures[figure[1].lower()] = float(figure[2])
@@ -51,7 +60,7 @@ def sections(text):
 
 def block_of(key):
     """The channel block that a noise source sits in, or 'bench' for the bench's own devices."""
-    path = re.sub(r"^onoise_total[._]?", "", key).split(".")
+    path = re.sub(r"^onoise(?:_total)?[._]?", "", key).split(".")
     if "xdut" in path[:-1]:
         name = path[path.index("xdut") + 1]
         return name[1:] if name.startswith("x") else name
@@ -59,10 +68,12 @@ def block_of(key):
 
 
 def by_block(totals):
-    """{block: rms volts} from the device totals, checked against the grand total."""
-    if "onoise_total" not in totals:
-        raise Garbled("no onoise_total in a noise state")
-    keys = [key for key in totals if key != "onoise_total"]
+    """{block: value} from the device terms, checked against the state's onoise_total or onoise_spectrum."""
+    grand = [key for key in ("onoise_total", "onoise_spectrum") if key in totals]
+    if len(grand) != 1:
+        raise Garbled("a noise state needs exactly one of onoise_total and onoise_spectrum")
+    grand = grand[0]
+    keys = [key for key in totals if key.startswith("onoise") and key != grand]
     # A partial source (.id, .1overf, rbody_thermal) extends its device's key, and is already in that total.
     devices = [key for key in keys if not any(key.startswith(other + ".") or key.startswith(other + "_") for other in keys)]
     if not devices:
@@ -71,9 +82,9 @@ def by_block(totals):
     for key in devices:
         block = block_of(key)
         squares[block] = squares.get(block, 0.0) + totals[key] ** 2
-    whole = totals["onoise_total"]
+    whole = totals[grand]
     if abs(math.sqrt(sum(squares.values())) - whole) > CLOSURE * whole:
-        raise Garbled(f"the device terms do not add up to onoise_total = {whole:g}")
+        raise Garbled(f"the device terms do not add up to {grand} = {whole:g}")
     return {block: math.sqrt(value) for block, value in squares.items()}
 
 
@@ -81,18 +92,42 @@ def by_block(totals):
 # Terms
 # --------------------------------------------------------------------------------------------------
 
+def spot(states, state):
+    """The single-point state's values, after checking its frequency."""
+    values = states[state]
+    if "frequency" not in values:
+        raise Garbled(f"the state {state} has no frequency")
+    if abs(values["frequency"] - SPOT[state]) > 1e-6 * SPOT[state]:
+        raise Garbled(f"the state {state} is at {values['frequency']:g} Hz, not {SPOT[state]:g} Hz")
+    if values.get("onoise_spectrum", 0.0) <= 0:
+        raise Garbled(f"the state {state} has no positive onoise_spectrum")
+    return values
+
+
+def density(blocks, state, names):
+    """Root sum of squares of the named blocks' densities, each of which must be present."""
+    missing = [name for name in names if name not in blocks]
+    if missing:
+        raise Garbled(f"the state {state} has no {', '.join(missing)} block")
+    value = math.sqrt(sum(blocks[name] ** 2 for name in names))
+    if value <= 0:
+        raise Garbled(f"the state {state} gives no density for {', '.join(names)}")
+    return value
+
+
 def terms(text, temperature):
     states, figures = sections(text)
-    for state in ("comparison", "autozero"):
+    for state in ("comparison", "autozero", *SPOT):
         if state not in states:
             raise Garbled(f"the log has no {state} state")
-    for name in ("op_drift_mv", "on_drift_mv", "chain_gain", "preamp_gain", "latch_cint_ff"):
+    gains = ("chain_gain", "preamp_gain", "chain_gain_10m")
+    for name in ("op_drift_mv", "on_drift_mv", *gains, "latch_cint_ff"):
         if name not in figures:
             raise Garbled(f"the log has no {name}")
     for name in ("op_drift_mv", "on_drift_mv"):
         if abs(figures[name]) > DRIFT_LIMIT_MV:
             raise Garbled(f"{name} = {figures[name]:g} mV: the comparison-state operating point has drifted")
-    if figures["chain_gain"] <= 0 or figures["preamp_gain"] <= 0 or figures["latch_cint_ff"] <= 0:
+    if any(figures[name] <= 0 for name in gains) or figures["latch_cint_ff"] <= 0:
         raise Garbled("a gain or the latch capacitance is not positive")
 
     comparison = {block: value / figures["chain_gain"] for block, value in by_block(states["comparison"]).items()}
@@ -106,6 +141,19 @@ def terms(text, temperature):
     out["stored_uv"] = math.sqrt(sum(value ** 2 for value in stored.values())) * 1e6
     out["latch_uv"] = latch * 1e6
     out["input_uv"] = math.sqrt(out["comparison_uv"] ** 2 + out["stored_uv"] ** 2 + out["latch_uv"] ** 2)
+
+    # The held state's input does not reach gp/gn, so its gain stage and latch are referred by the
+    # comparison state's in-band A1k*A2 (chain_gain, 1 MHz), well above the hold's corner.
+    held = by_block(spot(states, "held_1k"))
+    out["flicker_1k_nv"] = density(held, "held_1k", ("gain", "latch")) / figures["chain_gain"] * 1e9
+
+    # Auto-zero removes the preamplifier's own 1 kHz density, which is printed for reference only.
+    # It is read on dp/dn, where A1 (preamp_gain) is flat down to DC.
+    preamp = by_block(spot(states, "preamp_1k"))
+    out["preamp_removed_1k_nv"] = density(preamp, "preamp_1k", ("preamp",)) / figures["preamp_gain"] * 1e9
+
+    # white part, whole chain above the flicker corners
+    out["white_10m_nv"] = spot(states, "white_10m")["onoise_spectrum"] / figures["chain_gain_10m"] * 1e9
     return out
 
 

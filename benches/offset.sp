@@ -13,9 +13,9 @@
 vdd     vdd     0  {vdd}
 vss     vss     0  0
 
-vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 89n 200n)
-vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
-vphi2   phi2s   0  pulse(0 {vdd} 95n  1n 1n 99n 200n)
+vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
+vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
+vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
 vchop   chops   0  dc 0
 rphi1   phi1s   phi1   200
@@ -58,6 +58,15 @@ tran 1n 6001n
 
 let period = 200e-9
 let width = 0.1e-3
+
+* instants of each cycle from the phase sources: 0.5 ns before the storage switches and the
+* input gates open, and 1 ns before clk rises
+let storage = @vphi1e[pulse]
+let sampling = @vphi1[pulse]
+let clock = @vclk[pulse]
+let before_open = storage[2] + storage[3] + storage[5] - 0.5e-9
+let before_input = sampling[2] + sampling[3] + sampling[5] - 0.5e-9
+let before_clock = clock[2] - 1e-9
 let step0 = 0.4e-3
 let budget = 8
 compose levels values 0.8 1.0 1.2
@@ -156,9 +165,9 @@ while (side lt 2) and (failed eq 0)
   resume
   let plates = v(xdut.op) - v(xdut.on)
   let start = cycle * period
-  let held = start + 89.5e-9
-  let decided = start + 174e-9
-  let before = start + 84.5e-9
+  let held = start + before_input
+  let decided = start + before_clock
+  let before = start + before_open
   let plate_held = 0
   let plate_decided = 0
   let plate_before = 0
@@ -176,10 +185,18 @@ end
 * --------------------------------------------------------------------------------------------------
 
 let plates = v(xdut.op) - v(xdut.on)
-meas tran first find plates at=84n
-meas tran second find plates at=284n
-let settle = abs(first - second) * 1e3
-echo "settle_mv = $&settle"
+let first_end = before_open
+let second_end = period + before_open
+let first = 1e9
+let second = 1e9
+meas tran first find plates at=$&first_end
+meas tran second find plates at=$&second_end
+if (first gt 1e8) or (second gt 1e8)
+  echo "settling error not read"
+else
+  let settle = abs(first - second) * 1e3
+  echo "settle_mv = $&settle"
+end
 if failed eq 0
   let trips = trips * 1e3
   let worst = trips[0]

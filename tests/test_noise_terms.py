@@ -18,6 +18,16 @@ CASE = (ROOT / "tests/cases/noise_log.txt").read_text()
 SCRIPT = ROOT / "benches/noise_terms.py"
 
 
+def within(state, old, new):
+    """A change to one state of the case only."""
+    def change(text):
+        head, marker, rest = text.partition(f"noise state {state}\n")
+        body, following, tail = rest.partition("noise state ")
+        assert marker and old in body
+        return head + marker + body.replace(old, new) + following + tail
+    return change
+
+
 def run(text, tmp_path, temperature="125"):
     log = tmp_path / "run.log"
     log.write_text(text)
@@ -40,6 +50,20 @@ def test_terms_of_the_case():
     latch = math.sqrt(2 * 1.380649e-23 * 398.15 / 20e-15) / 20 * 1e6
     assert found["latch_uv"] == pytest.approx(latch)
     assert found["input_uv"] == pytest.approx(math.sqrt(250.0 ** 2 + 162.5 ** 2 + latch ** 2))
+
+
+def test_densities_of_the_case():
+    found = noise_terms.terms(CASE, 125.0)
+    assert found["flicker_1k_nv"] == pytest.approx(math.hypot(6e-7, 2.5e-7) / 20 * 1e9)
+    assert found["preamp_removed_1k_nv"] == pytest.approx(5e-7 / 8 * 1e9)
+    assert found["white_10m_nv"] == pytest.approx(1.6e-7 / 16 * 1e9)
+
+
+def test_held_state_is_referred_by_the_comparison_gain():
+    changed = within("held_1k", "inoise_spectrum = 1.000000e-03", "inoise_spectrum = 5.000000e-02")(CASE)
+    assert noise_terms.terms(changed, 125.0)["flicker_1k_nv"] == pytest.approx(32.5)
+    doubled = CASE.replace("chain_gain = 20\n", "chain_gain = 40\n")
+    assert noise_terms.terms(doubled, 125.0)["flicker_1k_nv"] == pytest.approx(16.25)
 
 
 def test_partials_are_not_counted_twice():
@@ -71,6 +95,9 @@ def test_script_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().split("\n"))
     assert float(figures["comparison_uv"]) == pytest.approx(250.0, rel=1e-5)
+    assert float(figures["flicker_1k_nv"]) == pytest.approx(32.5, rel=1e-5)
+    assert float(figures["preamp_removed_1k_nv"]) == pytest.approx(62.5, rel=1e-5)
+    assert float(figures["white_10m_nv"]) == pytest.approx(10.0, rel=1e-5)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -87,6 +114,26 @@ def test_script_prints_figures(tmp_path):
     lambda text: text.replace("preamp_gain = 8", "preamp_gain = -8"),
     lambda text: text.replace("noise state comparison", "noise state comparison\nnoise state comparison"),
     lambda text: "",
+    lambda text: text.replace("noise state held_1k", "noise state other"),
+    lambda text: text.replace("noise state white_10m", "noise state other"),
+    lambda text: text.replace("chain_gain_10m = 16\n", ""),
+    lambda text: text.replace("chain_gain_10m = 16", "chain_gain_10m = 0"),
+    within("held_1k", "frequency = 1.0000000000e+03", "frequency = 1.0000000000e+04"),
+    within("held_1k", "frequency = 1.0000000000e+03\n", ""),
+    within("preamp_1k", "frequency = 1.0000000000e+03", "frequency = 1.0000000000e+07"),
+    within("white_10m", "frequency = 1.0000000000e+07", "frequency = 1.0000000000e+03"),
+    within("white_10m", "onoise_spectrum = 1.600000e-07\n", ""),
+    within("white_10m", "onoise_spectrum = 1.600000e-07", "onoise_spectrum = nan"),
+    within("white_10m", "onoise_spectrum = 1.600000e-07", "onoise_spectrum = 0.000000e+00"),
+    within("held_1k", "onoise_spectrum = 6.576473e-07\n", ""),
+    within("held_1k", "onoise_spectrum = 6.576473e-07", "onoise_spectrum = 9.000000e-07"),
+    within("held_1k", "xdut.xgain.", "xdut.xother."),
+    within("held_1k", "xdut.xlatch.", "xdut.xother."),
+    within("held_1k", "onoise.m.xdut.xlatch.x3.msky130_fd_pr__pfet_01v8_lvt = 2.500000e-07",
+           "onoise.m.xdut.xlatch.x3.msky130_fd_pr__pfet_01v8_lvt = 2.500000e-07\n"
+           "onoise.m.xdut.xlatch.x3.msky130_fd_pr__pfet_01v8_lvt = 2.500000e-07"),
+    within("preamp_1k", "xdut.xpreamp.", "xdut.xother."),
+    within("preamp_1k", "onoise_spectrum = 5.141984e-07", "onoise_total = 5.141984e-07"),
 ])
 def test_bad_logs_fail(change, tmp_path):
     with pytest.raises(noise_terms.Garbled):

@@ -13,9 +13,9 @@ Centaz channel delay at 1 mV
 vdd     vdd     0  {vdd}
 vss     vss     0  0
 
-vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 89n 200n)
-vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
-vphi2   phi2s   0  pulse(0 {vdd} 95n  1n 1n 99n 200n)
+vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
+vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
+vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
 vchop   chops   0  dc 0
 rphi1   phi1s   phi1   200
@@ -51,9 +51,10 @@ tran 0.1n 800n
 * clk rising to out crossing half the supply, after each change of sign
 let half = v(vdd)[0] / 2
 let delays = vector(3) * 0
+let clock = @vclk[pulse]
 let k = 0
 while k lt 3
-  let edge = (k + 1) * 200e-9 + 170e-9
+  let edge = (k + 1) * clock[6] + clock[2] - 5e-9
   let tclk = 0
   let tout = 0
   meas tran tclk when v(clk)=$&half rise=1 td=$&edge

@@ -17,7 +17,8 @@ vdd     vdd     0  {vdd}
 vss     vss     0  0
 xbias   vdd vss nbias vref  centaz_bias
 
-vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 84n 200n)
+vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
+vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
 rphi1e  phi1es  phi1e  200
 rclk    clks    clk    200
@@ -26,10 +27,11 @@ rclk    clks    clk    200
 * Input steps at the start of each comparison phase
 * --------------------------------------------------------------------------------------------------
 
-* The difference is zero while the storage switches are closed, then +1 mV in the second cycle
-* and -1 mV in the third, so the injection of the opening switches cancels in the difference.
+* The difference follows phi2: +1 mV in the second cycle's comparison and -1 mV in the third, so
+* the injection of the opening switches cancels in the difference. phi2 drives nothing else here.
 vcm     cm      0      dc 1.0
-vdiff   diff    0      pwl(0 0 295n 0 296n 1m 390n 1m 391n 0 495n 0 496n -1m 600n -1m)
+vsign   sign    0      pwl(0 0 200n 0 201n 1 400n 1 401n -1 600n -1)
+bdiff   diff    0      v = 1m * v(sign) * v(phi2s) / {vdd}
 eap     apx     cm     diff  0   0.5
 ean     anx     cm     diff  0  -0.5
 rap     apx     ap     1k
@@ -47,11 +49,17 @@ xlatch  vdd vss gp gn clk out outb                  centaz_latch
 save v(op) v(on) v(gp) v(gn)
 tran 0.2n 600n
 
-* Held at 94 ns into each cycle (switches open, input not yet stepped) and at 174 ns (clk rises
-* at 175 ns).
+* Held 1 ns before phi2 rises (switches open, input not yet stepped) and 1 ns before clk rises,
+* in the second and third cycles.
 let stored = vector(4) * 0
 let latched = vector(4) * 0
-compose instants values 294n 374n 494n 574n
+let comparison = @vphi2[pulse]
+let clock = @vclk[pulse]
+let instants = vector(4)
+let instants[0] = clock[6] + comparison[2] - 1e-9
+let instants[1] = clock[6] + clock[2] - 1e-9
+let instants[2] = instants[0] + clock[6]
+let instants[3] = instants[1] + clock[6]
 let k = 0
 while k lt 4
   let at = instants[k]
