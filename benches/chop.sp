@@ -118,14 +118,16 @@ end
 
 * smallest demodulated gap at the latch input, 1 ns before clk rises, over the 3 mV decisions
 * meas would print every reading as a figure, so the gap is interpolated here between the two
-* time points around the instant.
+* time points around the instant, which is taken from the clock source.
 let gapwave = v(xdut.gp) - v(xdut.gn)
+let clock = @vclk[pulse]
+let before_clock = clock[2] - 1e-9
 let gap_straight = 1e3
 let gap_crossed = 1e3
 let k = 0
 while k lt cycles
   if (judged[k] eq 1) and (abs(input[k]) lt 0.01)
-    let at = k * period + 174e-9
+    let at = k * period + before_clock
     let earlier = time le at
     let i = floor(mean(earlier) * length(earlier) - 0.5)
     let share = (at - time[i]) / (time[i + 1] - time[i])

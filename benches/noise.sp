@@ -46,9 +46,9 @@ xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
 * The open storage switches leave op/on floating, and their junction leakage would pull them to a
-* rail at 125 C. A noiseless 10 Mohm holds them. With the 1.94 pF storage capacitors and the gain
-* stage's input it puts a high-pass corner of 5.7 to 6.9 kHz (125 C) on the chain, so the gain
-* stage's 1 kHz density is read with op/on held by the closed storage switches instead.
+* rail at 125 C. A noiseless 10 Mohm holds them, which with the 1.94 pF storage capacitors and the
+* gain stage's input (k near 0.8) puts a high-pass corner near 6.6 kHz on the chain. The gain
+* stage's 1 kHz density is therefore read with op/on held by the closed storage switches.
 rholdp  xdut.op  xdut.vref  10meg  noisy=0
 rholdn  xdut.on  xdut.vref  10meg  noisy=0
 

@@ -17,7 +17,10 @@ vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
 vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
 vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
-vchop   chops   0  dc 0
+* chop rises with a 1 ns edge at chop_on and falls at chop_off, both set by the search inside phi1
+vchopon   chop_on   0  dc 1
+vchopoff  chop_off  0  dc 1
+bchop     chops     0  v = {vdd} * min(1, max(0, (time - v(chop_on)) * 1e9)) * (1 - min(1, max(0, (time - v(chop_off)) * 1e9)))
 rphi1   phi1s   phi1   200
 rphi1e  phi1es  phi1e  200
 rphi2   phi2s   phi2   200
@@ -47,17 +50,16 @@ xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 .ic v(xdut.op)=1.05 v(xdut.on)=0.85
 
 .control
-save v(out) v(vdd) v(xdut.op) v(xdut.on)
+save v(out) v(vdd) v(chop) v(xdut.op) v(xdut.on)
 
 * --------------------------------------------------------------------------------------------------
 * Settling cycle
 * --------------------------------------------------------------------------------------------------
 
 stop when time > 201e-9
-tran 1n 6001n
+tran 1n 12001n
 
 let period = 200e-9
-let width = 0.1e-3
 
 * instants of each cycle from the phase sources: 0.5 ns before the storage switches and the
 * input gates open, and 1 ns before clk rises
@@ -67,31 +69,42 @@ let clock = @vclk[pulse]
 let before_open = storage[2] + storage[3] + storage[5] - 0.5e-9
 let before_input = sampling[2] + sampling[3] + sampling[5] - 0.5e-9
 let before_clock = clock[2] - 1e-9
-let step0 = 0.4e-3
-let budget = 8
-compose levels values 0.8 1.0 1.2
-let trips = vector(3) * 0
+* Searches at vcm 0.8, 1.0 and 1.2 V in the straight state, then at 1.0 V in the crossed state.
+* The two at 1.0 V close to 0.01 mV and give the chopped offset.
+compose levels values 0.8 1.0 1.2 1.0
+compose crossed values 0 0 0 1
+compose widths values 0.1e-3 0.01e-3 0.1e-3 0.01e-3
+compose steps values 0.4e-3 0.05e-3 0.05e-3 0.05e-3
+let budget = 12
+let trips = vector(4) * 0
 let spent = 0
 
 * --------------------------------------------------------------------------------------------------
-* Search at each vcm
+* Search at each vcm and chop state
 * --------------------------------------------------------------------------------------------------
 
-* Each probe is one cycle. The bracket [low, high] closes on the input where out turns to 1,
-* widening by doubling steps from the start and then halving to width.
+* Each probe is one cycle. The bracket [low, high] closes on the input where the decision turns
+* to 1, widening by doubling steps from the start and then halving to the level's width. In the
+* crossed state each decision is out XOR chop, and the trip stays in inp - inn as found.
 let level = 0
 let probe = 0
 let cycle = 1
 let failed = 0
-while level lt 3
+while level lt 4
   let count = 0
   let haslow = 0
   let hashigh = 0
   let low = 0
   let high = 0
-  let step = step0
+  let step = steps[level]
+  let width = widths[level]
   let vcmnow = levels[level]
   alter vcm dc = $&vcmnow
+  if crossed[level] eq 1
+    let probe = -trips[1]
+    let rise = cycle * period + 20e-9
+    alter vchopon dc = $&rise
+  end
   let closed = 0
   while closed eq 0
     let half = probe / 2
@@ -104,7 +117,8 @@ while level lt 3
     let cycle = cycle + 1
     let count = count + 1
     let now = length(time) - 1
-    if v(out)[now] gt v(vdd)[now] / 2
+    let decision = (v(out)[now] gt v(vdd)[now] / 2) ne (v(chop)[now] gt v(vdd)[now] / 2)
+    if decision eq 1
       if (hashigh eq 0) or (probe lt high)
         let high = probe
       end
@@ -136,7 +150,7 @@ while level lt 3
   end
   if failed eq 1
     echo "offset search did not close at vcm = $&vcmnow"
-    let level = 3
+    let level = 4
   else
     let trips[level] = (low + high) / 2
     let probe = trips[level]
@@ -144,6 +158,10 @@ while level lt 3
     let level = level + 1
   end
 end
+
+* chop falls again 20 ns into the next cycle, so the gain cycles run straight
+let fall = cycle * period + 20e-9
+alter vchopoff dc = $&fall
 
 * --------------------------------------------------------------------------------------------------
 * Gain to the storage nodes and switch injection
@@ -206,7 +224,14 @@ if failed eq 0
   if abs(trips[2]) gt abs(worst)
     let worst = trips[2]
   end
-  let shift = vecmax(trips) - vecmin(trips)
+  let straight = vector(3)
+  let straight[0] = trips[0]
+  let straight[1] = trips[1]
+  let straight[2] = trips[2]
+  let shift = vecmax(straight) - vecmin(straight)
+  let chopped = (trips[1] + trips[3]) / 2
+  let chop_half = (trips[3] - trips[1]) / 2
+  let crossedcm = trips[3]
   let lowcm = trips[0]
   let midcm = trips[1]
   let highcm = trips[2]
@@ -215,6 +240,9 @@ if failed eq 0
   echo "offset_1v2_mv = $&highcm"
   echo "residual_mv = $&worst"
   echo "cm_shift_mv = $&shift"
+  echo "crossed_1v0_mv = $&crossedcm"
+  echo "chop_offset_mv = $&chopped"
+  echo "chop_half_difference_mv = $&chop_half"
   echo "search_cycles = $&spent"
   let a1k = (swings[0] - swings[1]) / 10e-3
   let injection = step_out / a1k * 1e3

@@ -359,3 +359,46 @@ saw the previous search's ``done`` and judged its registers. The case now waits 
 phi1 and checks ``busy`` before it waits for ``done``. The first curve script looked for the
 noise runs in folders named ``CORNER_temp_125``, while ``signoff sim`` names them
 ``CORNER_temp_125.0``, and it stopped with a missing file, as it should.
+
+9 Auto-zero memory and chopping
+===============================
+
+9.1 Auto-zero that remembered the previous input
+------------------------------------------------
+
+On the first phases (phi1 0 to 90 ns, phi1e 0 to 85 ns, phi2 95 to 196 ns, clk 175 to 198 ns)
+the storage loop had 85 ns to forget a fully driven comparison. The history bench, which finds
+the trip point at vcm 1.0 V after a cycle at +300 mV and again after one at -300 mV, read a
+history shift of 0.530 mV at ss_1v70_m40c (+0.267 and -0.263 mV, repeat spread 0.000014 mV) and
+0.208 mV at tt_1v80_27c (+0.105 and -0.103 mV), on nominal devices with the extracted core
+(``signoff sim signoff/centaz.toml history``, run folders ``build/sim/hist_old_ss`` and
+``build/sim/hist_old_tt``). The storage loop's time constant, (RL + Ron)*Cs, grew to about 15 ns
+when Cs was doubled to 1.94 pF (5.3), and is longer cold, so 85 ns leaves a few millivolts of a
+fully driven swing of about 1 V on the plates, which is the size of the shift at op - on.
+
+The phases were re-timed so that auto-zero runs 0 to 145 ns, the storage switches open at
+140 ns, the comparison runs 150 to 195 ns and clk keeps 175 to 198 ns. The same bench then read
+0.0068 mV at tt_1v80_27c, 0.039 mV at ss_1v70_m40c and 0.010 mV at ff_1v90_125c, each with a repeat
+spread of 0.00023 mV or less (run folder ``build/sim/hist_new``). The offset bench's settling
+error of the first cycle fell from 0.21 to 0.015 to 0.027 mV at ss_1v70_m40c (30 samples, run
+folder ``build/sim/off_new``). The alternative, a faster output pole at the same k, was not
+needed.
+
+9.2 Gain stage settling within the shorter comparison
+-----------------------------------------------------
+
+The comparison now lasts 25 ns before clk instead of 80 ns. The gain stage's band-limited output
+settles with a time constant near 8 ns rather than the 3 ns of the plan, so gp - gn 1 ns before
+clk is about 93% settled. At tt_1v80_27c a 0.5 mV input gives 2.84 mV at op - on (A1k near 5.7)
+and 9.83 mV at gp - gn, a slope of 19.7 against 29.7 on the old phases. Every block figure that
+the model takes (A1k, the latch gain and t0) is read at the same instant, so the model and the
+transistors stay consistent. The decision delay is unchanged (2.05 ns at tt_1v80_27c, decide bench,
+run folder ``build/sim/dec_new``), since the latch regenerates from the gap present at clk.
+
+9.3 Chop gating
+---------------
+
+The crossed input gates take phi2 through a NAND with chop, and the straight gates through a NAND
+with its complement, so only one set can follow a phi2 edge while chop holds. Both sets keep the
+sizes of the straight gates (nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35). Chop moves only
+while phi1 is high, when neither set conducts.
