@@ -43,7 +43,8 @@ The blocks of the channel are listed in the table below.
      - Circuit
      - View in the figures below
    * - Sampler
-     - Four lvt transmission gates with local inverters
+     - lvt transmission gates: straight and crossed input gates on phi2, each set gated by
+       ``chop`` through its own NAND, and common-mode gates on phi1
      - schematic with wire estimates
    * - Preamplifier
      - nfet_01v8_lvt pair, res_high_po loads (gain about 7), 1.94 pF cap_mim_m3_1 storage, lvt
@@ -95,6 +96,11 @@ The pins of the analog channel (``centaz_channel``) are listed in the table belo
    * - clk
      - input
      - Latch clock, the latch decides on the rising edge
+   * - chop
+     - input
+     - Chop state. Low connects inp to ap and inn to an during phi2, high connects them crossed
+       (inp to an, inn to ap). It may move only while phi1 is high, and a decision made with
+       ``chop`` high is inverted.
    * - out, outb
      - output
      - Decision (out high when inp - inn exceeds the offset) and its complement, held until
@@ -168,17 +174,20 @@ drive them through 200 ohm with 1 ns edges, and the inputs and ``vcm`` through 1
      - High
      - Purpose
    * - phi1
-     - 0 to 90 ns
+     - 0 to 145 ns
      - Auto-zero, ap and an tied to vcm
    * - phi1e
-     - 0 to 85 ns
+     - 0 to 140 ns
      - Storage switches closed, opened before phi1 falls
    * - phi2
-     - 95 to 195 ns
-     - Comparison, inputs on ap and an
+     - 150 to 195 ns
+     - Comparison, inputs on ap and an, straight or crossed as ``chop`` selects
    * - clk
      - 175 to 198 ns
      - Latch evaluates, then resets low while the SR latch holds ``out``
+   * - chop
+     - moves only while phi1 is high
+     - Selects the straight or crossed input gates for the next phi2
 
 ``out`` settles about 2 to 3 ns after ``clk`` rises and holds until the next decision, so the
 test-mode logic reads it at the next rising edge of phi1. A code that the logic sets at one edge

@@ -271,3 +271,127 @@ the specification once more before that work began. Its findings are listed in t
      - The model draws in millionths, ``$dist_normal(seed, 0, 1000000) / 1.0e6``.
      - ``tests/test_model.py``: over 100,000 draws P(N > 0.5) and P(\|N\| < 0.1) lie within
        0.5% and 0.3% of 30.9% and 8.0%, and an integer draw of the same count is rejected.
+
+5 Review of the built specification
+===================================
+
+With every row printing a figure, the channel was read as netlists and as waveforms on the
+extracted core at the three corners, with large inputs ahead of small ones. Its findings are
+listed in the table below. Figures are from the extracted preamplifier and latch with the
+sampler, gain stage and bias on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - Auto-zero stored part of the previous input. After a cycle at +/-300 mV the storage loop
+       had 85 ns to settle, about four time constants at ss_1v70_m40c, so the trip point moved
+       by 0.530 mV with the previous input at ss_1v70_m40c and 0.208 mV at tt_1v80_27c (history
+       bench on the first phases, design notes 9.1).
+     - Serious
+     - Phases re-timed: auto-zero 0 to 145 ns, storage switches open at 140 ns, comparison 150
+       to 195 ns, clk unchanged. Every bench instant is derived from the phase sources.
+     - The own rows ``history_shift`` (0.1 mV or less at every corner) and ``history_repeat``
+       (0.02 mV or less). The history bench read 0.0068, 0.039 and 0.010 mV at tt_1v80_27c,
+       ss_1v70_m40c and ff_1v90_125c (run folder ``build/sim/hist_new``).
+   * - BR2
+     - The latch schematic (one W=92 device a side) and the drawn latch (16 fingers a side)
+       disagreed on the latch's offset spread, 2.12 against 1.14 mV.
+     - Moderate
+     - BR2_FIX
+     - BR2_COVER
+   * - BR3
+     - The sampler, gain stage and bias are not drawn, so every channel figure is partly
+       schematic, and the channel has no assembly or LEF.
+     - Moderate
+     - Draw the three blocks, compact the preamplifier, assemble the channel and write its LEF.
+     - Not yet covered. The drawing of the three blocks and the assembly follow as the next
+       piece of work, and ``signoff/pending`` lists it.
+   * - BR4
+     - A chopping mode with a second, crossed set of phi2 gates shorts inp to inn if chop moves
+       while phi2 is high or the two sets overlap at an edge.
+     - Plan
+     - Chop moves only while phi1 is high. The sampler gates phi2 with chop and with its
+       complement through two NAND gates of its own, so only one set can follow a phi2 edge.
+     - The own rows ``chop_isolation`` (switches bench) and ``chop_function`` (chop bench) at
+       every corner, and the fault ``chop_crossed_gate``.
+   * - BR5
+     - The model-moving fault wrecks the bias point rather than moving one parameter. The reset
+       test reads the outputs only. The noise bench's op/on drift at 125 C is 0.85 mV against its
+       1 mV bound.
+     - Minor
+     - The fault meets the specification and stays. The reset test is extended when the
+       chopping logic adds state. The drift is watched as more blocks are drawn.
+     - The fault ``bias_resistor_length``. The drift is 0.849 to 0.853 mV at 125 C at the three
+       corners (noise bench, run folder ``build/sim/noise_new``). The reset test's extension
+       comes with the chopping logic and is not yet covered.
+
+6 Review of the next two issues
+===============================
+
+The drafts of the chopped input and of the drawn channel were read against the specification,
+the plan and the design before filing. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NR1
+     - A bracket closed at 0.1 mV knows each trip point to +/-0.05 mV, so a difference of two
+       carries +/-0.1 mV of rounding and a chopped mean reads 0 or +/-0.05 mV whatever the
+       design does.
+     - Serious
+     - The history bench finds each trip point from gp - gn read 1 ns before clk at two inputs,
+       confirmed by a decision on each side, or by a bracket closed at 10 uV. The offset bench
+       closes both searches at vcm 1.0 V to 0.01 mV. Crossed-state decisions are demodulated
+       and their trip kept as found. The history bench first read 0.530 mV at ss_1v70_m40c on
+       the first phases as its known answer.
+     - ``history_repeat`` (0.02 mV or less) and the offset bench's ``chop_offset_mv`` with
+       ``chop_half_difference_mv`` beside it.
+   * - NR2
+     - A chopped decide that toggles every cycle meets each input size in one state only, and
+       a crossed gate on the ungated phi2 keeps the sign through a divider, so no decision goes
+       wrong.
+     - Serious
+     - The chop bench runs the decide sequence twice, chop starting low and then high, and prints
+       the demodulated gp - gn of the 3 mV inputs in each state. The switches bench prints the
+       resistance from each input to the node it must not reach.
+     - ``chop_isolation``, ``chop_function`` and the fault ``chop_crossed_gate``, which reads
+       2.5e-7 Gohm at tt_1v80_27c on a patched copy.
+   * - NR3
+     - Coupling between straps of the assembled channel reaches no offset figure.
+     - Serious
+     - A configuration of the assembled channel with rows on its extracted netlist, and the
+       extracted couplings typed into the channel netlist.
+     - Not yet covered. It comes with the assembled channel; the lock
+       ``signoff/centaz_channel.limits.toml`` is copied in.
+   * - NR4
+     - The 10 Mohm hold's high-pass corner near 6.6 kHz makes a 1 kHz density from the
+       comparison state measure the bench, and counts the preamplifier's flicker that
+       auto-zero removes.
+     - Serious
+     - The gain stage's and latch's 1 kHz density from a .noise with op/on held at vref by the
+       closed storage switches, referred by the in-band A1k*A2. The preamplifier's own density
+       is printed apart as removed by auto-zero, and the white part at 10 MHz.
+     - The noise bench's ``flicker_1k_nv``, ``preamp_removed_1k_nv`` and ``white_10m_nv``, with
+       ``tests/test_noise_terms.py``.
+   * - NR5
+     - Benches read at typed instants that do not move with the phases, and the startup bench
+       reads the bias current by a device name that extraction renumbers.
+     - Minor
+     - The offset, chop and model benches derive every instant from the phase sources. The
+       startup bench takes each copy's current from its own supply source before the bias is
+       drawn.
+     - The benches themselves at the new phases. The startup part is not yet covered; it comes
+       before the bias is drawn.

@@ -37,22 +37,23 @@ The cells and their ports are listed in the table below.
 
 | Cell | Ports | Contents | View in the benches |
 |---|---|---|---|
-| centaz_sampler | vdd vss inp inn vcm phi1 phi2 ap an | four lvt transmission gates with local inverters | schematic |
+| centaz_sampler | vdd vss inp inn vcm phi1 phi2 chop ap an | straight and crossed lvt input gates on phi2 gated by `chop`, lvt common-mode gates on phi1, local inverters and NAND gates | schematic |
 | centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1.94 pF cap_mim_m3_1 storage, lvt storage gates | extracted (C) |
 | centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | schematic |
 | centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair W=92 L=0.7), output inverters, NAND SR latch, drivers | extracted (C) |
 | centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | schematic |
-| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk out outb | top level | |
+| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb | top level | |
 
 The phases of one 200 ns period are given in the table below. The testbenches drive them through
 200 ohm with 1 ns edges, and the inputs and `vcm` through 1 kohm.
 
 | Phase | High | Purpose |
 |---|---|---|
-| phi1 | 0 to 90 ns | auto-zero, ap and an tied to vcm |
-| phi1e | 0 to 85 ns | storage switches closed |
-| phi2 | 95 to 195 ns | comparison, inputs on ap and an |
+| phi1 | 0 to 145 ns | auto-zero, ap and an tied to vcm |
+| phi1e | 0 to 140 ns | storage switches closed |
+| phi2 | 150 to 195 ns | comparison, inputs on ap and an (crossed while `chop` is high) |
 | clk | 175 to 198 ns | latch evaluates, then resets low |
+| chop | moves only while phi1 is high | low for straight inputs, high for crossed inputs |
 
 ## 2 Results
 
