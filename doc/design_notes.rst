@@ -402,3 +402,31 @@ The crossed input gates take phi2 through a NAND with chop, and the straight gat
 with its complement, so only one set can follow a phi2 edge while chop holds. Both sets keep the
 sizes of the straight gates (nfet_01v8_lvt 8/0.15 with pfet_01v8_lvt 24/0.35). Chop moves only
 while phi1 is high, when neither set conducts.
+
+9.4 Attempts at the stretch residual
+------------------------------------
+
+After the re-timing the residual offset read 0.544 mV at ss_1v70_m40c (30 samples, run folder
+``build/sim/off_chop``) against the stretch row's 0.5 mV. Three attempts were run on copies of the
+project, each at ss_1v70_m40c with 30 samples and the sign-off's fixed seeds, and each with the
+history bench, because a longer load lengthens the storage pole.
+
+Attempt 1 drew each load segment 18 um long instead of 16 um (RL and A1 up by about 12%, cell 2 um
+taller). The residual fell to 0.515 mV, and the history shift rose from 0.039 to 0.072 mV at
+ss_1v70_m40c (run folder ``build/stretch/a1/build/sim/a1_ss``).
+
+Attempt 2 kept attempt 1 and halved the gain stage's band-limiting capacitors (6.7 x 6.7 um), so
+that gp - gn settles further before clk. The residual read 0.486 mV at ss_1v70_m40c and 0.456 mV
+or less at tt_1v80_27c and ff_1v90_125c, which meets the stretch row (run folders
+``a2_ss`` and ``a2_ttff`` under ``build/stretch/a2/build/sim``). The history shift, however, read
+0.129 mV at the ff_1v70_125c_rchi crossing, where the design kept reads 0.071 mV, so the longer
+loads take the memory of auto-zero past its 0.1 mV limit inside the specification's ranges (run
+folder ``build/stretch/a2/build/sim/a2_hist``). The attempt was not kept.
+
+Attempt 3 halved the band-limiting capacitors alone. The residual read 0.540 mV at ss_1v70_m40c,
+no gain worth the doubled noise bandwidth (run folder ``build/stretch/a3/build/sim/a3_ss``).
+
+The design keeps the 16 um segments and the 9.5 x 9.5 um capacitors, and the stretch row stays
+listed in ``signoff/pending`` with its figure. A longer load would need a longer auto-zero or a
+smaller storage capacitor with the same k, which the plan's phases and the gain stage's input do
+not leave room for.
