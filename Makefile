@@ -62,6 +62,7 @@ datasheet-runs:
 	signoff sim $(CONFIG) noise --corner $(CORNERS) --at temp=125 -j $(JOBS) --out build/sim/datasheet_noise
 	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/sim/datasheet_offset
 	signoff sim $(CONFIG) preamp --corner tt_1v80_27c --samples 30 -j $(JOBS) --out build/sim/datasheet_preamp
+	signoff sim $(CONFIG) history chop switches --corner $(CORNERS) -j $(JOBS) --out build/sim/datasheet_chop
 
 # --------------------------------------------------------------------------------------------------
 # Test-mode logic for the cosim bench

@@ -7,7 +7,7 @@ Centaz auto-zeroed comparator channel
 
 Centaz is a precision comparator channel in SKY130 for the limit detectors of an industrial
 sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its preamplifier's offset is
-removed by output offset storage, which leaves a residual input offset of 0.574 mV or less
+removed by output offset storage, which leaves a residual input offset of 0.544 mV or less
 (mean and 3 sigma) at every corner. A built-in test mode lets a production tester read back the
 channel's offset and input-referred noise from counts of decisions.
 
@@ -217,9 +217,9 @@ samples use the sign-off's fixed seeds.
      - Run, source
    * - Residual offset after auto-zero, \|mean\| + 3 sigma
      - 30 samples, worst vcm
-     - 0.505 mV
-     - 0.574 mV
-     - 0.491 mV
+     - 0.480 mV
+     - 0.544 mV
+     - 0.490 mV
      - 1.5 mV
      - datasheet runs, extracted core
    * - Offset before auto-zero, 3 sigma
@@ -231,10 +231,17 @@ samples use the sign-off's fixed seeds.
      - datasheet runs, extracted core
    * - Offset shift over vcm 0.8 to 1.2 V
      - worst of 30 samples
-     - 0.075 mV
-     - 0.10 mV
-     - 0.10 mV
+     - 0.072 mV
+     - 0.078 mV
+     - 0.072 mV
      - 0.5 mV
+     - datasheet runs, extracted core
+   * - Chopped offset, \|mean\| + 3 sigma of the two states' mean
+     - 30 samples, vcm 1.0 V
+     - 0.014 mV
+     - 0.013 mV
+     - 0.010 mV
+     - 0.1 mV
      - datasheet runs, extracted core
    * - Input-referred noise at 125 C
      - estimate
@@ -261,20 +268,20 @@ samples use the sign-off's fixed seeds.
      - 5 MS/s
      - 215 uA
      - 153 uA
-     - 319 uA
+     - 320 uA
      - 600 uA at tt
      - datasheet runs, extracted core
    * - Delay, clk to out, at 1 mV overdrive
      - channel
      - 2.09 ns
-     - 2.91 ns
-     - 1.76 ns
+     - 2.92 ns
+     - 1.77 ns
      -
      - model bench (datasheet runs), extracted core
    * - Slowest delay in the 3 mV sequence
      - after 100 mV of either sign
-     - 2.04 ns
-     - 2.76 ns
+     - 2.05 ns
+     - 2.80 ns
      - 1.75 ns
      -
      - datasheet runs, extracted core
@@ -294,9 +301,9 @@ samples use the sign-off's fixed seeds.
      - model bench (datasheet runs), model
    * - Model delay error at 1 mV
      - model against channel
-     - -0.5%
-     - -1.8%
-     - +0.3%
+     - -0.3%
+     - -1.5%
+     - +0.4%
      - +/-20%
      - model bench (datasheet runs), model against extracted core
 
@@ -305,13 +312,104 @@ samples use the sign-off's fixed seeds.
 
 The preamplifier's own offset, 4.66 mV at 3 sigma before auto-zero, is stored on the MIM
 capacitors in every auto-zero phase. What remains is the gain stage's offset divided by the gain
-ahead of it (A1k, about 5.7), the latch's offset divided by A1k times the gain stage's gain (about
-21), the charge that the opening storage switches inject, and the stored charge's own error. The
-residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is largest, is
-plotted below with its mean and 3 sigma band. The offset bench finds each sample's trip point by
-a decision search that closes a bracket of 0.1 mV or less and takes its middle.
+ahead of it (A1k, about 5.7), the latch's offset divided by the gain to the latch input at clk
+(about 20), the charge that the opening storage switches inject, and the stored charge's own
+error. The residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is
+largest, is plotted below with its mean and 3 sigma band. The offset bench finds each sample's
+trip point by a decision search that closes a bracket of 0.1 mV or less and takes its middle, and
+0.01 mV or less at vcm 1.0 V.
 
 .. image:: plots/residual_offset.png
+
+Auto-zero runs for 140 ns before the storage switches open, so the storage loop forgets even a
+fully driven previous cycle. The trip point after a cycle at +300 mV and after one at -300 mV,
+each found to 0.01 mV on nominal devices at vcm 1.0 V, is listed in the table below (history
+bench, datasheet runs, extracted core). The repeat is the largest difference between two
+searches under the same history.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Trip point after +300 mV
+     - -0.0009 mV
+     - +0.0181 mV
+     - +0.0025 mV
+     -
+   * - Trip point after -300 mV
+     - -0.0077 mV
+     - -0.0211 mV
+     - -0.0077 mV
+     -
+   * - History shift
+     - 0.0068 mV
+     - 0.039 mV
+     - 0.010 mV
+     - 0.1 mV
+   * - Repeat
+     - 0.00006 mV
+     - 0.00009 mV
+     - 0.00023 mV
+     - 0.02 mV
+
+5.1 Chopped input
+-----------------
+
+With ``chop`` high the sampler connects inp to an and inn to ap, so everything from the
+preamplifier onward sees the input with its sign reversed, and a decision made in that state is
+inverted (``out`` XOR ``chop``). The channel's trip point then lies near minus the residual offset
+in one state and near plus it in the other, and their mean holds only what lies ahead of the
+crossing. The chop state may change only while phi1 is high, and each set of input gates takes
+phi2 through its own NAND with ``chop`` or its complement, so the two sets never conduct together.
+The chopping figures are listed in the table below (offset bench with 30 samples, and the chop
+and switches benches on nominal devices, datasheet runs, extracted core). The chopped decide
+sequence runs every 3 mV input in both states, and its smallest gap is the demodulated gp - gn
+1 ns before clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Chopped offset, \|mean\| + 3 sigma, vcm 1.0 V
+     - 0.014 mV
+     - 0.013 mV
+     - 0.010 mV
+     - 0.1 mV
+   * - Half the difference of the two trip points, \|mean\| + 3 sigma
+     - 0.447 mV
+     - 0.491 mV
+     - 0.437 mV
+     -
+   * - Wrong demodulated decisions, chopped decide sequence from each start
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Smallest gap at 3 mV, straight / crossed
+     - 56.9 / 56.9 mV
+     - 49.9 / 49.9 mV
+     - 59.0 / 59.0 mV
+     -
+   * - Isolation of each input from the node it must not reach, phi2 high
+     - 3.0e7 Gohm
+     - 4.4e12 Gohm
+     - 1006 Gohm
+     - 1 Gohm
+   * - Input gate resistance, worst of both sets over 0.8 to 1.2 V
+     - 328 ohm
+     - 759 ohm
+     - 248 ohm
+     - 1 kohm
 
 6 Noise
 =======
@@ -324,6 +422,33 @@ divided by the gain ahead of the latch. The terms at 125 C are plotted below. Th
 dominates in both states, and the switches' kT/C is already in the auto-zero state's integral.
 
 .. image:: plots/noise_terms.png
+
+The noise bench also prints the densities that the model's chopping mode takes, listed in the
+table below at 125 C (datasheet runs, extracted core). The gain stage's and latch's 1 kHz density
+is read with op/on held at vref by the closed storage switches and referred to the input by the
+in-band gain A1k*A2. The preamplifier's own 1 kHz density is removed by auto-zero and is given
+for reference only. The white density is read at 10 MHz, above every flicker corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Density at the input, 125 C
+     - tt
+     - ss
+     - ff
+   * - Gain stage and latch at 1 kHz
+     - 25.8 nV/rtHz
+     - 25.5 nV/rtHz
+     - 26.3 nV/rtHz
+   * - Preamplifier at 1 kHz, removed by auto-zero
+     - 63.3 nV/rtHz
+     - 62.1 nV/rtHz
+     - 65.1 nV/rtHz
+   * - Whole chain at 10 MHz
+     - 9.99 nV/rtHz
+     - 10.9 nV/rtHz
+     - 9.13 nV/rtHz
 
 7 Supply current
 ================
@@ -340,14 +465,14 @@ datasheet runs on the extracted core, in the table below.
      - Nominal
      - 10 samples
    * - tt_1v80_27c
-     - 215.3 uA
-     - 199 to 246 uA
+     - 215.2 uA
+     - 209 to 229 uA
    * - ss_1v70_m40c
-     - 153.0 uA
-     - 138 to 183 uA
+     - 152.9 uA
+     - 147 to 166 uA
    * - ff_1v90_125c
-     - 319.0 uA
-     - 301 to 351 uA
+     - 320.4 uA
+     - 314 to 335 uA
 
 8 Delay against overdrive
 =========================
@@ -374,17 +499,17 @@ are listed in the table below.
      - ss
      - ff
    * - A1k, input to op - on at decision time
-     - 5.71
-     - 5.45
-     - 5.82
+     - 5.69
+     - 5.42
+     - 5.81
    * - A2, gain stage
      - 3.69
      - 3.50
      - 3.65
    * - A, input to gp - gn at decision time
-     - 21.1
-     - 19.1
-     - 21.2
+     - 19.7
+     - 17.5
+     - 20.3
    * - t0
      - 1.461 ns
      - 1.866 ns
