@@ -281,12 +281,38 @@ mid_p and mid_n. How much of that comes from the model bins was not separated.
 7.7 Latch offset of the drawn cell
 ----------------------------------
 
-The extracted latch's offset at gp/gn has a sigma of 1.14 mV at tt_1v80_27c (``make budget``
-on the drawn core), against 2.12 mV for the schematic, which draws each side of the input pair as
-one device of W=92. A scratch run of 40 samples at tt_1v80_27c gave a Vgs sigma of 1.35 mV for one
-pfet_01v8_lvt of W=92 L=0.7 and 1.16 mV for sixteen fingers of W=5.75 in parallel, so the kit's
-mismatch model accounts for about 15% of the difference. The rest was not separated; the drawn
-latch also carries 25 fF of wiring on each integration node. The sign-off judges the drawn cell.
+The latch schematic first wrote each side of the input pair as one device of W=92, and the latch
+bench read an offset sigma of 2.12 mV at gp/gn on it against a figure of 1.14 mV quoted for the
+drawn latch (tt_1v80_27c, 30 samples). The schematic now writes every drawn finger as its own
+instance, 76 in all, with the drawn areas and perimeters, and LVS still matches. The latch bench
+with 30 samples at tt_1v80_27c, the sign-off's seeds, then read the following (run folders under
+``build/sim/``).
+
+- One W=92 device a side (``latch_br2_single``, a copy of the old schematic): sigma 2.12 mV.
+- Fingered schematic (``latch_br2_sch``, ``--schematic``): 1.99 mV.
+- Extracted latch (``latch_br2_ext``): 1.51 mV. The figure of 1.14 mV did not reproduce, and
+  1.51 mV is also what the extracted budget's own latch term implied.
+- Fingered schematic with its lines in Magic's device order and no wiring capacitors
+  (``latch_br2_sch_extorder``) against the extracted latch without its wiring capacitors
+  (``latch_br2_ext_nocap``): the same offset in every sample, to 0.000 mV rms.
+- Fingered schematic with its lines shuffled (``latch_br2_sch_perm7``): 1.90 mV, and its samples
+  correlate with the first order's by only 0.33.
+- Without the gain stage's mismatch, or with gp/gn driven through ideal buffers: 0.025 and
+  0.063 mV rms change a sample, so the bench's source does not enter the latch's offset.
+
+The two views are the same circuit. ngspice deals its mismatch draws to the devices in netlist
+order, so one seed gives the two views different draws unless their device lines come in the
+same order, and the two figures are two independent 30-sample estimates. Their ratio, 1.32, lies
+inside the 1.46 that bounds the ratio of two 30-sample sigmas at 95%. Over the four orders run
+(120 samples) the latch sigma is about 1.9 mV, so the extracted 1.51 mV sits at the low end, and
+any edit of the latch layout, which reorders Magic's device list, deals a new sample that can move
+the figure by about 13%. One W=92 device and sixteen fingers of 5.75 um give the same spread in
+the kit's model (1.618 against 1.617 mV over 500 scratch pairs each). The extraction and mismatch
+handling of the sign-off are not at fault.
+
+The wiring capacitance of the drawn latch moves its offset by 0.20 mV rms a sample and lengthens
+its 1 mV delay from 1.79 to 2.47 ns, so the fingered schematic without wiring now reads the delay
+about 0.7 ns short. The sign-off judges the drawn cell.
 
 8 Model, test mode and logic
 ============================

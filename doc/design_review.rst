@@ -304,8 +304,16 @@ sampler, gain stage and bias on the schematic.
      - The latch schematic (one W=92 device a side) and the drawn latch (16 fingers a side)
        disagreed on the latch's offset spread, 2.12 against 1.14 mV.
      - Moderate
-     - BR2_FIX
-     - BR2_COVER
+     - The schematic writes every drawn finger as its own instance (76 devices), so it is the
+       layout's netlist, and LVS still matches. Runs with the same seeds showed the two views to
+       be the same circuit: in the extracted latch's device order, without wiring capacitors,
+       the schematic gives the extracted offset in every sample. ngspice deals mismatch draws in
+       netlist order, so the two figures were independent samples, and the 1.14 mV figure did
+       not reproduce (design notes 7.7).
+     - The latch bench with 30 samples at tt_1v80_27c on both views: 1.99 mV on the fingered
+       schematic and 1.51 mV on the extracted latch, a ratio of 1.32 inside the 1.46 that
+       bounds two 30-sample sigmas at 95% (run folders ``build/sim/latch_br2_sch`` and
+       ``build/sim/latch_br2_ext``), and the redone ``make budget``.
    * - BR3
      - The sampler, gain stage and bias are not drawn, so every channel figure is partly
        schematic, and the channel has no assembly or LEF.

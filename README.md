@@ -124,21 +124,26 @@ measures from two extra cycles at +/-5 mV. The latch's offset (at gp/gn, by deci
 the gain stage as its source) is divided by A1k times the gain stage's gain A2. The injection is
 the step of op - on while the storage switches open, divided by A1k. The rest is what the three
 terms leave of the channel's own spread (root of the difference of squares). It holds the
-search's 0.1 mV bracket, about 0.09 mV at 3 sigma, and whatever the block runs do not see. With
-30 samples each sigma is known only to about 13%, so the rest is a rough figure.
+search's bracket and whatever the block runs do not see. With 30 samples each sigma is known
+only to about 13%, so the rest is a rough figure.
 
-The budget of the extracted core (sampler, gain stage and bias on the schematic) is listed in the
-table below. All figures are in mV except the gains.
+The budget of the extracted core on the present phases (sampler, gain stage and bias on the
+schematic), from one run of `make budget`, is listed in the table below. All figures are in mV
+except the gains.
 
 | Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 5.82 | 3.69 | 0.298 | 0.211 | 0.071 | 0.372 | 0.296 | 0.475 | 0.505 |
-| ss_1v70_m40c | 5.60 | 3.50 | 0.319 | 0.236 | 0.073 | 0.404 | 0.369 | 0.547 | 0.574 |
+| tt_1v80_27c | 5.69 | 3.69 | 0.305 | 0.216 | 0.080 | 0.382 | 0.173 | 0.420 | 0.480 |
+| ss_1v70_m40c | 5.43 | 3.50 | 0.330 | 0.243 | 0.089 | 0.419 | 0.225 | 0.475 | 0.544 |
 
-The same budget on the schematic, before the core was drawn and while each load was still one
-32 um device, is listed in the table below. The
-drawn latch's offset is smaller (sigma 1.14 mV at gp/gn at tt_1v80_27c, against 2.12 mV on the
-schematic), as the design notes explain.
+The latch term rests on one 30-sample draw of the extracted latch (offset sigma 1.51 mV at gp/gn
+at tt_1v80_27c). ngspice deals mismatch draws in netlist order, so the fingered schematic, which
+lists the same devices in another order, draws another sample (1.99 mV), and four orders give
+about 1.9 mV over 120 samples. The latch term may therefore be about a quarter larger than the
+table shows (design notes 7.7).
+
+The budget on the first phases, before the core was drawn and while each load was still one
+32 um device, is listed in the table below.
 
 | Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
 |---|---|---|---|---|---|---|---|---|---|
