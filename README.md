@@ -159,27 +159,35 @@ the storage fraction k below 0.8 (design notes 5.3).
 
 `make crossings` runs the switches, preamp, latch and startup benches once and the operating run
 (schematic) at the five crossings of the specification's ranges in `crossings/centaz_crossings.toml`,
-then the decide and offset benches with 10 samples. The crossings are: ff at 1.7 V and 125 C with
-resistors and capacitors high (ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low
-(ss_1v70_m40c_rclo), ss at 1.7 V and 125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The
-results of one run of `make crossings` are listed in the table below. The decide, offset,
-preamp and latch rows simulate the extracted preamplifier and latch. The switches, startup and
-operating rows are on the schematic, and the second row is an earlier run of the whole channel
-on the schematic, made before the loads were written as their two drawn segments.
+then the decide and offset benches with 10 samples and the history and chop benches on nominal
+devices. The crossings are: ff at 1.7 V and 125 C with resistors and capacitors high
+(ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low (ss_1v70_m40c_rclo), ss at 1.7 V and
+125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The results of one run of `make
+crossings` on the present phases are listed in the table below. The channel, preamp and latch
+figures simulate the extracted preamplifier and latch, and the switches, startup and operating
+figures are on the schematic.
 
 | Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
 |---|---|---|---|---|---|
-| residual offset, mean and 3 sigma of 10 samples, extracted core | 0.559 mV | 0.676 mV | 0.628 mV | 0.670 mV | 0.560 mV |
-| residual offset, the same on the schematic | 0.435 mV | 0.535 mV | 0.492 mV | 0.530 mV | 0.458 mV |
-| wrong decisions, nominal and 10 samples | 0 | 0 | 0 | 0 | 0 |
-| supply current | 224 uA | 213 uA | 254 uA | 176 uA | 262 uA |
-| slowest decision delay | 2.08 ns | 2.68 ns | 2.68 ns | 2.48 ns | 2.50 ns |
-| preamplifier gain (extracted) | 7.33 | 6.69 | 7.09 | 6.75 | 7.28 |
-| latch delay at 1 mV (extracted) | 2.55 ns | 3.27 ns | 3.37 ns | 3.11 ns | 3.11 ns |
+| residual offset, mean and 3 sigma of 10 samples | 0.531 mV | 0.520 mV | 0.577 mV | 0.529 mV | 0.497 mV |
+| chopped offset, mean and 3 sigma of 10 samples | 0.016 mV | 0.007 mV | 0.014 mV | 0.012 mV | 0.018 mV |
+| history shift, nominal | 0.071 mV | 0.001 mV | 0.019 mV | 0.005 mV | 0.016 mV |
+| wrong decisions, nominal and 10 samples, and chopped | 0 | 0 | 0 | 0 | 0 |
+| supply current | 225 uA | 213 uA | 255 uA | 175 uA | 263 uA |
+| slowest decision delay | 2.10 ns | 2.67 ns | 2.70 ns | 2.50 ns | 2.51 ns |
+| preamplifier gain | 7.33 | 6.69 | 7.09 | 6.75 | 7.28 |
+| latch delay at 1 mV | 2.55 ns | 3.27 ns | 3.37 ns | 3.11 ns | 3.11 ns |
 | startup settling (schematic) | 0.093 us | 0.137 us | 0.129 us | 0.112 us | 0.127 us |
-| worst switch resistance (schematic) | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 362 ohm |
+| worst input gate resistance, both sets (schematic) | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 363 ohm |
+| chop isolation (schematic) | 4.3 Gohm | 4.4e12 Gohm | 474 Gohm | 4.5e13 Gohm | 1.29 Gohm |
 | smallest Vds - Vdsat (operating run, schematic) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
 | vref (schematic) | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
+
+The history shift is largest at ff_1v70_125c_rchi, where the high resistors and capacitors
+lengthen the storage pole, and stays within its 0.1 mV. The chop isolation falls with the supply
+when hot, to 4.3 Gohm at ff_1v70_125c_rchi and 1.29 Gohm at fs_1v70_125c against 1006 Gohm at
+ff_1v90_125c. The leakage path that sets it was not separated. It is far above what disturbs a
+1 kohm source, but it holds little margin over the row's 1 Gohm at fs_1v70_125c.
 
 Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
 The smallest is the gain stage's tail at sf_1v70_m40c.
