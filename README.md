@@ -69,15 +69,15 @@ corner, 10 for the 3 mV decisions).
 | function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | CI | extracted core |
 | function_corners | 0 | 0 | every corner | CI | extracted core |
 | decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | CI | extracted core |
-| supply_current | 600 uA | 215.3 uA | tt_1v80_27c | CI | extracted core |
-| residual_offset, mean and 3 sigma | 1.5 mV | 0.574 mV | ss_1v70_m40c (tt 0.505 mV, ff 0.491 mV) | CI | extracted core |
-| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.10 mV | ss_1v70_m40c sample 6 | CI | extracted core |
+| supply_current | 600 uA | 215.2 uA | tt_1v80_27c | CI | extracted core |
+| residual_offset, mean and 3 sigma | 1.5 mV | 0.544 mV | ss_1v70_m40c (tt 0.480 mV, ff 0.490 mV) | CI | extracted core |
+| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.078 mV | ss_1v70_m40c sample 10 | CI | extracted core |
 | noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 67.1 uVrms | ff_1v90_125c at 125 C | CI | extracted core |
 | startup, settling after vdd reaches 95% | 5 us | 0.148 us | ss_1v70_m40c | CI | schematic (bias) |
-| residual_offset_stretch (stretch) | 0.5 mV | 0.574 mV, missed | ss_1v70_m40c | CI | extracted core |
+| residual_offset_stretch (stretch) | 0.5 mV | 0.544 mV, missed | ss_1v70_m40c | CI | extracted core |
 | offset_before_az (reported), 3 sigma | 1.5 mV | 4.66 mV | tt_1v80_27c | CI | extracted core |
 | model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.6%, ff +4.0%) | CI | model, parameters from the extracted core |
-| model_delay_agreement at 1 mV | +/-20% | -1.8% | ss_1v70_m40c (tt -0.5%, ff +0.3%) | CI | model against extracted core |
+| model_delay_agreement at 1 mV | +/-20% | -1.5% | ss_1v70_m40c (tt -0.3%, ff +0.4%) | CI | model against extracted core |
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
@@ -85,6 +85,11 @@ corner, 10 for the 3 mV decisions).
 | testmode_slack_fast, 5% derate | 0 ns or more | 0.238 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
 | testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | extracted core and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | extracted core and RTL |
+| history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.039 mV | ss_1v70_m40c (tt 0.0068 mV, ff 0.010 mV) | CI | extracted core |
+| history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.00023 mV | ff_1v90_125c | CI | extracted core |
+| chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.014 mV | tt_1v80_27c (ss 0.013 mV, ff 0.010 mV) | CI | extracted core |
+| chop_isolation (own row), each input to the node it must not reach, phi2 high | 1 Gohm or more | 1006 Gohm | ff_1v90_125c | CI | schematic (sampler) |
+| chop_function (own row), wrong demodulated decisions, chop toggling from each start | 0 | 0 | every corner | CI | extracted core |
 
 The characteristics at the three corners, the test mode's registers and procedure, and the
 curves are in the datasheet, `doc/datasheet.rst`.
@@ -92,13 +97,14 @@ curves are in the datasheet, `doc/datasheet.rst`.
 The planted faults of the channel configuration are listed in the table below. Each is a patch
 in `tests/faults/` that the sign-off applies to a copy of the project, and each was caught in the
 same CI run (the start-up row on the bias schematic, the noise row on the extracted core,
-the testmode row on the RTL).
+the testmode row on the RTL, the chop isolation row on the sampler schematic).
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_gate | the start-up kick's gate wired to vss | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
 | bias_resistor_length | the bias resistor typed l=2.6 instead of l=26, which moves the noise that the model takes | noise_125c: 0.18 to 0.24 V |
 | testmode_sigma_count | the 84% test compares the count with the 50% threshold | testmode_bench: 16 failed checks |
+| chop_crossed_gate | one crossed input gate's NMOS driven by the ungated phi2 | chop_isolation: 2.3e-7 Gohm at ff_1v90_125c |
 
 The rows of the drawn core alone (`signoff/centaz_core.toml`, same CI run) are listed in the
 table below. Both cells pass the kit's KLayout deck and Magic's full rules with no error, and
@@ -110,8 +116,8 @@ match their schematics in LVS. The planted fault `storage_via3_missing` fails LV
 | latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch |
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
-same CI run on the extracted core: 2.04 ns at tt_1v80_27c, 2.76 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
-mean supply current is 153 uA at ss_1v70_m40c and 319 uA at ff_1v90_125c (one `signoff sim` run
+same CI run on the extracted core: 2.05 ns at tt_1v80_27c, 2.80 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
+mean supply current is 153 uA at ss_1v70_m40c and 320 uA at ff_1v90_125c (one `signoff sim` run
 of the decide bench at the three corners, extracted core).
 
 ## 3 Offset budget
@@ -287,19 +293,26 @@ and the extraction are included, is listed in the table below.
 
 | Testbench | CPU of one run | Runs in a sign-off |
 |---|---|---|
-| decide | 12.8 s | 33 |
-| offset | 8.0 s | 90 |
+| decide | 24.7 s | 33 |
+| offset | 23.1 s | 90 |
 | preamp | 5.4 s | 30, and 3 on the drawn core |
 | latch | 12.9 s | 3 on the drawn core |
-| noise | 3.8 s | 3, and 3 with the planted bias fault |
+| noise | 9.2 s | 3, and 3 with the planted bias fault |
 | startup | 4.0 s | 3, and 3 with the planted start-up fault |
-| model (command: gains, latch and noise runs, the search in Icarus, the channel at 1 mV) | 28.5 s | 3 |
-| cosim (channel on transistors with the logic under d_cosim) | 57 s | 3 |
+| model (command: gains, latch and noise runs, the search in Icarus, the channel at 1 mV) | 50.1 s | 3 |
+| cosim (channel on transistors with the logic under d_cosim) | 130 s | 3 |
+| history | 31.1 s | 3 |
+| chop | 45.6 s | 3 |
+| switches | 5.2 s | 3, and 3 with the planted chop fault |
 | testmode (command: self-checking bench and reset test in Icarus) | 13.4 s | 1, and 1 with the planted logic fault |
 | flow (command: the stock flow and two timing runs) | 4 min 43 s | 1 |
 
 The model, cosim, testmode and flow times are single `signoff sim` runs at tt_1v80_27c with
-`-j 1` (CPU as user and system time). The flow runs its tools on two cores, and its run took
+`-j 1` (CPU as user and system time). The benches that simulate the channel (decide, offset,
+noise, model, cosim, history, chop and switches) were timed on the present phases. The preamp,
+latch, startup, testmode and flow times are from an earlier measurement, since none of those
+benches holds the sampler or the phases. The offset bench stays well within its 60 s of CPU a
+sample. The flow runs its tools on two cores, and its run took
 3 min 21 s of wall time.
 
 The times of one CI run on a clean clone with 8 cores are listed in the table below (CPU is user
@@ -307,9 +320,9 @@ and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the three planted faults included | 6 min 2 s | 27 min 13 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 18 s | 62 s |
-| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 6 min 29 s | 28 min 24 s |
+| `signoff run signoff/centaz.toml`, the four planted faults included | 13 min 22 s | 70 min 18 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 33 s | 1 min 47 s |
+| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 14 min 13 s | 72 min 22 s |
 
 ## 11 Files
 
