@@ -19,7 +19,7 @@ module centaz_testmode_tb;
     localparam real POINT_84        = 0.8413;
     localparam real STEPS_PER_SIGMA = 16.0;
 
-    localparam real PHI1_HIGH_NS    = 90.0;
+    localparam real PHI1_HIGH_NS    = 145.0;
     localparam real CLK_RISE_NS     = 175.0;
     localparam real CLK_HIGH_NS     = 23.0;
     localparam real PERIOD_NS       = 200.0;
