@@ -13,8 +13,10 @@ testbench simulates their extracted netlists, with the sampler, gain stage and b
 schematic. A test mode in synthesisable SystemVerilog (`rtl/centaz_testmode.sv`) lets a
 production tester read back the channel's offset and noise from counts of decisions, and a
 real-number SystemVerilog model of the channel (`model/centaz_channel_model.sv`) runs that search
-with parameters taken from block simulations at each corner. The datasheet is
-`doc/datasheet.rst`.
+with parameters taken from block simulations at each corner. A `chop` input connects the inputs
+to the preamplifier crossed, through a second set of input gates, so that the mean of the two
+states' trip points holds only what lies ahead of the crossing. Chopping in the test-mode logic
+and in the model is not built yet. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
