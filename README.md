@@ -322,9 +322,9 @@ and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the four planted faults included | 13 min 22 s | 70 min 18 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 33 s | 1 min 47 s |
-| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 14 min 13 s | 72 min 22 s |
+| `signoff run signoff/centaz.toml`, the four planted faults included | 12 min 18 s | 66 min 20 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 31 s | 1 min 45 s |
+| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 13 min 4 s | 68 min 20 s |
 
 ## 11 Files
 
