@@ -367,7 +367,9 @@ in one state and near plus it in the other, and their mean holds only what lies 
 crossing. The chop state may change only while phi1 is high, and each set of input gates takes
 phi2 through its own NAND with ``chop`` or its complement, so the two sets never conduct together.
 The chopping figures are listed in the table below (offset bench with 30 samples, and the chop
-and switches benches on nominal devices, datasheet runs, extracted core). The chopped decide
+and switches benches on nominal devices, datasheet runs). The offset and chop figures are from the
+extracted core. The isolation and the gate resistance come from the switches bench, which holds
+the sampler's schematic. The chopped decide
 sequence runs every 3 mV input in both states, and its smallest gap is the demodulated gp - gn
 1 ns before clk.
 

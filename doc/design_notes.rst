@@ -413,13 +413,15 @@ needed.
 9.2 Gain stage settling within the shorter comparison
 -----------------------------------------------------
 
-The comparison now lasts 25 ns before clk instead of 80 ns. The gain stage's band-limited output
-settles with a time constant near 8 ns rather than the 3 ns of the plan, so gp - gn 1 ns before
-clk is about 93% settled. At tt_1v80_27c a 0.5 mV input gives 2.84 mV at op - on (A1k near 5.7)
-and 9.83 mV at gp - gn, a slope of 19.7 against 29.7 on the old phases. Every block figure that
-the model takes (A1k, the latch gain and t0) is read at the same instant, so the model and the
-transistors stay consistent. The decision delay is unchanged (2.05 ns at tt_1v80_27c, decide bench,
-run folder ``build/sim/dec_new``), since the latch regenerates from the gap present at clk.
+The comparison now lasts 25 ns before clk instead of 80 ns. The gain stage's output, loaded by
+its band-limiting capacitors and the latch's 16-finger input pair, settles with a time constant
+near 8 to 9 ns rather than the 3 ns of the plan, so gp - gn 1 ns before clk is about 93% settled. The
+model bench reads the gain from the input to gp - gn at that instant as 19.7 at tt_1v80_27c, against
+A1k*A2 = 5.69 * 3.69 = 21.0 settled and 21.1 on the old phases (model bench, datasheet runs,
+extracted core). Every block figure that the model takes (A1k, the latch gain and t0) is read at
+the same instant, so the model and the transistors stay consistent. The decision delay is
+unchanged (2.05 ns at tt_1v80_27c, decide bench, run folder ``build/sim/dec_new``), since the
+latch regenerates from the gap present at clk.
 
 9.3 Chop gating
 ---------------
@@ -438,7 +440,8 @@ project, each at ss_1v70_m40c with 30 samples and the sign-off's fixed seeds, an
 history bench, because a longer load lengthens the storage pole.
 
 Attempt 1 drew each load segment 18 um long instead of 16 um (RL and A1 up by about 12%, cell 2 um
-taller). The residual fell to 0.515 mV, and the history shift rose from 0.039 to 0.072 mV at
+taller). The longer segments first reached the vdd rail, and LVS reported vdd shorted to dp and
+dn, until the cell was drawn 2 um taller. The residual fell to 0.515 mV, and the history shift rose from 0.039 to 0.072 mV at
 ss_1v70_m40c (run folder ``build/stretch/a1/build/sim/a1_ss``).
 
 Attempt 2 kept attempt 1 and halved the gain stage's band-limiting capacitors (6.7 x 6.7 um), so
@@ -456,3 +459,19 @@ The design keeps the 16 um segments and the 9.5 x 9.5 um capacitors, and the str
 listed in ``signoff/pending`` with its figure. A longer load would need a longer auto-zero or a
 smaller storage capacitor with the same k, which the plan's phases and the gain stage's input do
 not leave room for.
+
+9.5 Bench slips
+---------------
+
+- The first sign-off of the history bench left ``history_repeat`` unmeasured, because a repeat
+  spread of 0.00006 mV looked to the command like a figure without its unit's prefix. The bench
+  now lists ``history_shift_mv`` and ``repeat_mv`` in ``as_printed``, and the offset bench lists
+  ``chop_offset_mv``.
+- The offset bench's transient first ended at 6,001 ns, enough for three searches but not for
+  four of up to 12 probes each with the two gain cycles. It was found on reading the deck before
+  a search ran out, and now ends at 12,001 ns.
+- The first crossings target ran the history bench with the channel's 10 mismatch samples,
+  which the history figure does not use. It was stopped, and the history and chop benches now run
+  on nominal devices in a line of their own.
+- A ``--schematic`` run reads the schematic as each sample starts, so a latch run that overlapped
+  an edit of the latch netlist mixed two netlists. It was deleted and run again from a copy.

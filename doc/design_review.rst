@@ -375,8 +375,8 @@ the plan and the design before filing. The findings are listed in the table belo
      - The chop bench runs the decide sequence twice, chop starting low and then high, and prints
        the demodulated gp - gn of the 3 mV inputs in each state. The switches bench prints the
        resistance from each input to the node it must not reach.
-     - ``chop_isolation``, ``chop_function`` and the fault ``chop_crossed_gate``, which reads
-       2.5e-7 Gohm at tt_1v80_27c on a patched copy.
+     - ``chop_isolation``, ``chop_function`` and the fault ``chop_crossed_gate``, which the
+       faults check of the CI run catches at 2.3e-7 Gohm (ff_1v90_125c, sampler schematic).
    * - NR3
      - Coupling between straps of the assembled channel reaches no offset figure.
      - Serious

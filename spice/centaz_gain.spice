@@ -29,7 +29,7 @@ xm5h  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     a
 
 * ---- Output band limit ---------------------------------------------------------------------------
 
-* Sets the output pole near 3 ns (50 MHz) with the latch input as load, to bound noise bandwidth.
+* Bounds the noise bandwidth. With the latch input as load the output pole is near 8 to 9 ns.
 xc1   gp     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
 xc2   gn     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
 

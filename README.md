@@ -42,7 +42,7 @@ The cells and their ports are listed in the table below.
 | centaz_sampler | vdd vss inp inn vcm phi1 phi2 chop ap an | straight and crossed lvt input gates on phi2 gated by `chop`, lvt common-mode gates on phi1, local inverters and NAND gates | schematic |
 | centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1.94 pF cap_mim_m3_1 storage, lvt storage gates | extracted (C) |
 | centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | schematic |
-| centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair W=92 L=0.7), output inverters, NAND SR latch, drivers | extracted (C) |
+| centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair of 16 fingers W=5.75 L=0.7 a side), output inverters, NAND SR latch, drivers | extracted (C) |
 | centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | schematic |
 | centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb | top level | |
 
@@ -145,9 +145,9 @@ except the gains.
 | ss_1v70_m40c | 5.43 | 3.50 | 0.330 | 0.243 | 0.089 | 0.419 | 0.225 | 0.475 | 0.544 |
 
 The latch term rests on one 30-sample draw of the extracted latch (offset sigma 1.51 mV at gp/gn
-at tt_1v80_27c). ngspice deals mismatch draws in netlist order, so the fingered schematic, which
-lists the same devices in another order, draws another sample (1.99 mV), and four orders give
-about 1.9 mV over 120 samples. The latch term may therefore be about a quarter larger than the
+at tt_1v80_27c, the latch run of `make budget`). ngspice deals mismatch draws in netlist order, so the fingered schematic, which
+lists the same devices in another order, draws another sample (1.99 mV, latch bench on the
+schematic), and four orders give about 1.9 mV over 120 samples (runs named in design notes 7.7). The latch term may therefore be about a quarter larger than the
 table shows (design notes 7.7).
 
 The budget on the first phases, before the core was drawn and while each load was still one
