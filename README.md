@@ -322,9 +322,9 @@ and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the four planted faults included | 12 min 18 s | 66 min 20 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 31 s | 1 min 45 s |
-| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 13 min 4 s | 68 min 20 s |
+| `signoff run signoff/centaz.toml`, the four planted faults included | 13 min 36 s | 73 min 39 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 33 s | 1 min 54 s |
+| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 14 min 24 s | 75 min 47 s |
 
 ## 11 Files
 
