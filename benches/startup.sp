@@ -12,6 +12,8 @@ Centaz bias start-up from a supply step and slow and fast ramps
 * Each copy is judged against its own started operating point, because mismatch moves a
 * constant-gm core's current by more than the 10% band from one copy to the next. With
 * held at 1 the supplies sit at vdd for that operating point; at 0 they ramp from zero.
+* Each copy's current is read from the drain source of a unit mirror outside the cell, because
+* extraction renumbers the devices inside and the supply's own current follows vdd along a ramp.
 vhold    held      0  dc 1
 bfast    vdd_fast  0  v = {vdd} * max(v(held), min(1, time / 10u))
 bslow    vdd_slow  0  v = {vdd} * max(v(held), min(1, time / 1m))
@@ -21,22 +23,29 @@ xfast    vdd_fast  0  nbias_fast vref_fast centaz_bias
 xslow    vdd_slow  0  nbias_slow vref_slow centaz_bias
 xstep    vdd_step  0  nbias_step vref_step centaz_bias
 
+* unit probes, drains held at 0.9 V by their own sources
+vpfast   dfast     0  dc 0.9
+vpslow   dslow     0  dc 0.9
+vpstep   dstep     0  dc 0.9
+xpfast   dfast  nbias_fast  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpslow   dslow  nbias_slow  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+xpstep   dstep  nbias_step  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  pd=16.58  ps=16.58
+
 .nodeset v(nbias_fast)=0.65 v(xfast.pbias)=1.0
 .nodeset v(nbias_slow)=0.65 v(xslow.pbias)=1.0
 .nodeset v(nbias_step)=0.65 v(xstep.pbias)=1.0
 
 .save v(vdd_fast) v(vdd_slow) v(vdd_step)
-.save @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
+.save vpfast#branch vpslow#branch vpstep#branch
 
 .control
 op
 * Carry the started currents across as strings, because the op plot is left behind by tran.
-let i_op = @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_op = -vpfast#branch
 set i_on_1 = "$&i_op"
-let i_op = @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_op = -vpslow#branch
 set i_on_2 = "$&i_op"
-let i_op = @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
+let i_op = -vpstep#branch
 set i_on_3 = "$&i_op"
 
 alter vhold dc = 0
@@ -50,17 +59,17 @@ let v_end = v(vdd_fast)[length(v(vdd_fast)) - 1]
 
 foreach ramp 1 2 3
   if $ramp = 1
-    let i_now = @m.xfast.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let i_now = -vpfast#branch
     let v_now = v(vdd_fast)
     let i_on = $i_on_1
   end
   if $ramp = 2
-    let i_now = @m.xslow.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let i_now = -vpslow#branch
     let v_now = v(vdd_slow)
     let i_on = $i_on_2
   end
   if $ramp = 3
-    let i_now = @m.xstep.xmn1.msky130_fd_pr__nfet_01v8[id]
+    let i_now = -vpstep#branch
     let v_now = v(vdd_step)
     let i_on = $i_on_3
   end
