@@ -39,8 +39,8 @@ xmt10  tail nbias vss vss  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as=2.32  
 * ---- Storage capacitors --------------------------------------------------------------------------
 * 1.94 pF each, about five times the gain stage's input, so the stored offset reaches it with k near 0.8.
 * op/on on the top plate, so the dp/dn bottom plate shields them from below.
-xcsp   op   dp  sky130_fd_pr__cap_mim_m3_1  w=31  l=31
-xcsn   on   dn  sky130_fd_pr__cap_mim_m3_1  w=31  l=31
+xcsp   op   dp  sky130_fd_pr__cap_mim_m3_1  w=22  l=43.7
+xcsn   on   dn  sky130_fd_pr__cap_mim_m3_1  w=22  l=43.7
 
 * ---- Storage switches ----------------------------------------------------------------------------
 * Low-threshold gates, because standard devices leave a dead band near vref at ss, -40 C
