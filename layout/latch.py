@@ -26,6 +26,7 @@ MID_X          = 1.55     # mid_p / mid_n met3
 LATCH_X        = 3.4      # latch_n / latch_p met3
 INPUT_X        = 5.0      # gp / gn met3
 CROSS_X        = 2.4      # cross-coupled columns
+CLOCK_PIN_X    = 1.0      # clk leaves on met4 left of the axis
 VSS_TOP        = -25.28   # top edge of the middle rail
 
 TRACK          = 0.4      # met2 over the pair and the cross-coupled rows
@@ -386,6 +387,14 @@ def draw(cell):
     label(cell, "met1", "vss", -8.0, vss_rail)
     label(cell, "met3", "gp", -INPUT_X, -0.3)
     label(cell, "met3", "gn", INPUT_X, -0.3)
-    label(cell, "met1", "clk", 0.0, level[1])
-    label(cell, "met3", "out", pins[-1]["drive"]["drain"], level[1])
-    label(cell, "met3", "outb", pins[1]["drive"]["drain"], level[1])
+    # out and outb run on met3 down to the bottom edge, where the channel takes them. clk leaves
+    # its gate line on met2 and drops on met4, because the axis holds the inverted clock on met3.
+    bottom = snap(vdd_rail - RAIL_HEIGHT / 2)
+    for name, x in (("out", pins[-1]["drive"]["drain"]), ("outb", pins[1]["drive"]["drain"])):
+        vline(cell, "met3", x, level[1], bottom + VERTICAL / 2, VERTICAL)
+        label(cell, "met3", name, x, bottom + 0.1)
+    via(cell, 0.0, level[1], "met1", "met2")
+    hline(cell, "met2", 0.0, -CLOCK_PIN_X, level[1], LINE)
+    via(cell, -CLOCK_PIN_X, level[1], "met2", "met4")
+    vline(cell, "met4", -CLOCK_PIN_X, level[1], bottom + VERTICAL / 2, VERTICAL)
+    label(cell, "met4", "clk", -CLOCK_PIN_X, bottom + 0.1)
