@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = {
     "centaz_preamp": "preamp",
+    "centaz_gain":   "gain",
     "centaz_latch":  "latch",
 }
 

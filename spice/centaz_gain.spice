@@ -33,10 +33,4 @@ xm5h  tail   nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     a
 xc1   gp     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
 xc2   gn     vss                  sky130_fd_pr__cap_mim_m3_1   w=9.5   l=9.5
 
-* ---- Wire loads ----------------------------------------------------------------------------------
-
-cw_tail  tail  vss  5f  $ wire estimate
-cw_gp    gp    vss  5f  $ wire estimate
-cw_gn    gn    vss  5f  $ wire estimate
-
 .ends centaz_gain
