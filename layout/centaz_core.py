@@ -11,6 +11,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = {
+    "centaz_sampler": "sampler",
     "centaz_preamp": "preamp",
     "centaz_latch":  "latch",
 }

@@ -50,13 +50,4 @@ xnxp2  phi2xb  chop   vdd    vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.15  ad=0.87 
 xixn   phi2x   phi2xb vss    vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xixp   phi2x   phi2xb vdd    vdd  sky130_fd_pr__pfet_01v8  w=3  l=0.15  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* ---- Wiring --------------------------------------------------------------------------------------
-cw_ap      ap      vss  5f   $ wire estimate
-cw_an      an      vss  5f   $ wire estimate
-cw_phi1b   phi1b   vss  10f  $ wire estimate
-cw_phi2s   phi2s   vss  5f   $ wire estimate
-cw_phi2sb  phi2sb  vss  10f  $ wire estimate
-cw_phi2x   phi2x   vss  5f   $ wire estimate
-cw_phi2xb  phi2xb  vss  10f  $ wire estimate
-
 .ends centaz_sampler
