@@ -1,6 +1,6 @@
 Centaz sampler gate resistance
 * ==================================================================================================
-* sampler.sp  On-resistance of the six sampler gates at three levels
+* sampler.sp  On-resistance of the six sampler gates over 0.8 to 1.2 V
 * ==================================================================================================
 
 .include ../spice/centaz_sampler.spice
@@ -31,7 +31,9 @@ vanx   anx   level  1m
 xcr    vdd 0 level level level low high high apx anx  centaz_sampler
 
 .control
-dc vlevel 0.8 1.2 0.2
+* The gate's resistance peaks between the levels, near 0.92 V at ss_1v70_m40c, where it is about a
+* quarter above the value at 1.0 V, so the whole range is swept in 10 mV steps.
+dc vlevel 0.8 1.2 0.01
 
 * One gate a source, because each instance has exactly one gate on between each input and output
 let ron_apc = 1m / abs(i(vapc))
@@ -62,10 +64,36 @@ if crossed_ron_max_ohm gt ron_max_ohm
   let ron_max_ohm = crossed_ron_max_ohm
 end
 
+* largest of the 18 values at the levels 0.8, 1.0 and 1.2 V alone (points 0, 20 and 40)
+let levels_max_ohm = 0
+let k = 0
+while k le 40
+  if ron_apc[k] gt levels_max_ohm
+    let levels_max_ohm = ron_apc[k]
+  end
+  if ron_anc[k] gt levels_max_ohm
+    let levels_max_ohm = ron_anc[k]
+  end
+  if ron_aps[k] gt levels_max_ohm
+    let levels_max_ohm = ron_aps[k]
+  end
+  if ron_ans[k] gt levels_max_ohm
+    let levels_max_ohm = ron_ans[k]
+  end
+  if ron_apx[k] gt levels_max_ohm
+    let levels_max_ohm = ron_apx[k]
+  end
+  if ron_anx[k] gt levels_max_ohm
+    let levels_max_ohm = ron_anx[k]
+  end
+  let k = k + 20
+end
+
 echo "ron_max_ohm = $&ron_max_ohm"
 echo "straight_ron_max_ohm = $&straight_ron_max_ohm"
 echo "crossed_ron_max_ohm = $&crossed_ron_max_ohm"
 echo "common_ron_max_ohm = $&common_ron_max_ohm"
+echo "levels_ron_max_ohm = $&levels_max_ohm"
 .endc
 
 .end
