@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 CELLS = {
     "centaz_preamp": "preamp",
     "centaz_latch":  "latch",
+    "centaz_bias":   "bias",
 }
 
 

@@ -50,13 +50,4 @@ xcn   nbias  vss                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22
 xcra  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcrb  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 
-* ---- Wire loads ----------------------------------------------------------------------------------
-
-cw_pbias  pbias  vss  5f   $ wire estimate
-cw_degen  degen  vss  5f   $ wire estimate
-cw_wake   wake   vss  5f   $ wire estimate
-cw_head   head   vss  5f   $ wire estimate
-cw_nbias  nbias  vss  20f  $ wire estimate
-cw_vref   vref   vss  20f  $ wire estimate
-
 .ends centaz_bias

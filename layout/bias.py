@@ -1,0 +1,348 @@
+# ==================================================================================================
+# bias.py  Layout of the constant-gm bias centaz_bias
+# ==================================================================================================
+
+import klayout.db as db
+
+from devices import (CONTACT, LI_END, NPC_AROUND, POLY_AROUND, RES_WIDTH, SD_WIDTH,
+                     cap_mim_m3_1, label, mos, nm, rect, res_high_po, res_implants, snap, tap, via,
+                     wire)
+
+# --------------------------------------------------------------------------------------------------
+# Floorplan (um, axis at x = 0)
+# --------------------------------------------------------------------------------------------------
+
+LEFT          = -16.8
+RIGHT         = 17.8
+TOP           = 41.0
+RAIL          = 1.0
+
+CAP_X         = -16.2    # capm's lower left
+CAP_Y         = 1.9
+CAP_SIDE      = 22.0
+DECAP_W       = 20.0     # vref gate capacitors, two fingers under the MIM
+DECAP_L       = 10.0
+DECAP_Y       = 2.4
+TAB_VIA_Y     = 24.25    # via2 row on the bottom plate's upper tab
+
+RES_Y         = 1.4
+RES_LENGTH    = 26.0     # one strip, so the extracted end resistance is the schematic's
+RES_PITCH     = 2.2
+RES_X         = 8.1      # centre of the left dummy strip
+
+TAP_Y         = 24.9     # substrate tap row under the NMOS band, vss
+TAP_END       = 6.6      # the tap row stops short of the resistor
+
+NMOS_Y        = 25.8
+UNIT_W        = 8.0      # one finger a unit, the schematic's model bin
+UNIT_L        = 1.0
+UNIT_PITCH    = 2.0
+CORE_ORDER    = "DBBABBD"
+PBIAS_Y       = 26.8     # met2 buses over the NMOS band
+NBIAS_Y       = 28.3
+DEGEN_Y       = 30.3
+VREF_Y        = PBIAS_Y  # vref pin line, left of the core
+
+DIODE_X       = -15.8    # xmn3, two fingers of 7.5 um
+DIODE_W       = 7.5
+HEAD_X        = -9.9     # xmn4
+VREF_X        = -8.5     # vref riser between the diode and the core
+
+START_Y       = 31.3     # xms1, xms2
+KICK_X        = 13.9
+SENSE_X       = 15.9
+WAKE_Y        = 32.5
+WAKE_X        = 17.335   # on the sense drain
+
+PULLUP_X      = 15.8     # xms3, drawn upright; right edge of its diffusion
+PULLUP_Y      = 1.6
+PULLUP_TAP_X  = 16.15
+VDD_RISER_Y   = 20.0
+
+PMOS_Y        = 35.3
+MIRROR_W      = 4.0      # xmp1, xmp2 and xmp3 in units of 4 um: 2 + 2 + 3
+MIRROR_L      = 2.0
+MIRROR_PITCH  = 3.0
+MIRROR_ORDER  = "DCABCBACD"
+PREF_Y        = 36.3     # vref over the mirror
+PNBIAS_Y      = 37.8     # nbias over the mirror
+NBIAS_X       = 2.0      # nbias riser
+PBIAS_X       = -2.0     # pbias riser
+
+LINE          = 0.3      # met2 buses
+RISER         = 0.4      # met3
+
+
+def hline(cell, metal, x1, x2, y, width=LINE):
+    wire(cell, metal, min(x1, x2), y, max(x1, x2), y, width)
+
+
+def vline(cell, metal, x, y1, y2, width=LINE):
+    wire(cell, metal, x, min(y1, y2), x, max(y1, y2), width)
+
+
+def strip_to(cell, device, index, y):
+    """Stretch a strip's met1 to y."""
+    x = device.strips[index]
+    low, high = device.strip_metal
+    rect(cell, "met1", x - 0.13, min(low, y), x + 0.13, max(high, y))
+
+
+def tie_gate(cell, device, strip):
+    """Tie a dummy's gate to one of its strips through li at the top, so met1 can pass."""
+    gate, cy = device.gates[0], device.contact_y("top")
+    half = device.l / 2
+    rect(cell, "poly", gate - half, device.top, gate + half, cy + CONTACT / 2 + POLY_AROUND)
+    rect(cell, "licon", gate - CONTACT / 2, cy - CONTACT / 2, gate + CONTACT / 2, cy + CONTACT / 2)
+    rect(cell, "npc", gate - CONTACT / 2 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND,
+         gate + CONTACT / 2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
+    sx = device.strips[strip]
+    rect(cell, "li", min(gate, sx) - CONTACT / 2 - LI_END, cy - CONTACT / 2,
+         max(gate, sx) + CONTACT / 2 + LI_END, cy + CONTACT / 2)
+    rect(cell, "li", sx - CONTACT / 2, device.top - 0.2, sx + CONTACT / 2, cy + CONTACT / 2)
+
+
+def unit(cell, kind, xc, y, w, l, **options):
+    return mos(cell, kind, snap(xc - (l + 2 * SD_WIDTH) / 2), y, w, l, 1, **options)
+
+
+# --------------------------------------------------------------------------------------------------
+# MIM on nbias over the vref gate capacitors
+# --------------------------------------------------------------------------------------------------
+
+def draw_decoupling(cell):
+    cap = cap_mim_m3_1(cell, CAP_X, CAP_Y, CAP_SIDE, CAP_SIDE)
+
+    # bottom plate to the rail below and the tap row above
+    tab_y = (cap.tab[1] + cap.tab[3]) / 2
+    rect(cell, "met3", cap.bottom[0], cap.bottom[3], cap.bottom[2], TAB_VIA_Y + 0.25)
+    for x in (-12.6, -7.6, -2.6, 2.4):
+        via(cell, x, RAIL / 2, "met1", "met2")
+        vline(cell, "met2", x, RAIL / 2, tab_y)
+        via(cell, x, tab_y, "met2", "met3", nx=2)
+        via(cell, x, TAP_Y + 0.205, "met1", "met2")
+        vline(cell, "met2", x, TAB_VIA_Y, TAP_Y + 0.205)
+        via(cell, x, TAB_VIA_Y, "met2", "met3", nx=2)
+
+    # vref gate capacitors, every strip on vss
+    width = 2 * DECAP_L + 3 * SD_WIDTH
+    x0 = snap(CAP_X + (CAP_SIDE - width) / 2)
+    decap = mos(cell, "nfet_01v8", x0, DECAP_Y, DECAP_W, DECAP_L, 2, bar="top")
+    for index in range(3):
+        strip_to(cell, decap, index, RAIL / 2)
+    for x in (x0 - 0.68, x0 + width + 0.27):
+        edge = tap(cell, "p", x, DECAP_Y, x + 0.41, DECAP_Y + DECAP_W)
+        rect(cell, "met1", edge[0], RAIL / 2, edge[2], edge[3])
+
+    bar = decap.bars["top"]
+    bar_y = (bar[1] + bar[3]) / 2
+    via(cell, VREF_X, bar_y, "met1", "met2")
+    vline(cell, "met2", VREF_X, bar_y, VREF_Y)
+    return cap
+
+
+# --------------------------------------------------------------------------------------------------
+# Resistor between dummy strips
+# --------------------------------------------------------------------------------------------------
+
+def draw_resistor(cell):
+    strips = [res_high_po(cell, RES_X + k * RES_PITCH - RES_WIDTH / 2, RES_Y, RES_LENGTH) for k in range(3)]
+    res_implants(cell, (strips[0].box[0], RES_Y, strips[-1].box[2], strips[0].box[3]))
+
+    # vss at the rail, degen at the top; the dummies keep both heads on vss
+    for k, strip in enumerate(strips):
+        bottom, top = strip.heads["bottom"], strip.heads["top"]
+        rect(cell, "met1", bottom[0], RAIL / 2, bottom[2], top[3] if k != 1 else bottom[3])
+    top = strips[1].heads["top"]
+    x = snap((top[0] + top[2]) / 2)
+    via(cell, x, DEGEN_Y, "met1", "met2")
+    return x
+
+
+# --------------------------------------------------------------------------------------------------
+# NMOS core, the vref diode and the start-up kick
+# --------------------------------------------------------------------------------------------------
+
+def draw_nmos(cell, degen_x):
+    tap(cell, "p", LEFT + 0.5, TAP_Y, TAP_END, TAP_Y + 0.41)
+    vss_y = TAP_Y + 0.205
+    hline(cell, "met1", TAP_END - 0.5, SENSE_X + 0.145, vss_y, 0.41)
+
+    # core row D B B A B B D, one diffusion a unit so every unit has the same edges
+    reach = 3 * UNIT_PITCH + (UNIT_L + 2 * SD_WIDTH) / 2 + 0.125
+    rect(cell, "nsdm", -reach, NMOS_Y - 0.125, reach, NMOS_Y + UNIT_W + 0.125)
+    pads = []
+    for position, role in enumerate(CORE_ORDER):
+        index = position - 3
+        xc = index * UNIT_PITCH
+        if role == "D":
+            dummy = unit(cell, "nfet_01v8", xc, NMOS_Y, UNIT_W, UNIT_L)
+            tie_gate(cell, dummy, 0 if index < 0 else 1)
+            strip_to(cell, dummy, 0, vss_y)
+            strip_to(cell, dummy, 1, vss_y)
+            continue
+        device = unit(cell, "nfet_01v8", xc, NMOS_Y, UNIT_W, UNIT_L, pads={0: "top"})
+        pads.append(device.pads[0])
+        if role == "A":
+            strip_to(cell, device, 0, device.pads[0][1])
+            via(cell, device.strips[0], NBIAS_Y, "met1", "met2")
+            strip_to(cell, device, 1, vss_y)
+        else:
+            # drains on the outer strips, mirrored about the axis
+            drain, source = (0, 1) if index < 0 else (1, 0)
+            via(cell, device.strips[drain], PBIAS_Y, "met1", "met2")
+            via(cell, device.strips[source], DEGEN_Y, "met1", "met2")
+    gate_y = pads[0][1]
+    hline(cell, "met1", pads[0][0] - 0.145, pads[-1][0] + 0.145, gate_y, 0.29)
+
+    hline(cell, "met2", -2 * UNIT_PITCH + 0.645, degen_x, DEGEN_Y)
+    hline(cell, "met2", -2 * UNIT_PITCH - 0.645, KICK_X + 1.435, PBIAS_Y)
+    hline(cell, "met2", LEFT + 0.15, SENSE_X + 0.79, NBIAS_Y)
+    label(cell, "met2", "nbias", LEFT + 0.1, NBIAS_Y)
+
+    # vref diode xmn3 beside the triode device xmn4, joined by head on met2
+    diode = mos(cell, "nfet_01v8", DIODE_X, NMOS_Y, DIODE_W, MIRROR_L, 2, bar="top")
+    head = unit(cell, "nfet_01v8", HEAD_X + 0.44, START_Y, 0.6, 0.3, pads={0: "top"})
+    strip_to(cell, diode, 1, diode.contact_y("top"))
+    via(cell, diode.strips[1], VREF_Y, "met1", "met2")
+    strip_to(cell, head, 0, DEGEN_Y)
+    strip_to(cell, head, 1, vss_y)
+    for x in (diode.strips[0], diode.strips[2], head.strips[0]):
+        via(cell, x, DEGEN_Y, "met1", "met2")
+    hline(cell, "met2", diode.strips[0], head.strips[0], DEGEN_Y)
+    gate_x, gate_y = head.pads[0]
+    bar = diode.bars["top"]
+    bar_y = (bar[1] + bar[3]) / 2
+    vline(cell, "met1", gate_x, gate_y, bar_y, 0.29)
+    hline(cell, "met1", bar[0], gate_x + 0.145, bar_y, 0.29)
+    hline(cell, "met2", LEFT + 0.15, VREF_X, VREF_Y)
+    label(cell, "met2", "vref", LEFT + 0.1, VREF_Y)
+
+    # start-up: xms2 senses nbias, xms1 kicks pbias into nbias while wake is high
+    kick = mos(cell, "nfet_01v8", KICK_X, START_Y, 1.0, 1.0, 1, pads={0: "top"})
+    sense = mos(cell, "nfet_01v8", SENSE_X, START_Y, 2.0, 1.0, 1, pads={0: "bottom"})
+    rect(cell, "nsdm", KICK_X - 0.125, START_Y - 0.125, SENSE_X + 1.705, START_Y + 2.125)
+    strip_to(cell, kick, 0, NBIAS_Y)
+    via(cell, kick.strips[0], NBIAS_Y, "met1", "met2")
+    strip_to(cell, kick, 1, PBIAS_Y)
+    via(cell, kick.strips[1], PBIAS_Y, "met1", "met2")
+    strip_to(cell, sense, 0, vss_y)
+    x, y = sense.pads[0]
+    via(cell, x, y, "met1", "met2")
+    vline(cell, "met2", x, y, NBIAS_Y)
+
+    x, y = kick.pads[0]
+    via(cell, x, y, "met1", "met2")
+    vline(cell, "met2", x, y, WAKE_Y)
+    via(cell, sense.strips[1], WAKE_Y, "met1", "met2")
+    hline(cell, "met2", x, WAKE_X, WAKE_Y)
+
+
+# --------------------------------------------------------------------------------------------------
+# Start-up pull-up xms3, upright beside the resistor
+# --------------------------------------------------------------------------------------------------
+
+def draw_pullup(cell):
+    layout = cell.layout()
+    part = layout.create_cell("pullup")
+    device = mos(part, "pfet_01v8", 0.0, 0.0, 1.0, 20.0, 1, pads={0: "top"})
+    turned = cell.insert(db.CellInstArray(part.cell_index(), db.Trans(db.Trans.R90, nm(PULLUP_X), nm(PULLUP_Y))))
+    turned.flatten()
+    layout.delete_cell(part.cell_index())
+
+    # after the turn, strip 0 is the source at the bottom and the gate pad sits on the left
+    source_y = snap(PULLUP_Y + device.strips[0])
+    drain_y = snap(PULLUP_Y + device.strips[1])
+    gate_x = snap(PULLUP_X - device.pads[0][1])
+    metal = (snap(PULLUP_X - device.strip_metal[1]), snap(PULLUP_X - device.strip_metal[0]))
+
+    # well tap and source, up to the vdd rail on met3
+    rect(cell, "nwell", PULLUP_X - 1.18, PULLUP_Y - 0.18, PULLUP_TAP_X + 0.59, PULLUP_Y + 20.76)
+    edge = tap(cell, "n", PULLUP_TAP_X, PULLUP_Y, PULLUP_TAP_X + 0.41, PULLUP_Y + 20.58, well=False)
+    rect(cell, "met1", metal[0], source_y - 0.13, edge[2], source_y + 0.13)
+    riser_x = snap((edge[0] + edge[2]) / 2)
+    via(cell, riser_x, VDD_RISER_Y, "met1", "met3", vertical=True)
+    via(cell, riser_x, TOP - RAIL / 2, "met1", "met3")
+    vline(cell, "met3", riser_x, VDD_RISER_Y, TOP - RAIL / 2, RISER)
+
+    # drain to wake
+    via(cell, (metal[0] + metal[1]) / 2, drain_y, "met1", "met2")
+    hline(cell, "met2", (metal[0] + metal[1]) / 2, WAKE_X, drain_y)
+    vline(cell, "met2", WAKE_X, drain_y, WAKE_Y)
+
+    # gate on vss from the rail
+    rect(cell, "met1", gate_x - 0.145, RAIL / 2, gate_x + 0.145, PULLUP_Y + device.pads[0][0])
+
+
+# --------------------------------------------------------------------------------------------------
+# PMOS mirror D C A B C B A C D
+# --------------------------------------------------------------------------------------------------
+
+def draw_mirror(cell):
+    vdd_y = TOP - RAIL / 2
+    reach = 4 * MIRROR_PITCH + (MIRROR_L + 2 * SD_WIDTH) / 2
+    rect(cell, "psdm", -reach - 0.125, PMOS_Y - 0.125, reach + 0.125, PMOS_Y + MIRROR_W + 0.125)
+    rect(cell, "lvtn", -reach - 0.18, PMOS_Y - 0.18, reach + 0.18, PMOS_Y + MIRROR_W + 0.18)
+    rect(cell, "nwell", -reach - 0.18, PMOS_Y - 0.6, reach + 0.18, TOP)
+    tap(cell, "n", -reach, TOP - 0.71, reach, TOP - 0.3, well=False)
+
+    pads = []
+    for position, role in enumerate(MIRROR_ORDER):
+        index = position - 4
+        xc = index * MIRROR_PITCH
+        if role == "D":
+            dummy = unit(cell, "pfet_01v8_lvt", xc, PMOS_Y, MIRROR_W, MIRROR_L, well=False)
+            tie_gate(cell, dummy, 0 if index < 0 else 1)
+            strip_to(cell, dummy, 0, vdd_y)
+            strip_to(cell, dummy, 1, vdd_y)
+            continue
+        device = unit(cell, "pfet_01v8_lvt", xc, PMOS_Y, MIRROR_W, MIRROR_L, pads={0: "bottom"}, well=False)
+        pads.append(device.pads[0])
+        drain, source = (1, 0) if index < 0 else (0, 1)
+        strip_to(cell, device, source, vdd_y)
+        x = device.strips[drain]
+        if role == "A":
+            via(cell, x, PNBIAS_Y, "met1", "met2")
+        elif role == "B":
+            strip_to(cell, device, drain, device.pads[0][1])
+        else:
+            via(cell, x, PREF_Y, "met1", "met2")
+    gate_y = pads[0][1]
+    hline(cell, "met1", pads[0][0] - 0.145, pads[-1][0] + 0.145, gate_y, 0.29)
+
+    hline(cell, "met2", -2 * MIRROR_PITCH + 1.145, 2 * MIRROR_PITCH - 1.145, PNBIAS_Y)
+    hline(cell, "met2", VREF_X, 3 * MIRROR_PITCH - 1.145, PREF_Y)
+
+    # risers from the NMOS band
+    vline(cell, "met3", NBIAS_X, NBIAS_Y, PNBIAS_Y, RISER)
+    via(cell, NBIAS_X, NBIAS_Y, "met2", "met3")
+    via(cell, NBIAS_X, PNBIAS_Y, "met2", "met3")
+    vline(cell, "met3", PBIAS_X, PBIAS_Y, gate_y, RISER)
+    via(cell, PBIAS_X, PBIAS_Y, "met2", "met3")
+    via(cell, PBIAS_X, gate_y, "met1", "met3")
+    vline(cell, "met3", VREF_X, VREF_Y, PREF_Y, RISER)
+    via(cell, VREF_X, VREF_Y, "met2", "met3")
+    via(cell, VREF_X, PREF_Y, "met2", "met3")
+
+
+# --------------------------------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------------------------------
+
+def draw(cell):
+    tap(cell, "p", LEFT + 0.5, 0.3, RIGHT - 0.5, 0.71)
+    rect(cell, "met1", LEFT, 0.0, RIGHT, RAIL)
+    rect(cell, "met1", LEFT, TOP - RAIL, RIGHT, TOP)
+    label(cell, "met1", "vss", LEFT + 0.1, RAIL / 2)
+    label(cell, "met1", "vdd", LEFT + 0.1, TOP - RAIL / 2)
+
+    cap = draw_decoupling(cell)
+    degen_x = draw_resistor(cell)
+    draw_nmos(cell, degen_x)
+    draw_pullup(cell)
+    draw_mirror(cell)
+
+    # nbias from the top plate, met4 kept to the MIM's own strap
+    stack_x = -12.0
+    rect(cell, "met4", stack_x - 0.5, cap.capm[3] - 0.5, stack_x + 0.5, NBIAS_Y + 0.3)
+    via(cell, stack_x, NBIAS_Y, "met2", "met4")
