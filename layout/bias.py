@@ -24,6 +24,8 @@ DECAP_W       = 20.0     # vref gate capacitors, two fingers under the MIM
 DECAP_L       = 10.0
 DECAP_Y       = 2.4
 TAB_VIA_Y     = 24.25    # via2 row on the bottom plate's upper tab
+TAB_STACKS    = (-12.6, -7.6, -2.6, 2.4)
+TOP_PLATE_X   = -12.0    # met4 strap from the top plate down to nbias
 
 RES_Y         = 1.4
 RES_LENGTH    = 26.0     # one strip, so the extracted end resistance is the schematic's
@@ -36,7 +38,7 @@ TAP_END       = 6.6      # the tap row stops short of the resistor
 NMOS_Y        = 25.8
 UNIT_W        = 8.0      # one finger a unit, the schematic's model bin
 UNIT_L        = 1.0
-UNIT_PITCH    = 2.0
+UNIT_PITCH    = 2.0      # 0.42 um between diffusions
 CORE_ORDER    = "DBBABBD"
 PBIAS_Y       = 26.8     # met2 buses over the NMOS band
 NBIAS_Y       = 28.3
@@ -45,6 +47,8 @@ VREF_Y        = PBIAS_Y  # vref pin line, left of the core
 
 DIODE_X       = -15.8    # xmn3, two fingers of 7.5 um
 DIODE_W       = 7.5
+DIODE_L       = 2.0
+HEAD_Y        = DEGEN_Y  # head bus, left of the core
 HEAD_X        = -9.9     # xmn4
 VREF_X        = -8.5     # vref riser between the diode and the core
 
@@ -116,7 +120,7 @@ def draw_decoupling(cell):
     # bottom plate to the rail below and the tap row above
     tab_y = (cap.tab[1] + cap.tab[3]) / 2
     rect(cell, "met3", cap.bottom[0], cap.bottom[3], cap.bottom[2], TAB_VIA_Y + 0.25)
-    for x in (-12.6, -7.6, -2.6, 2.4):
+    for x in TAB_STACKS:
         via(cell, x, RAIL / 2, "met1", "met2")
         vline(cell, "met2", x, RAIL / 2, tab_y)
         via(cell, x, tab_y, "met2", "met3", nx=2)
@@ -201,15 +205,15 @@ def draw_nmos(cell, degen_x):
     label(cell, "met2", "nbias", LEFT + 0.1, NBIAS_Y)
 
     # vref diode xmn3 beside the triode device xmn4, joined by head on met2
-    diode = mos(cell, "nfet_01v8", DIODE_X, NMOS_Y, DIODE_W, MIRROR_L, 2, bar="top")
+    diode = mos(cell, "nfet_01v8", DIODE_X, NMOS_Y, DIODE_W, DIODE_L, 2, bar="top")
     head = unit(cell, "nfet_01v8", HEAD_X + 0.44, START_Y, 0.6, 0.3, pads={0: "top"})
     strip_to(cell, diode, 1, diode.contact_y("top"))
     via(cell, diode.strips[1], VREF_Y, "met1", "met2")
-    strip_to(cell, head, 0, DEGEN_Y)
+    strip_to(cell, head, 0, HEAD_Y)
     strip_to(cell, head, 1, vss_y)
     for x in (diode.strips[0], diode.strips[2], head.strips[0]):
-        via(cell, x, DEGEN_Y, "met1", "met2")
-    hline(cell, "met2", diode.strips[0], head.strips[0], DEGEN_Y)
+        via(cell, x, HEAD_Y, "met1", "met2")
+    hline(cell, "met2", diode.strips[0], head.strips[0], HEAD_Y)
     gate_x, gate_y = head.pads[0]
     bar = diode.bars["top"]
     bar_y = (bar[1] + bar[3]) / 2
@@ -221,6 +225,7 @@ def draw_nmos(cell, degen_x):
     # start-up: xms2 senses nbias, xms1 kicks pbias into nbias while wake is high
     kick = mos(cell, "nfet_01v8", KICK_X, START_Y, 1.0, 1.0, 1, pads={0: "top"})
     sense = mos(cell, "nfet_01v8", SENSE_X, START_Y, 2.0, 1.0, 1, pads={0: "bottom"})
+    # one implant over both, because their own would leave a gap under the 0.38 um rule
     rect(cell, "nsdm", KICK_X - 0.125, START_Y - 0.125, SENSE_X + 1.705, START_Y + 2.125)
     strip_to(cell, kick, 0, NBIAS_Y)
     via(cell, kick.strips[0], NBIAS_Y, "met1", "met2")
@@ -243,6 +248,7 @@ def draw_nmos(cell, degen_x):
 # --------------------------------------------------------------------------------------------------
 
 def draw_pullup(cell):
+    # mos draws gates upright only, so the device is drawn in a scratch cell, turned and flattened
     layout = cell.layout()
     part = layout.create_cell("pullup")
     device = mos(part, "pfet_01v8", 0.0, 0.0, 1.0, 20.0, 1, pads={0: "top"})
@@ -343,6 +349,5 @@ def draw(cell):
     draw_mirror(cell)
 
     # nbias from the top plate, met4 kept to the MIM's own strap
-    stack_x = -12.0
-    rect(cell, "met4", stack_x - 0.5, cap.capm[3] - 0.5, stack_x + 0.5, NBIAS_Y + 0.3)
-    via(cell, stack_x, NBIAS_Y, "met2", "met4")
+    rect(cell, "met4", TOP_PLATE_X - 0.5, cap.capm[3] - 0.5, TOP_PLATE_X + 0.5, NBIAS_Y + 0.3)
+    via(cell, TOP_PLATE_X, NBIAS_Y, "met2", "met4")
