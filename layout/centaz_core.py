@@ -15,6 +15,7 @@ CELLS = {
     "centaz_preamp": "preamp",
     "centaz_gain":   "gain",
     "centaz_latch":  "latch",
+    "centaz_bias":   "bias",
 }
 
 
