@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -80,8 +80,21 @@ $(COSIM_VVP): benches/cosim/centaz_testmode_cosim.sv rtl/centaz_testmode.sv
 # Layout
 # --------------------------------------------------------------------------------------------------
 
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Leaf cells and the assembled channel, then the channel's LEF abstract by Magic
 layout:
 	$(LAYOUT_PYTHON) layout/centaz_core.py build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl > build/lef.log 2>&1 || (cat build/lef.log; exit 1)
+	test -s build/lef/centaz_channel.lef
+
+# Capacitance that the assembly's straps add to its cells, as the lines typed at the end of
+# spice/centaz_channel.spice
+strap-caps: layout
+	signoff run signoff/centaz_core.toml --only pex
+	signoff run signoff/centaz_channel.toml --only pex
+	python3 layout/strap_caps.py build/signoff/centaz_channel/netlists/centaz_channel.spice \
+		build/signoff/centaz_core/netlists "make strap-caps"
 
 # Curves of the datasheet from the runs above, with matplotlib in the project's own environment
 plots: layout $(VENV)/bin/python

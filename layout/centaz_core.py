@@ -16,6 +16,7 @@ CELLS = {
     "centaz_gain":   "gain",
     "centaz_latch":  "latch",
     "centaz_bias":   "bias",
+    "centaz_channel": "channel",
 }
 
 

@@ -25,21 +25,31 @@ xlatch    vdd vss gp gn clk out outb                          centaz_latch
 
 xbias     vdd vss nbias vref                                  centaz_bias
 
-* --------------------------------------------------------------------------------------------------
-* Wire estimates between blocks
-* --------------------------------------------------------------------------------------------------
-
-* Matched pairs get equal loads, so the estimates add no offset.
-cw_ap     ap     vss  4f
-cw_an     an     vss  4f
-cw_op     op     vss  6f
-cw_on     on     vss  6f
-cw_gp     gp     vss  5f
-cw_gn     gn     vss  5f
-cw_nbias  nbias  vss  20f
-cw_vref   vref   vss  20f
-cw_inp    inp    vss  10f
-cw_inn    inn    vss  10f
-cw_vcm    vcm    vss  15f
-
 .ends centaz_channel
+
+* --------------------------------------------------------------------------------------------------
+* Capacitance of the assembly's straps
+* --------------------------------------------------------------------------------------------------
+
+* The extracted capacitance that the assembly (layout/channel.py) adds to its five cells: each
+* net's ground capacitance between cells, and every coupling of 0.05 fF or more between a matched-
+* pair strap and another net, from the extracted netlists of signoff/centaz_channel.toml and
+* signoff/centaz_core.toml as `make strap-caps` gives them (the lines between the markers are its
+* output, typed here unchanged). They stand at the top level, on the nets of the bench's instance
+* xdut, because LVS refuses an ideal capacitor inside the channel's subcircuit; every channel deck
+* names its instance xdut and its supply nets vdd and vss. The channel's own configuration
+* simulates its extracted netlist, which holds the straps already, so each value is scaled by the
+* parameter straps that each configuration sets (spice/straps_cells.spice, straps_assembled.spice).
+* ---- begin: written by layout/strap_caps.py from make strap-caps ----
+cs1   xdut.ap    vss  {0.130f * straps}  $ ap to vss
+cs2   xdut.an    vss  {0.061f * straps}  $ an to vss
+cs3   xdut.op    vss  {0.097f * straps}  $ op to vss
+cs4   xdut.on    vss  {0.612f * straps}  $ on to vss
+cs5   xdut.gp    vss  {0.097f * straps}  $ gp to vss
+cs6   xdut.gn    vss  {0.093f * straps}  $ gn to vss
+cs7   xdut.nbias vss  {7.677f * straps}  $ nbias to vss
+cs8   xdut.vref  vss  {2.919f * straps}  $ vref to vss
+cs9   xdut.an    xdut.nbias {0.055f * straps}  $ an to nbias
+cs10  xdut.on    vdd        {0.106f * straps}  $ on to vdd
+cs11  xdut.op    vdd        {0.621f * straps}  $ op to vdd
+* ---- end ----
