@@ -9,12 +9,20 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-CELLS = ["centaz_preamp", "centaz_latch"]
+# Each view's size in pixels, about the cell's own aspect, so that no view is mostly margin
+CELLS = {
+    "centaz_sampler": (800, 900),
+    "centaz_preamp":  (800, 820),
+    "centaz_gain":    (500, 1000),
+    "centaz_latch":   (650, 1000),
+    "centaz_bias":    (800, 950),
+    "centaz_channel": (560, 1150),
+}
 
 
 def main(gds_folder, out_folder):
     os.makedirs(out_folder, exist_ok=True)
-    for name in CELLS:
+    for name, (width, height) in CELLS.items():
         view = lay.LayoutView()
         view.load_layout(os.path.join(gds_folder, name + ".gds"), True)
         view.load_layer_props(LAYER_PROPERTIES)
@@ -23,7 +31,7 @@ def main(gds_folder, out_folder):
         view.set_config("background-color", "#ffffff")
         view.set_config("grid-visible", "false")
         view.set_config("text-visible", "true")
-        view.save_image(os.path.join(out_folder, name + "_layout.png"), 900, 700)
+        view.save_image(os.path.join(out_folder, name + "_layout.png"), width, height)
 
 
 if __name__ == "__main__":
