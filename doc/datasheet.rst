@@ -45,20 +45,20 @@ The blocks of the channel are listed in the table below.
    * - Sampler
      - lvt transmission gates: straight and crossed input gates on phi2, each set gated by
        ``chop`` through its own NAND, and common-mode gates on phi1
-     - schematic with wire estimates
+     - extracted layout (capacitance)
    * - Preamplifier
      - nfet_01v8_lvt pair, res_high_po loads (gain about 7), 1.94 pF cap_mim_m3_1 storage, lvt
        storage switches
      - extracted layout (capacitance)
    * - Gain stage
      - nfet_01v8 pair W=40 L=2, pfet_01v8_lvt diode loads (gain about 3.6), MIM band limit
-     - schematic with wire estimates
+     - extracted layout (capacitance)
    * - Latch
      - PMOS-input StrongARM resetting low, inverters, NAND SR latch, output drivers
      - extracted layout (capacitance)
    * - Bias
      - Constant-gm beta multiplier with start-up, vref branch
-     - schematic with wire estimates
+     - extracted layout (capacitance)
    * - Test-mode logic
      - Synthesisable SystemVerilog (``rtl/centaz_testmode.sv``), 135 flip-flops on sky130hd
      - RTL, and the stock flow's routed netlist for timing
@@ -673,32 +673,110 @@ because ngspice's devices are silent in a transient. Its 0.1 mV reading is the u
 10 Layout
 =========
 
-The preamplifier (with its storage capacitors and switches) and the latch are drawn by
-``layout/centaz_core.py`` and pass the kit's DRC and LVS. The cells are listed in the table
-below, with the drawn cells' areas from the CI run of ``signoff/centaz_core.toml`` (extracted
-layout) and the logic's from the flow bench in the same CI run (routed layout).
+Every block of the channel is drawn by ``layout/centaz_core.py`` (``make layout``) with
+klayout.db, one script a cell on the primitives of ``layout/devices.py``, and passes the kit's
+DRC (KLayout deck and Magic) and LVS in ``signoff/centaz_core.toml``. ``layout/channel.py``
+assembles the five cells into ``centaz_channel``, which passes DRC, LVS and the LEF check in
+``signoff/centaz_channel.toml``; Magic writes its LEF abstract (``build/lef/centaz_channel.lef``)
+from the GDS. The cells are listed in the table below, with the areas that LVS reports in the CI
+run (extracted layout) and the logic's from the flow bench in the same CI run (routed layout).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 28 50
+   :widths: 20 26 54
 
    * - Cell
      - Size
      - Matching
+   * - centaz_sampler
+     - 27.6 x 29.8 um (822 um2)
+     - Straight, crossed and common-mode gates as mirrored columns onto ap (left) and an
+       (right), with the phase logic on the axis; each gated phase track spans its columns on
+       both sides alike; ap/an risers on the outer strips, away from the logic; a vss met2
+       shield under the phase band
    * - centaz_preamp
-     - 69.0 x 106.5 um (7349 um2)
-     - ABBA pair with dummies, interdigitated loads, mirrored storage capacitors with op/on on
-       the top plates and only dp/dn beneath
+     - 63.0 x 63.95 um (4029 um2)
+     - ABBA pair with dummies, loads as two 16 um segments a side placed A B B A with dummy
+       strips, in one column on the axis between the two 22 x 43.7 um storage capacitors,
+       which are mirrored with op/on on the met4 top plates and only dp/dn beneath; storage
+       switches and phi1e wires mirrored about the axis
+   * - centaz_gain
+     - 28.0 x 62.6 um (1753 um2)
+     - Pair as a common-centroid ABBA row with dummies, diode loads interdigitated, band-limiting
+       capacitors mirrored on a shared vss bottom plate
    * - centaz_latch
      - 21.2 x 34.8 um (739 um2)
-     - Mirrored halves with clk on the axis, common-centroid input pair
+     - Mirrored halves with clk on the axis, common-centroid input pair, cross-coupled drains
+       crossed as a twisted pair
+   * - centaz_bias
+     - 34.6 x 41.0 um (1419 um2)
+     - Core units in a common-centroid row D B B A B B D (A the diode unit, B the four units of
+       the 1:4 pair, D dummies), PMOS mirror units D C A B C B A C D with dummies, the
+       gm-setting resistor as one strip between two dummy strips, the nbias MIM over the vref
+       gate capacitors
+   * - centaz_channel
+     - 92.6 x 201.0 um (18,613 um2)
+     - The signal path on one axis, bottom up: sampler, preamplifier, gain stage, latch (mirrored
+       so that its inputs face the gain stage). ap/an, op/on and gp/gn run as mirrored straps
+       of equal length; the bias stands right of the gain stage
    * - centaz_testmode
      - 18,002 um2 die, 9,004 um2 of cells
-     - Placed and routed by the stock flow (not part of the drawn core)
+     - Placed and routed by the stock flow (not part of the drawn channel)
 
-The sampler, gain stage and bias are not drawn yet and are simulated as schematics with wire
-estimates. The two drawn cells are shown below.
+The assembled channel's pins are listed in the table below, in the cell's own coordinates (um),
+whose lower left corner is at (-40, 0). Every pin is labelled on metal at the cell's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 14 56
+
+   * - Pin
+     - Layer
+     - Edge
+     - Position
+   * - inp, vcm, inn
+     - met2
+     - bottom
+     - x = -4.0, 0.0 and +4.0, 0.3 um wide
+   * - phi1, phi2, chop
+     - met2
+     - left
+     - y = 3.25, 3.85 and 4.45, 0.3 um wide
+   * - phi1e
+     - met1
+     - left
+     - y = 81.6, 0.29 um wide
+   * - vss, vdd
+     - met3
+     - bottom and top
+     - trunks 3 um wide over the full height, vss at x = -39.5 to -36.5, vdd at x = -35.5 to
+       -32.5; every cell's met1 rails reach them through via arrays
+   * - out, outb
+     - met3
+     - top
+     - x = -5.72 and +5.72, 0.4 um wide
+   * - clk
+     - met4
+     - top
+     - x = -1.0, 0.4 um wide
+
+The straps between the cells add capacitance that the cells alone do not hold. ``make
+strap-caps`` reads it from the assembled channel's extracted netlist against the five cells'
+and prints it as capacitors, which stand at the top level of ``spice/centaz_channel.spice`` so
+that every row of ``signoff/centaz.toml`` sees it: 0.13 and 0.12 fF on ap and an (with 0.055 fF
+of an to nbias), 0.72 fF on each of op and on, 0.10 and 0.09 fF on gp and gn, 7.7 fF on nbias
+and 2.9 fF on vref (extracted layout, this build).
+
+The cells and the assembled channel are shown below.
+
+.. image:: plots/centaz_sampler_layout.png
 
 .. image:: plots/centaz_preamp_layout.png
 
+.. image:: plots/centaz_gain_layout.png
+
 .. image:: plots/centaz_latch_layout.png
+
+.. image:: plots/centaz_bias_layout.png
+
+.. image:: plots/centaz_channel_layout.png

@@ -475,3 +475,108 @@ not leave room for.
   on nominal devices in a line of their own.
 - A ``--schematic`` run reads the schematic as each sample starts, so a latch run that overlapped
   an edit of the latch netlist mixed two netlists. It was deleted and run again from a copy.
+
+10 The drawn channel
+====================
+
+The sampler, gain stage and bias were drawn side by side, each on a branch of its own with its
+cell's DRC, LVS and own row at tt_1v80_27c; the preamplifier was compacted and the channel
+assembled after the three were merged. The notes below are the failures met on the way.
+
+10.1 Start-up current from the supply source
+--------------------------------------------
+
+The startup bench first took each ramped copy's current from its own supply source, as review
+finding NR5 proposed, against the same copy held on at vdd. At ss_1v70_m40c the 1 ms ramp then
+read 8.7 us of settling, because the supply current holds the start-up pull-up's current and the
+mirror's output conductance, which follow vdd until it stops, and not only the core's. Each copy
+now drives a unit nfet_01v8 (W=8, L=1) outside the cell from its nbias, with the drain held at
+0.9 V by a source of its own (``vpfast``, ``vpslow``, ``vpstep``), and the bench reads that
+source's current against the copy's forced-on operating point. This reads the core's current
+through a probe that extraction does not rename; it is not the supply source that the finding
+named. The figures became 0.149 us at ss_1v70_m40c, 0.070 us at tt_1v80_27c and 0.037 us at
+ff_1v90_125c on the schematic bias (``signoff sim signoff/centaz.toml startup``), and the
+start-up fault still held the core off at tt and ss.
+
+10.2 Preamplifier compaction
+----------------------------
+
+The first drawn preamplifier was 69.0 x 106.5 um (7,349 um2) for 1,922 um2 of storage capacitors,
+with a resistor band that was mostly empty. It was redrawn with the tail, pair and loads in one
+column on the axis between the two capacitors, drawn 22 x 43.7 um each (the same 961 um2), and
+the storage switches fingered (NMOS 2 x 4 um, PMOS 4 x 6 um) in one band above them. The cell is
+63.0 x 63.95 um (4,029 um2) and passed DRC and LVS on its first build. Its extracted gain reads
+7.13, 6.68 and 7.44 at tt_1v80_27c, ss_1v70_m40c and ff_1v90_125c (preamp bench,
+``signoff/centaz_core.toml``).
+
+10.3 Sampler
+------------
+
+- The first draw took ap and an up over the inner strips of the gate columns, beside the phase
+  logic's risers, which differ left and right: ap saw 0.754 fF to phi2s and an 0.252 fF.
+  The output risers now stand on the outer strips, which brought the two to 0.208 and 0.202 fF
+  (``signoff extract signoff/centaz_core.toml centaz_sampler``).
+- The phase inputs first ran under the left NMOS drains, so chop saw 0.051 fF to ap. A vss met2
+  shield at y = 5.0 um between the phase band and the drains took it to 0.007 fF.
+- The switch resistance peaks near 0.92 V, between the three levels that the first bench read,
+  so the sampler bench sweeps 0.8 to 1.2 V in 10 mV steps.
+- A residual 0.015 fF between phi2sb and phi2xb remains where the logic's risers differ. The gate
+  columns have no end dummies.
+
+10.4 Gain stage
+---------------
+
+- The two band-limiting capacitors first had bottom plates of their own 0.84 um apart, which
+  Magic flagged (capm.2b). They now share one vss bottom plate.
+- The gp/gn met3 risers first passed within 1.2 um of the capacitors' capm, which Magic flagged
+  although KLayout's deck allows 0.14 um. They now keep the distance and reach the top edge on
+  short met4 legs.
+- Per-device implants left gaps under the 0.38 um rule, as in 7.1; one implant a row.
+- The extracted cell is not perfectly mirrored: op sees 4.04 fF to vss and on 3.62 fF, and the
+  tail 3.65 fF to op and 3.98 fF to on (``signoff extract signoff/centaz_core.toml centaz_gain``).
+  gp and gn see 6.3 fF between them, alike. The channel's nominal offset is 0.003 mV with this
+  cell, so it was left. The tail has no end dummies.
+
+10.5 Bias
+---------
+
+- The start-up kick and sense devices stand 0.3 um apart, where implants of their own would leave
+  a gap under the 0.38 um rule; one nsdm covers both.
+- The 20 um long pull-up is drawn in a scratch cell, turned and flattened into the bias, because
+  ``mos`` draws gates upright only.
+- The notes of the bias's branch were lost when its work stopped, so no other failure of that
+  draw is recorded. The cell as merged passed DRC and LVS, and the bias bench read 10.24, 7.38
+  and 15.01 uA for a tail unit at tt_1v80_27c, ss_1v70_m40c and ff_1v90_125c (``signoff sim
+  signoff/centaz_core.toml bias``).
+
+10.6 Faults that a drawn cell no longer saw
+-------------------------------------------
+
+The faults ``startup_kick_gate``, ``bias_resistor_length`` and ``chop_crossed_gate`` each patched
+a schematic. Once the bias and sampler have layout keys, the channel benches simulate the
+extracted netlist, which a schematic patch does not reach: the patch would only break LVS, and the
+rows that the faults aim at would pass. Each patch now makes the same slip in the layout script and
+in the schematic, so that the two still match, and the fault entry builds the copy with ``make
+layout``. In a copy with each patch, LVS matched and: the kick gate on vss left the core off (no
+settling on the step and fast ramps at tt_1v80_27c); the 2.6 um resistor, whose strip head the
+patch carries up to the degen bus on met3, gave 0.18 V of input noise at ff_1v90_125c; and the
+crossed gate on phi2 gave 2.5e-7 Gohm of chop isolation at tt_1v80_27c.
+
+10.7 Strap capacitance in the channel netlist
+---------------------------------------------
+
+- The channel's estimated wire loads sat inside its subcircuit. LVS refuses an ideal element
+  anywhere in a cell's hierarchy, so they could not stay there once the channel is a drawn cell.
+- The capacitance that the assembly adds (``make strap-caps``) stands at the top level on the
+  nets of the bench's instance ``xdut``. The first version counted it twice in the channel's own
+  configuration: the command puts the extracted subcircuit in place of the schematic's but keeps
+  the file's top-level lines, and the run's deck held all eleven capacitors. Each value is now
+  scaled by a parameter ``straps`` that ``signoff/centaz.toml`` sets to 1 and
+  ``signoff/centaz_channel.toml`` to 0, and the channel's offset figures read the same with and
+  without the lines (0.003125 and 0.0015625 mV at tt_1v80_27c).
+- Nets that no label names are called after a point on them, so the cells alone and the channel
+  give them different names. The first version of ``layout/strap_caps.py`` read 0.097 and
+  0.086 fF between an and two of the preamplifier's unnamed nets as assembly coupling; it now
+  moves each cell's names to where the assembly places the cell.
+- op and on each gain 0.718 fF, but op's goes mostly to vdd (0.621 fF) and on's mostly to vss
+  (0.612 fF). Both are signal grounds, and the two totals agree.
