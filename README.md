@@ -7,10 +7,12 @@ by output offset storage: during auto-zero both inputs are tied to the channel's
 `vcm`, and the amplified offset is stored on two MIM capacitors whose far plates sit at the gain
 stage's reference `vref`.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices. The preamplifier (with its
-storage capacitors and switches) and the latch are drawn by a klayout.db script, and every channel
-testbench simulates their extracted netlists, with the sampler, gain stage and bias still on the
-schematic. A test mode in synthesisable SystemVerilog (`rtl/centaz_testmode.sv`) lets a
+Every block is a hand-written SPICE subcircuit on the kit's devices, and every block is drawn by
+a klayout.db script: the sampler, the preamplifier (with its storage capacitors and switches), the
+gain stage, the latch and the bias, and the channel assembled from them with its LEF abstract.
+Every channel testbench simulates the five cells' extracted netlists, with the capacitance that
+the assembly's straps add typed in at the channel's top level, and the assembled channel is judged
+alone on its own extracted netlist. A test mode in synthesisable SystemVerilog (`rtl/centaz_testmode.sv`) lets a
 production tester read back the channel's offset and noise from counts of decisions, and a
 real-number SystemVerilog model of the channel (`model/centaz_channel_model.sv`) runs that search
 with parameters taken from block simulations at each corner. A `chop` input connects the inputs
@@ -39,12 +41,12 @@ The cells and their ports are listed in the table below.
 
 | Cell | Ports | Contents | View in the benches |
 |---|---|---|---|
-| centaz_sampler | vdd vss inp inn vcm phi1 phi2 chop ap an | straight and crossed lvt input gates on phi2 gated by `chop`, lvt common-mode gates on phi1, local inverters and NAND gates | schematic |
+| centaz_sampler | vdd vss inp inn vcm phi1 phi2 chop ap an | straight and crossed lvt input gates on phi2 gated by `chop`, lvt common-mode gates on phi1, local inverters and NAND gates | extracted (C) |
 | centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1.94 pF cap_mim_m3_1 storage, lvt storage gates | extracted (C) |
-| centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | schematic |
+| centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | extracted (C) |
 | centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair of 16 fingers W=5.75 L=0.7 a side), output inverters, NAND SR latch, drivers | extracted (C) |
-| centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | schematic |
-| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb | top level | |
+| centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | extracted (C) |
+| centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb | top level: the five cells and the straps between them | five extracted cells and the straps' typed capacitance; extracted (C) as a whole in `signoff/centaz_channel.toml` |
 
 The phases of one 200 ns period are given in the table below. The testbenches drive them through
 200 ohm with 1 ns edges, and the inputs and `vcm` through 1 kohm.
@@ -237,14 +239,24 @@ four input levels. The results on the extracted latch, from the CI run of
 
 ## 7 Layout
 
-`layout/centaz_core.py` draws the two cells with klayout.db into `build/gds/` (`make layout`), on
-the primitives of `layout/devices.py`. `make plots` writes the views in `doc/plots/`. The cells
-are listed in the table below, with the areas that LVS reports.
+`layout/centaz_core.py` draws the five cells with klayout.db into `build/gds/`, one GDS a cell,
+on the primitives of `layout/devices.py`, and assembles them into `centaz_channel`
+(`layout/channel.py`); `make layout` also has Magic write the channel's LEF abstract
+(`layout/lef.tcl`, `build/lef/centaz_channel.lef`). `make strap-caps` prints the capacitance
+that the assembly's straps add to the cells (`layout/strap_caps.py`), which is typed at the end
+of `spice/centaz_channel.spice`. `make plots` writes the views in `doc/plots/`. The cells are
+listed in the table below, with the areas that LVS reports in the CI run.
 
-| Cell | Size | Matching |
-|---|---|---|
-| centaz_preamp | 69.0 x 106.5 um (7349 um2) | ABBA pair row of 12 um fingers with a shorted dummy at each end; loads as two 16 um segments a side placed A B B A with shorted dummy strips; storage capacitors mirrored side by side with op/on on the met4 top plates and only the dp/dn met3 plates under them; storage switches, phi1e inverter and phi1e/phi1eb wires mirrored about the axis (op and on each see 0.222 fF to phi1e and 0.806 fF to phi1eb in `signoff extract signoff/centaz_core.toml centaz_preamp`) |
-| centaz_latch | 21.2 x 34.8 um (739 um2) | halves mirrored about the axis with clk, clkb and the tail on it; input pair in two rows of 16 fingers of 5.75 um, A B B A B A A B over B A A B A B B A, with a dummy at each end of each row; cross-coupled drains crossed as a twisted pair |
+| Cell | Size | Area | Matching |
+|---|---|---|---|
+| centaz_sampler | 27.6 x 29.8 um | 822 um2 | gate columns mirrored onto ap and an, phase logic on the axis, gated phase tracks spanning both sides alike, ap/an risers on the outer strips, a vss shield under the phase band |
+| centaz_preamp | 63.0 x 63.95 um | 4,029 um2 | ABBA pair with dummies and A B B A loads in one column between the mirrored 22 x 43.7 um storage capacitors, op/on on the met4 top plates with only dp/dn beneath; storage switches and phi1e wires mirrored |
+| centaz_gain | 28.0 x 62.6 um | 1,753 um2 | ABBA pair with dummies, interdigitated diode loads, mirrored band-limiting capacitors on one vss bottom plate |
+| centaz_latch | 21.2 x 34.8 um | 739 um2 | halves mirrored about the axis with clk, clkb and the tail on it; input pair in two rows of 16 fingers of 5.75 um, A B B A B A A B over B A A B A B B A, with a dummy at each end of each row; cross-coupled drains crossed as a twisted pair |
+| centaz_bias | 34.6 x 41.0 um | 1,419 um2 | core units D B B A B B D and mirror units D C A B C B A C D, common-centroid with dummies; the resistor as one strip between dummy strips |
+| centaz_channel | 92.6 x 201.0 um | 18,613 um2 | the signal path on one axis, ap/an, op/on and gp/gn as mirrored straps of equal length, supply trunks of 3 um met3 on the left, the bias right of the gain stage |
+
+The channel's pins and their positions are in the datasheet's layout section.
 
 ## 8 Use
 
@@ -272,9 +284,9 @@ The project needs the tools listed in the table below. They are found on PATH, a
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off: DRC, LVS and extraction of the drawn core, every testbench at every corner, each row judged |
+| signoff | the project's sign-off: DRC, LVS, extraction and the LEF check of the drawn cells and the assembled channel, every testbench at every corner, each row judged |
 | ngspice 45 | every simulation |
-| Magic, Netgen, KLayout | extraction, LVS and DRC, run by signoff |
+| Magic, Netgen, KLayout | extraction, LVS and DRC, run by signoff; Magic also writes the channel's LEF in `make layout` |
 | Python with the klayout module (`$PYTHON_EXE`) | the layout script and its plots |
 | sky130A PDK (sky130_fd_pr, sky130_fd_sc_hd) | devices and the standard-cell load on out |
 | Icarus Verilog 13 (iverilog, vvp) | the model, the test-mode benches, and the logic under d_cosim |
@@ -283,8 +295,8 @@ The project needs the tools listed in the table below. They are found on PATH, a
 | matplotlib, in `build/venv` | the datasheet's curves (`make plots`) |
 | GNU make | the targets above |
 
-Only SIGNOFF PASS on the last line of `signoff run` is signed off. Both configurations end with
-SIGNOFF PASS. The stretch rows gate nothing, and the two that are missed are listed in
+Only SIGNOFF PASS on the last line of `signoff run` is signed off. All three configurations end
+with SIGNOFF PASS. The stretch rows gate nothing, and the two that are missed are listed in
 `signoff/pending` under keys of the project's own.
 
 ## 10 Run time
@@ -330,12 +342,12 @@ and system).
 
 | Path | Contents |
 |---|---|
-| `spice/` | one subcircuit a cell |
+| `spice/` | one subcircuit a cell, the channel with its straps' capacitance, and the two files that set how much of it a configuration counts |
 | `rtl/` | the test-mode logic |
 | `model/` | the real-number model of the channel |
 | `flow/` | the flow's configuration, constraints and run script |
 | `benches/` | ngspice testbenches, the noise post script, the budget script, the model bench and the test-mode benches |
-| `layout/` | the layout script of the drawn core, its device primitives and its plot script |
+| `layout/` | one layout script a cell, the assembly of the channel, the device primitives, the LEF script, the strap capacitance script and the plot script |
 | `signoff/` | sign-off configurations, the locked limits, and the open items |
 | `crossings/` | configuration of the crossings, run by `make crossings` and not by CI |
 | `tests/` | tests of the noise post script, the model and the model bench, and the planted faults |
