@@ -319,8 +319,12 @@ sampler, gain stage and bias on the schematic.
        schematic, and the channel has no assembly or LEF.
      - Moderate
      - Draw the three blocks, compact the preamplifier, assemble the channel and write its LEF.
-     - Not yet covered. The drawing of the three blocks and the assembly follow as the next
-       piece of work, and ``signoff/pending`` lists it.
+     - ``signoff/centaz_core.toml``: the five cells pass DRC and LVS, with the own rows
+       ``sampler_ron``, ``gain_stage_gain`` and ``bias_unit_current`` on the extracted cells.
+       ``signoff/centaz.toml`` gives every drawn cell a layout key, so every channel row runs on
+       five extracted cells. ``signoff/centaz_channel.toml``: the assembled channel passes DRC,
+       LVS and the LEF check of the abstract that Magic writes in ``make layout``. All three in
+       the CI run on a clean clone (README section 10).
    * - BR4
      - A chopping mode with a second, crossed set of phi2 gates shorts inp to inn if chop moves
        while phi2 is high or the two sets overlap at an edge.
@@ -382,8 +386,13 @@ the plan and the design before filing. The findings are listed in the table belo
      - Serious
      - A configuration of the assembled channel with rows on its extracted netlist, and the
        extracted couplings typed into the channel netlist.
-     - Not yet covered. It comes with the assembled channel; the lock
-       ``signoff/centaz_channel.limits.toml`` is copied in.
+     - ``signoff/centaz_channel.toml`` with the copied lock: the own rows ``channel_decide``
+       (0 wrong), ``channel_offset`` (0.0031 mV) and ``channel_chop_offset`` (0.0016 mV) on the
+       assembled channel's extracted netlist at the three corners, nominal devices (``signoff
+       sim signoff/centaz_channel.toml decide offset`` at each corner, and the CI run). The
+       straps' capacitance against the cells alone, from ``make strap-caps``, is typed at the
+       end of ``spice/centaz_channel.spice``, so the 30-sample rows of ``signoff/centaz.toml``
+       count it (design notes 10.7).
    * - NR4
      - The 10 Mohm hold's high-pass corner near 6.6 kHz makes a 1 kHz density from the
        comparison state measure the bench, and counts the preamplifier's flicker that
@@ -401,5 +410,8 @@ the plan and the design before filing. The findings are listed in the table belo
      - The offset, chop and model benches derive every instant from the phase sources. The
        startup bench takes each copy's current from its own supply source before the bias is
        drawn.
-     - The benches themselves at the new phases. The startup part is not yet covered; it comes
-       before the bias is drawn.
+     - The benches themselves at the new phases. The startup bench reads each copy's current
+       from the source of a unit probe outside the cell rather than from the supply source, whose
+       current followed vdd along the 1 ms ramp (design notes 10.1); the startup row and the
+       fault ``startup_kick_gate`` run on the drawn bias in the CI run. The operating run,
+       which reads devices by name, stays a schematic-only own run.
