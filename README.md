@@ -173,31 +173,34 @@ then the decide and offset benches with 10 samples and the history and chop benc
 devices. The crossings are: ff at 1.7 V and 125 C with resistors and capacitors high
 (ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low (ss_1v70_m40c_rclo), ss at 1.7 V and
 125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The results of one run of `make
-crossings` on the present phases are listed in the table below. The channel, preamp and latch
-figures simulate the extracted preamplifier and latch, and the switches, startup and operating
-figures are on the schematic.
+crossings` on the five drawn cells (4 min 13 s of wall time and 28 min 39 s of user CPU with 8
+jobs) are listed in the table below. Every figure but the operating run's simulates the five
+extracted cells with the straps' typed capacitance; the operating run reads devices by name and
+stays on the schematic. signoff marks the channel rows "on the schematic" because the benches'
+load on out, the kit's sky130_fd_sc_hd__inv_1, is a schematic.
 
 | Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
 |---|---|---|---|---|---|
-| residual offset, mean and 3 sigma of 10 samples | 0.531 mV | 0.520 mV | 0.577 mV | 0.529 mV | 0.497 mV |
-| chopped offset, mean and 3 sigma of 10 samples | 0.016 mV | 0.007 mV | 0.014 mV | 0.012 mV | 0.018 mV |
-| history shift, nominal | 0.071 mV | 0.001 mV | 0.019 mV | 0.005 mV | 0.016 mV |
+| residual offset, mean and 3 sigma of 10 samples | 0.542 mV | 0.585 mV | 0.547 mV | 0.587 mV | 0.475 mV |
+| chopped offset, mean and 3 sigma of 10 samples | 0.016 mV | 0.005 mV | 0.007 mV | 0.007 mV | 0.013 mV |
+| history shift, nominal | 0.068 mV | 0.001 mV | 0.013 mV | 0.005 mV | 0.015 mV |
 | wrong decisions, nominal and 10 samples, and chopped | 0 | 0 | 0 | 0 | 0 |
-| supply current | 225 uA | 213 uA | 255 uA | 175 uA | 263 uA |
-| slowest decision delay | 2.10 ns | 2.67 ns | 2.70 ns | 2.50 ns | 2.51 ns |
-| preamplifier gain | 7.33 | 6.69 | 7.09 | 6.75 | 7.28 |
-| latch delay at 1 mV | 2.55 ns | 3.27 ns | 3.37 ns | 3.11 ns | 3.11 ns |
-| startup settling (schematic) | 0.093 us | 0.137 us | 0.129 us | 0.112 us | 0.127 us |
-| worst input gate resistance, both sets (schematic) | 314 ohm | 759 ohm | 472 ohm | 554 ohm | 363 ohm |
-| chop isolation (schematic) | 4.3 Gohm | 4.4e12 Gohm | 474 Gohm | 4.5e13 Gohm | 1.29 Gohm |
+| supply current | 226 uA | 213 uA | 255 uA | 176 uA | 265 uA |
+| slowest decision delay | 2.10 ns | 2.68 ns | 2.71 ns | 2.50 ns | 2.52 ns |
+| preamplifier gain | 7.35 | 6.70 | 7.10 | 6.77 | 7.31 |
+| latch delay at 1 mV | 2.55 ns | 3.27 ns | 3.38 ns | 3.11 ns | 3.11 ns |
+| startup settling | 0.074 us | 0.139 us | 0.129 us | 0.107 us | 0.126 us |
+| worst input gate resistance, both sets | 314 ohm | 768 ohm | 475 ohm | 560 ohm | 363 ohm |
+| chop isolation | 4.27 Gohm | 4.6e12 Gohm | 498 Gohm | 3.4e13 Gohm | 1.26 Gohm |
 | smallest Vds - Vdsat (operating run, schematic) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
 | vref (schematic) | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
 
 The history shift is largest at ff_1v70_125c_rchi, where the high resistors and capacitors
 lengthen the storage pole, and stays within its 0.1 mV. The chop isolation falls with the supply
-when hot, to 4.3 Gohm at ff_1v70_125c_rchi and 1.29 Gohm at fs_1v70_125c against 1006 Gohm at
-ff_1v90_125c. The leakage path that sets it was not separated. It is far above what disturbs a
-1 kohm source, but it holds little margin over the row's 1 Gohm at fs_1v70_125c.
+when hot, to 4.27 Gohm at ff_1v70_125c_rchi and 1.26 Gohm at fs_1v70_125c. The leakage path that
+sets it was not separated. It is far above what disturbs a 1 kohm source, but it holds little
+margin over the row's 1 Gohm at fs_1v70_125c. The residual offset at the crossings, 0.475 to
+0.587 mV with 10 samples, stays well within its 1.5 mV.
 
 Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
 The smallest is the gain stage's tail at sf_1v70_m40c.
