@@ -7,7 +7,7 @@ Centaz auto-zeroed comparator channel
 
 Centaz is a precision comparator channel in SKY130 for the limit detectors of an industrial
 sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its preamplifier's offset is
-removed by output offset storage, which leaves a residual input offset of 0.544 mV or less
+removed by output offset storage, which leaves a residual input offset of 0.587 mV or less
 (mean and 3 sigma) at every corner. A built-in test mode lets a production tester read back the
 channel's offset and input-referred noise from counts of decisions.
 
@@ -200,9 +200,9 @@ The characteristics at the three corners of the specification are listed in the 
 The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C with resistors and capacitors high,
 and ff at 1.9 V and 125 C with them low. Unless the run column says otherwise, each figure comes
 from one run of ``make datasheet-runs`` (``signoff sim`` of the decide, latch, model, noise,
-offset and preamp benches), and the source is the extracted core: the preamplifier and the latch
-as extracted layout (capacitance only), the sampler, gain stage and bias as schematic. Mismatch
-samples use the sign-off's fixed seeds.
+offset and preamp benches), and the source is the five extracted cells: every cell of the channel as extracted
+layout (capacitance only), with the capacitance that the assembly's straps add typed in at the top
+level. Mismatch samples use the sign-off's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -217,100 +217,100 @@ samples use the sign-off's fixed seeds.
      - Run, source
    * - Residual offset after auto-zero, \|mean\| + 3 sigma
      - 30 samples, worst vcm
-     - 0.480 mV
-     - 0.544 mV
-     - 0.490 mV
+     - 0.524 mV
+     - 0.587 mV
+     - 0.487 mV
      - 1.5 mV
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Offset before auto-zero, 3 sigma
      - 30 samples
-     - 4.66 mV
+     - 3.79 mV
      -
      -
      - reported
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Offset shift over vcm 0.8 to 1.2 V
      - worst of 30 samples
      - 0.072 mV
-     - 0.078 mV
+     - 0.084 mV
      - 0.072 mV
      - 0.5 mV
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Chopped offset, \|mean\| + 3 sigma of the two states' mean
      - 30 samples, vcm 1.0 V
-     - 0.014 mV
-     - 0.013 mV
+     - 0.008 mV
+     - 0.011 mV
      - 0.010 mV
      - 0.1 mV
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Input-referred noise at 125 C
      - estimate
      - 66.4 uV
-     - 66.4 uV
+     - 66.3 uV
      - 67.1 uV
      - 250 uVrms
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Input-referred noise at the corner's temperature
      - estimate
      - 55.7 uV
-     - 49.2 uV
+     - 49.1 uV
      - 67.1 uV
      -
-     - model bench (datasheet runs), extracted core
+     - model bench (datasheet runs), five extracted cells
    * - Wrong decisions at +/-3 mV, 5 MS/s, vcm 0.8 to 1.2 V
      - nominal and 10 samples
      - 0
      - 0
      - 0
      - 0
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Supply current
      - 5 MS/s
      - 215 uA
      - 153 uA
-     - 320 uA
+     - 321 uA
      - 600 uA at tt
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Delay, clk to out, at 1 mV overdrive
      - channel
-     - 2.09 ns
+     - 2.10 ns
      - 2.92 ns
      - 1.77 ns
      -
-     - model bench (datasheet runs), extracted core
+     - model bench (datasheet runs), five extracted cells
    * - Slowest delay in the 3 mV sequence
      - after 100 mV of either sign
-     - 2.05 ns
-     - 2.80 ns
+     - 2.06 ns
+     - 2.79 ns
      - 1.75 ns
      -
-     - datasheet runs, extracted core
+     - datasheet runs, five extracted cells
    * - Bias start-up, settling after vdd reaches 95%
      - 10 us and 1 ms ramps, 100 ns step
-     - 0.069 us
-     - 0.148 us
-     - 0.033 us
+     - 0.047 us
+     - 0.151 us
+     - 0.048 us
      - 5 us
-     - CI, schematic (bias)
+     - CI, extracted bias
    * - Test-mode noise recovery error
      - model, 1024 decisions a step
      - +3.6%
      - -6.8%
-     - +4.0%
+     - +4.2%
      - +/-20%
      - model bench (datasheet runs), model
    * - Model delay error at 1 mV
      - model against channel
-     - -0.3%
+     - -0.4%
      - -1.5%
      - +0.4%
      - +/-20%
-     - model bench (datasheet runs), model against extracted core
+     - model bench (datasheet runs), model against the five extracted cells
 
 5 Offset
 ========
 
-The preamplifier's own offset, 4.66 mV at 3 sigma before auto-zero, is stored on the MIM
+The preamplifier's own offset, 3.79 mV at 3 sigma before auto-zero, is stored on the MIM
 capacitors in every auto-zero phase. What remains is the gain stage's offset divided by the gain
 ahead of it (A1k, about 5.7), the latch's offset divided by the gain to the latch input at clk
 (about 20), the charge that the opening storage switches inject, and the stored charge's own
@@ -324,7 +324,7 @@ trip point by a decision search that closes a bracket of 0.1 mV or less and take
 Auto-zero runs for 140 ns before the storage switches open, so the storage loop forgets even a
 fully driven previous cycle. The trip point after a cycle at +300 mV and after one at -300 mV,
 each found to 0.01 mV on nominal devices at vcm 1.0 V, is listed in the table below (history
-bench, datasheet runs, extracted core). The repeat is the largest difference between two
+bench, datasheet runs, five extracted cells). The repeat is the largest difference between two
 searches under the same history.
 
 .. list-table::
@@ -337,24 +337,24 @@ searches under the same history.
      - ff
      - Limit
    * - Trip point after +300 mV
-     - -0.0009 mV
-     - +0.0181 mV
-     - +0.0025 mV
+     - +0.0044 mV
+     - +0.0216 mV
+     - -0.0006 mV
      -
    * - Trip point after -300 mV
-     - -0.0077 mV
-     - -0.0211 mV
-     - -0.0077 mV
+     - -0.0019 mV
+     - -0.0170 mV
+     - -0.0016 mV
      -
    * - History shift
-     - 0.0068 mV
+     - 0.0064 mV
      - 0.039 mV
-     - 0.010 mV
+     - 0.0010 mV
      - 0.1 mV
    * - Repeat
-     - 0.00006 mV
-     - 0.00009 mV
-     - 0.00023 mV
+     - 0.000005 mV
+     - 0.000014 mV
+     - 0.000013 mV
      - 0.02 mV
 
 5.1 Chopped input
@@ -367,9 +367,7 @@ in one state and near plus it in the other, and their mean holds only what lies 
 crossing. The chop state may change only while phi1 is high, and each set of input gates takes
 phi2 through its own NAND with ``chop`` or its complement, so the two sets never conduct together.
 The chopping figures are listed in the table below (offset bench with 30 samples, and the chop
-and switches benches on nominal devices, datasheet runs). The offset and chop figures are from the
-extracted core. The isolation and the gate resistance come from the switches bench, which holds
-the sampler's schematic. The chopped decide
+and switches benches on nominal devices, datasheet runs), all on the extracted cells. The chopped decide
 sequence runs every 3 mV input in both states, and its smallest gap is the demodulated gp - gn
 1 ns before clk.
 
@@ -383,13 +381,13 @@ sequence runs every 3 mV input in both states, and its smallest gap is the demod
      - ff
      - Limit
    * - Chopped offset, \|mean\| + 3 sigma, vcm 1.0 V
-     - 0.014 mV
-     - 0.013 mV
+     - 0.008 mV
+     - 0.011 mV
      - 0.010 mV
      - 0.1 mV
    * - Half the difference of the two trip points, \|mean\| + 3 sigma
-     - 0.447 mV
-     - 0.491 mV
+     - 0.469 mV
+     - 0.524 mV
      - 0.437 mV
      -
    * - Wrong demodulated decisions, chopped decide sequence from each start
@@ -398,19 +396,19 @@ sequence runs every 3 mV input in both states, and its smallest gap is the demod
      - 0
      - 0
    * - Smallest gap at 3 mV, straight / crossed
-     - 56.9 / 56.9 mV
-     - 49.9 / 49.9 mV
-     - 59.0 / 59.0 mV
+     - 56.3 / 56.3 mV
+     - 49.5 / 49.5 mV
+     - 58.7 / 58.7 mV
      -
    * - Isolation of each input from the node it must not reach, phi2 high
-     - 3.0e7 Gohm
-     - 4.4e12 Gohm
-     - 1006 Gohm
+     - 3.1e7 Gohm
+     - 4.6e12 Gohm
+     - 993 Gohm
      - 1 Gohm
    * - Input gate resistance, worst of both sets over 0.8 to 1.2 V
-     - 328 ohm
-     - 759 ohm
-     - 248 ohm
+     - 329 ohm
+     - 768 ohm
+     - 247 ohm
      - 1 kohm
 
 6 Noise
@@ -426,7 +424,7 @@ dominates in both states, and the switches' kT/C is already in the auto-zero sta
 .. image:: plots/noise_terms.png
 
 The noise bench also prints the densities that the model's chopping mode takes, listed in the
-table below at 125 C (datasheet runs, extracted core). The gain stage's and latch's 1 kHz density
+table below at 125 C (datasheet runs, five extracted cells). The gain stage's and latch's 1 kHz density
 is read with op/on held at vref by the closed storage switches and referred to the input by the
 in-band gain A1k*A2. The preamplifier's own 1 kHz density is removed by auto-zero and is given
 for reference only. The white density is read at 10 MHz, above every flicker corner.
@@ -440,24 +438,24 @@ for reference only. The white density is read at 10 MHz, above every flicker cor
      - ss
      - ff
    * - Gain stage and latch at 1 kHz
-     - 25.8 nV/rtHz
-     - 25.5 nV/rtHz
-     - 26.3 nV/rtHz
+     - 26.0 nV/rtHz
+     - 25.7 nV/rtHz
+     - 26.5 nV/rtHz
    * - Preamplifier at 1 kHz, removed by auto-zero
      - 63.3 nV/rtHz
      - 62.1 nV/rtHz
-     - 65.1 nV/rtHz
+     - 65.2 nV/rtHz
    * - Whole chain at 10 MHz
-     - 9.99 nV/rtHz
+     - 9.98 nV/rtHz
      - 10.9 nV/rtHz
-     - 9.13 nV/rtHz
+     - 9.12 nV/rtHz
 
 7 Supply current
 ================
 
 The supply current is the mean over the decide bench's 5 MS/s sequence, the bias and the latch's
 clock inverter included. It is listed with its spread over 10 mismatch samples, from the
-datasheet runs on the extracted core, in the table below.
+datasheet runs on the five extracted cells, in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -467,14 +465,14 @@ datasheet runs on the extracted core, in the table below.
      - Nominal
      - 10 samples
    * - tt_1v80_27c
-     - 215.2 uA
-     - 209 to 229 uA
+     - 215.3 uA
+     - 179 to 224 uA
    * - ss_1v70_m40c
-     - 152.9 uA
-     - 147 to 166 uA
+     - 153.3 uA
+     - 118 to 163 uA
    * - ff_1v90_125c
-     - 320.4 uA
-     - 314 to 335 uA
+     - 321.4 uA
+     - 283 to 330 uA
 
 8 Delay against overdrive
 =========================
@@ -489,7 +487,7 @@ ss_1v70_m40c, because the fit serves the model's 1 mV check.
 
 .. image:: plots/delay_overdrive.png
 
-The model's parameters from the block runs of the model bench (datasheet runs, extracted core)
+The model's parameters from the block runs of the model bench (datasheet runs, five extracted cells)
 are listed in the table below.
 
 .. list-table::
@@ -501,32 +499,32 @@ are listed in the table below.
      - ss
      - ff
    * - A1k, input to op - on at decision time
-     - 5.69
-     - 5.42
-     - 5.81
+     - 5.65
+     - 5.40
+     - 5.77
    * - A2, gain stage
-     - 3.69
+     - 3.68
      - 3.50
      - 3.65
    * - A, input to gp - gn at decision time
-     - 19.7
-     - 17.5
-     - 20.3
+     - 19.5
+     - 17.4
+     - 20.1
    * - t0
-     - 1.461 ns
-     - 1.866 ns
-     - 1.308 ns
+     - 1.466 ns
+     - 1.867 ns
+     - 1.309 ns
    * - tau
      - 0.138 ns
      - 0.221 ns
      - 0.103 ns
    * - Offset (nominal devices)
      - -4.5 uV
-     - -1.6 uV
+     - -1.7 uV
      - -7.4 uV
    * - Noise sigma
      - 55.7 uV
-     - 49.2 uV
+     - 49.1 uV
      - 67.1 uV
 
 9 Test mode
@@ -648,7 +646,7 @@ the results of one CI run on a clean clone.
    * - model bench, three corners (model)
      - The search in Icarus on the model, with the noise, offset, gain and delay that the
        block runs give at that corner, at an LSB of sigma/16
-     - noise recovered within -6.8% to +4.0% (section 4)
+     - noise recovered within -6.8% to +4.2% (section 4)
    * - testmode bench (RTL and model)
      - Self-checking bench around the model and the RTL: six offset and sigma cases from 50 to
        250 uV, an offset on a code with zero noise, the offset beyond each end of the range,
@@ -657,7 +655,7 @@ the results of one CI run on a clean clone.
    * - reset test (RTL)
      - Every output bit and every register under reset, in Icarus
      - 0 unknown bits
-   * - cosim bench, three corners (extracted core and RTL)
+   * - cosim bench, three corners (extracted channel and RTL)
      - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4
        decisions, steps of 0.1 mV from -1 mV, against an applied offset of 1.0 mV
      - trip at code 11, offset read 0.1 mV, no flag, at every corner

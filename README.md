@@ -62,67 +62,85 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 ## 2 Results
 
 The results of one CI run on a clean clone (`.ci/run`, which runs `signoff run` on
-`signoff/centaz.toml` and `signoff/centaz_core.toml` with 8 jobs) are listed in the table below.
-The channel rows simulate the extracted preamplifier and latch (capacitance only) with the
-sampler, gain stage and bias on the schematic, which signoff prints as "on the schematic" because
-part of the netlist is. The offset rows hold mismatch samples with fixed seeds (30 samples a
+`signoff/centaz.toml`, `signoff/centaz_channel.toml` and `signoff/centaz_core.toml` with 8 jobs)
+are listed in the tables below. The channel rows of `signoff/centaz.toml` simulate the five
+extracted cells (capacitance only) with the straps' capacitance from the assembly typed in at the
+channel's top level (source "five extracted cells"). signoff prints them as "on the schematic"
+because the benches' load on out, the kit's sky130_fd_sc_hd__inv_1, is a schematic; it names
+none of the five cells. The offset rows hold mismatch samples with fixed seeds (30 samples a
 corner, 10 for the 3 mV decisions).
 
 | Row | Limit | Result | Where | Run | Source |
 |---|---|---|---|---|---|
-| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | CI | extracted core |
-| function_corners | 0 | 0 | every corner | CI | extracted core |
-| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | CI | extracted core |
-| supply_current | 600 uA | 215.2 uA | tt_1v80_27c | CI | extracted core |
-| residual_offset, mean and 3 sigma | 1.5 mV | 0.544 mV | ss_1v70_m40c (tt 0.480 mV, ff 0.490 mV) | CI | extracted core |
-| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.078 mV | ss_1v70_m40c sample 10 | CI | extracted core |
-| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 67.1 uVrms | ff_1v90_125c at 125 C | CI | extracted core |
-| startup, settling after vdd reaches 95% | 5 us | 0.148 us | ss_1v70_m40c | CI | schematic (bias) |
-| residual_offset_stretch (stretch) | 0.5 mV | 0.544 mV, missed | ss_1v70_m40c | CI | extracted core |
-| offset_before_az (reported), 3 sigma | 1.5 mV | 4.66 mV | tt_1v80_27c | CI | extracted core |
-| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.6%, ff +4.0%) | CI | model, parameters from the extracted core |
-| model_delay_agreement at 1 mV | +/-20% | -1.5% | ss_1v70_m40c (tt -0.3%, ff +0.4%) | CI | model against extracted core |
+| function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | CI | five extracted cells |
+| function_corners | 0 | 0 | every corner | CI | five extracted cells |
+| decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | CI | five extracted cells |
+| supply_current | 600 uA | 215.3 uA | tt_1v80_27c | CI | five extracted cells |
+| residual_offset, mean and 3 sigma | 1.5 mV | 0.587 mV | ss_1v70_m40c (tt 0.524 mV, ff 0.487 mV) | CI | five extracted cells |
+| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.084 mV | ss_1v70_m40c sample 15 | CI | five extracted cells |
+| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 67.1 uVrms | ff_1v90_125c at 125 C | CI | five extracted cells |
+| startup, settling after vdd reaches 95% | 5 us | 0.151 us | ss_1v70_m40c (tt 0.047 us, ff 0.048 us) | CI | extracted bias |
+| residual_offset_stretch (stretch) | 0.5 mV | 0.587 mV, missed | ss_1v70_m40c | CI | five extracted cells |
+| offset_before_az (reported), 3 sigma | 1.5 mV | 3.79 mV | tt_1v80_27c | CI | five extracted cells |
+| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.6%, ff +4.2%) | CI | model, parameters from the five extracted cells |
+| model_delay_agreement at 1 mV | +/-20% | -1.5% | ss_1v70_m40c (tt -0.4%, ff +0.4%) | CI | model against the five extracted cells |
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
 | testmode_slack_slow, 5% derate | 0 ns or more | 0.883 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
 | testmode_slack_fast, 5% derate | 0 ns or more | 0.238 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
-| testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | extracted core and RTL |
-| testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | extracted core and RTL |
-| history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.039 mV | ss_1v70_m40c (tt 0.0068 mV, ff 0.010 mV) | CI | extracted core |
-| history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.00023 mV | ff_1v90_125c | CI | extracted core |
-| chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.014 mV | tt_1v80_27c (ss 0.013 mV, ff 0.010 mV) | CI | extracted core |
-| chop_isolation (own row), each input to the node it must not reach, phi2 high | 1 Gohm or more | 1006 Gohm | ff_1v90_125c | CI | schematic (sampler) |
-| chop_function (own row), wrong demodulated decisions, chop toggling from each start | 0 | 0 | every corner | CI | extracted core |
+| testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | five extracted cells and RTL |
+| testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | five extracted cells and RTL |
+| history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.039 mV | ss_1v70_m40c (tt 0.0064 mV, ff 0.0010 mV) | CI | five extracted cells |
+| history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.000014 mV | ss_1v70_m40c | CI | five extracted cells |
+| chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.011 mV | ss_1v70_m40c (tt 0.008 mV, ff 0.010 mV) | CI | five extracted cells |
+| chop_isolation (own row), each input to the node it must not reach, phi2 high | 1 Gohm or more | 993 Gohm | ff_1v90_125c | CI | extracted sampler |
+| chop_function (own row), wrong demodulated decisions, chop toggling from each start | 0 | 0 | every corner | CI | five extracted cells |
 
 The characteristics at the three corners, the test mode's registers and procedure, and the
 curves are in the datasheet, `doc/datasheet.rst`.
 
 The planted faults of the channel configuration are listed in the table below. Each is a patch
 in `tests/faults/` that the sign-off applies to a copy of the project, and each was caught in the
-same CI run (the start-up row on the bias schematic, the noise row on the extracted core,
-the testmode row on the RTL, the chop isolation row on the sampler schematic).
+same CI run. The three circuit faults make the same slip in the drawn cell's layout script and in
+its schematic, so that LVS still matches and the row must catch it on the extracted cell; the
+copy is rebuilt with `make layout`.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_kick_gate | the start-up kick's gate wired to vss | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
-| bias_resistor_length | the bias resistor typed l=2.6 instead of l=26, which moves the noise that the model takes | noise_125c: 0.18 to 0.24 V |
+| startup_kick_gate | the start-up kick's gate wired to vss, layout and schematic | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
+| bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.18 V at ff_1v90_125c |
 | testmode_sigma_count | the 84% test compares the count with the 50% threshold | testmode_bench: 16 failed checks |
-| chop_crossed_gate | one crossed input gate's NMOS driven by the ungated phi2 | chop_isolation: 2.3e-7 Gohm at ff_1v90_125c |
+| chop_crossed_gate | one crossed input gate's NMOS on the ungated phi2, layout and schematic | chop_isolation: 2.5e-7 Gohm at tt_1v80_27c |
 
-The rows of the drawn core alone (`signoff/centaz_core.toml`, same CI run) are listed in the
-table below. Both cells pass the kit's KLayout deck and Magic's full rules with no error, and
+The rows of the assembled channel alone (`signoff/centaz_channel.toml`, same CI run) are listed
+in the table below. They simulate the channel's own extracted netlist, where the coupling between
+straps is present, on nominal devices. The channel passes the kit's KLayout deck and Magic's full
+rules with no error, matches `spice/centaz_channel.spice` in LVS, and its LEF passes the LEF
+check.
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| channel_decide, wrong decisions in the decide sequence | 0 | 0 | every corner | extracted channel |
+| channel_offset, nominal offset at vcm 1.0 V, trip found to 0.01 mV | +/-0.1 mV | 0.0031 mV | every corner | extracted channel |
+| channel_chop_offset, mean of the straight and crossed trips at vcm 1.0 V | +/-0.05 mV | 0.0016 mV | every corner | extracted channel |
+
+The rows of the drawn cells alone (`signoff/centaz_core.toml`, same CI run) are listed in the
+table below. All five cells pass the kit's KLayout deck and Magic's full rules with no error, and
 match their schematics in LVS. The planted fault `storage_via3_missing` fails LVS as it must.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.68 | ss_1v70_m40c (tt 7.13, ff 7.44) | extracted preamplifier |
-| latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch |
+| sampler_ron, worst switch resistance of both input sets over 0.8 to 1.2 V | 1000 ohm or less | 767 ohm | ss_1v70_m40c (tt 329, ff 247) | extracted sampler |
+| preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.68 | ss_1v70_m40c (tt 7.13, ff 7.44) | extracted preamplifier and gain stage |
+| gain_stage_gain, DC sweep | 3.0 or more | 3.50 | ss_1v70_m40c (tt 3.68, ff 3.65) | extracted gain stage |
+| latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch and gain stage |
+| bias_unit_current, a tail unit mirrored from the bias after a supply ramp | 6 to 20 uA | 7.38 uA | ss_1v70_m40c (tt 10.24, ff 15.01) | extracted bias |
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
-same CI run on the extracted core: 2.05 ns at tt_1v80_27c, 2.80 ns at ss_1v70_m40c and 1.75 ns at ff_1v90_125c. The
-mean supply current is 153 uA at ss_1v70_m40c and 320 uA at ff_1v90_125c (one `signoff sim` run
-of the decide bench at the three corners, extracted core).
+same CI run on the five extracted cells: 2.06 ns at tt_1v80_27c, 2.79 ns at ss_1v70_m40c and
+1.75 ns at ff_1v90_125c. The mean supply current is 153 uA at ss_1v70_m40c and 321 uA at
+ff_1v90_125c (same run).
 
 ## 3 Offset budget
 
@@ -137,20 +155,31 @@ terms leave of the channel's own spread (root of the difference of squares). It 
 search's bracket and whatever the block runs do not see. With 30 samples each sigma is known
 only to about 13%, so the rest is a rough figure.
 
-The budget of the extracted core on the present phases (sampler, gain stage and bias on the
-schematic), from one run of `make budget`, is listed in the table below. All figures are in mV
-except the gains.
+The budget of the five extracted cells with the straps' capacitance, from one run of `make budget`
+(3 min 55 s of wall time with 8 jobs), is listed in the table below. All figures are in mV except
+the gains.
+
+| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 5.63 | 3.68 | 0.289 | 0.288 | 0.061 | 0.413 | 0.258 | 0.487 | 0.524 |
+| ss_1v70_m40c | 5.38 | 3.50 | 0.311 | 0.309 | 0.067 | 0.443 | 0.296 | 0.533 | 0.587 |
+
+The latch term rests on one 30-sample draw of the extracted latch: offset sigma 1.99 mV at gp/gn
+at tt_1v80_27c (the latch run of `make budget`), against 1.51 mV in the budget of the two-cell
+core. ngspice deals mismatch draws in netlist order, so an edit of a drawn cell that reorders
+Magic's device list deals a new sample, and the latch's clk and output pins were re-routed for
+the assembly since that budget; four orders gave about 1.9 mV over 120 samples (design notes
+7.7), which this draw is close to. The residual rose from 0.544 to 0.587 mV at ss_1v70_m40c,
+most of it in the latch term, while the gain stage's term fell from 0.330 to 0.311 mV. How much
+of the latch term's rise is a new draw was not separated.
+
+The budget of the two-cell core (preamplifier and latch extracted, the other cells on the
+schematic) is listed in the table below.
 
 | Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_1v80_27c | 5.69 | 3.69 | 0.305 | 0.216 | 0.080 | 0.382 | 0.173 | 0.420 | 0.480 |
 | ss_1v70_m40c | 5.43 | 3.50 | 0.330 | 0.243 | 0.089 | 0.419 | 0.225 | 0.475 | 0.544 |
-
-The latch term rests on one 30-sample draw of the extracted latch (offset sigma 1.51 mV at gp/gn
-at tt_1v80_27c, the latch run of `make budget`). ngspice deals mismatch draws in netlist order, so the fingered schematic, which
-lists the same devices in another order, draws another sample (1.99 mV, latch bench on the
-schematic), and four orders give about 1.9 mV over 120 samples (runs named in design notes 7.7). The latch term may therefore be about a quarter larger than the
-table shows (design notes 7.7).
 
 The budget on the first phases, before the core was drawn and while each load was still one
 32 um device, is listed in the table below.
@@ -221,11 +250,11 @@ The own runs (`make corners`) are not rows. Their results at the three corners, 
 | gain stage tail, Vds - Vdsat | 106 mV | 113 mV | 102 mV |
 | switch resistance, worst over 0.8 to 1.2 V | 328 ohm | 763 ohm | 248 ohm |
 
-`make startup-samples` runs the startup bench with 5 mismatch samples at each corner. Every sample
-started. The slowest, 3.6 us, is one sample at ss_1v70_m40c on the 1 ms ramp. There the core is
-running long before vdd reaches 95%, and its current follows the still rising vdd until it comes
-within 2% of its final value. On the 100 ns step the samples settle within 0.08 us at
-tt_1v80_27c, 0.15 us at ss_1v70_m40c and 0.06 us at ff_1v90_125c.
+`make startup-samples` runs the startup bench with 5 mismatch samples at each corner, on the
+extracted bias (18 s of wall time with 8 jobs). Every sample started. On the 10 us and 1 ms ramps
+every copy's current is within 2% of its operating point by the time vdd reaches 95%, so the
+settling is 0 there. On the 100 ns step the samples settle within 0.075 us at tt_1v80_27c,
+0.153 us at ss_1v70_m40c and 0.060 us at ff_1v90_125c.
 
 ## 6 Latch timing
 
