@@ -200,9 +200,9 @@ The characteristics at the three corners of the specification are listed in the 
 The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C with resistors and capacitors high,
 and ff at 1.9 V and 125 C with them low. Unless the run column says otherwise, each figure comes
 from one run of ``make datasheet-runs`` (``signoff sim`` of the decide, latch, model, noise,
-offset and preamp benches), and the source is the five extracted cells: every cell of the channel as extracted
-layout (capacitance only), with the capacitance that the assembly's straps add typed in at the top
-level. Mismatch samples use the sign-off's fixed seeds.
+offset and preamp benches), and the source is the five extracted cells: every cell of the
+channel as extracted layout (capacitance only), with the capacitance that the assembly's straps
+add typed in at the top level. Mismatch samples use the sign-off's fixed seeds.
 
 .. list-table::
    :header-rows: 1

@@ -562,6 +562,11 @@ settling on the step and fast ramps at tt_1v80_27c); the 2.6 um resistor, whose 
 patch carries up to the degen bus on met3, gave 0.18 V of input noise at ff_1v90_125c; and the
 crossed gate on phi2 gave 2.5e-7 Gohm of chop isolation at tt_1v80_27c.
 
+The layout fault ``storage_via3_missing`` no longer applied after the preamplifier was redrawn,
+and a run of ``signoff/centaz_core.toml`` reported the faults check as an error (one hunk of two
+rejected). The patch was written afresh against the compacted cell. In a copy with it the
+preamplifier still passes DRC, and LVS finds the on capacitor's top plate on a net of its own.
+
 10.7 Strap capacitance in the channel netlist
 ---------------------------------------------
 

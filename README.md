@@ -117,7 +117,8 @@ The rows of the assembled channel alone (`signoff/centaz_channel.toml`, same CI 
 in the table below. They simulate the channel's own extracted netlist, where the coupling between
 straps is present, on nominal devices. The channel passes the kit's KLayout deck and Magic's full
 rules with no error, matches `spice/centaz_channel.spice` in LVS, and its LEF passes the LEF
-check.
+check. The planted fault `channel_gp_strap`, the gp strap left out of the assembly, fails LVS as
+it must.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
