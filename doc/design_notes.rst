@@ -506,7 +506,8 @@ with a resistor band that was mostly empty. It was redrawn with the tail, pair a
 column on the axis between the two capacitors, drawn 22 x 43.7 um each (the same 961 um2), and
 the storage switches fingered (NMOS 2 x 4 um, PMOS 4 x 6 um) in one band above them. The cell is
 63.0 x 63.95 um (4,029 um2) and passed DRC and LVS on its first build. Its extracted gain reads
-7.13, 6.68 and 7.44 at tt_1v80_27c, ss_1v70_m40c and ff_1v90_125c (preamp bench,
+7.13, 6.68 and 7.44 at tt_1v80_27c, ss_1v70_m40c and ff_1v90_125c, with the gain stage still on the
+schematic (preamp bench,
 ``signoff/centaz_core.toml``).
 
 10.3 Sampler

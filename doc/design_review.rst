@@ -380,7 +380,7 @@ the plan and the design before filing. The findings are listed in the table belo
        the demodulated gp - gn of the 3 mV inputs in each state. The switches bench prints the
        resistance from each input to the node it must not reach.
      - ``chop_isolation``, ``chop_function`` and the fault ``chop_crossed_gate``, which the
-       faults check of the CI run catches at 2.3e-7 Gohm (ff_1v90_125c, sampler schematic).
+       faults check of the CI run catches at 2.3e-7 Gohm (ff_1v90_125c, extracted sampler).
    * - NR3
      - Coupling between straps of the assembled channel reaches no offset figure.
      - Serious

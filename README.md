@@ -109,9 +109,9 @@ copy is rebuilt with `make layout`.
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_gate | the start-up kick's gate wired to vss, layout and schematic | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
-| bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.18 V at ff_1v90_125c |
+| bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.18 to 0.23 V |
 | testmode_sigma_count | the 84% test compares the count with the 50% threshold | testmode_bench: 16 failed checks |
-| chop_crossed_gate | one crossed input gate's NMOS on the ungated phi2, layout and schematic | chop_isolation: 2.5e-7 Gohm at tt_1v80_27c |
+| chop_crossed_gate | one crossed input gate's NMOS on the ungated phi2, layout and schematic | chop_isolation: 2.3e-7 Gohm at ff_1v90_125c |
 
 The rows of the assembled channel alone (`signoff/centaz_channel.toml`, same CI run) are listed
 in the table below. They simulate the channel's own extracted netlist, where the coupling between
@@ -133,7 +133,7 @@ match their schematics in LVS. The planted fault `storage_via3_missing` fails LV
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | sampler_ron, worst switch resistance of both input sets over 0.8 to 1.2 V | 1000 ohm or less | 767 ohm | ss_1v70_m40c (tt 329, ff 247) | extracted sampler |
-| preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.68 | ss_1v70_m40c (tt 7.13, ff 7.44) | extracted preamplifier and gain stage |
+| preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.69 | ss_1v70_m40c (tt 7.13, ff 7.46) | extracted preamplifier and gain stage |
 | gain_stage_gain, DC sweep | 3.0 or more | 3.50 | ss_1v70_m40c (tt 3.68, ff 3.65) | extracted gain stage |
 | latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch and gain stage |
 | bias_unit_current, a tail unit mirrored from the bias after a supply ramp | 6 to 20 uA | 7.38 uA | ss_1v70_m40c (tt 10.24, ff 15.01) | extracted bias |
@@ -354,22 +354,25 @@ and the extraction are included, is listed in the table below.
 | testmode (command: self-checking bench and reset test in Icarus) | 13.4 s | 1, and 1 with the planted logic fault |
 | flow (command: the stock flow and two timing runs) | 4 min 43 s | 1 |
 
-The model, cosim, testmode and flow times are single `signoff sim` runs at tt_1v80_27c with
-`-j 1` (CPU as user and system time). The benches that simulate the channel (decide, offset,
+These times were measured on the two-cell core (the preamplifier and latch extracted, the other
+cells on the schematic) and were not measured again on the five extracted cells; the CI times
+below are. The model, cosim, testmode and flow times are single `signoff sim` runs at
+tt_1v80_27c with `-j 1` (CPU as user and system time). The benches that simulate the channel (decide, offset,
 noise, model, cosim, history, chop and switches) were timed on the present phases. The preamp,
 latch, startup, testmode and flow times are from an earlier measurement, since none of those
 benches holds the sampler or the phases. The offset bench stays well within its 60 s of CPU a
 sample. The flow runs its tools on two cores, and its run took
 3 min 21 s of wall time.
 
-The times of one CI run on a clean clone with 8 cores are listed in the table below (CPU is user
-and system).
+The times of one CI run on a clean clone with 8 cores and an empty HOME are listed in the table
+below (CPU is user and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the four planted faults included | 13 min 36 s | 73 min 39 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 33 s | 1 min 54 s |
-| whole `.ci/run` (layout build, logic build, both configurations and the tests) | 14 min 24 s | 75 min 47 s |
+| `signoff run signoff/centaz.toml`, the four planted faults included | 8 min 47 s | 45 min 54 s |
+| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 18 s | 1 min 20 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 20 s | 1 min 15 s |
+| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 9 min 38 s | 48 min 40 s |
 
 ## 11 Files
 
