@@ -27,8 +27,8 @@ BIAS_Y        = GAIN_Y   # vss rails in line
 LEFT          = -40.0
 TOP           = 201.0    # out, outb and clk carried 1 um past the latch's edge
 
-# Supply trunks on met3, 3 um wide: the latch's regeneration draws a few mA for some 100 ps,
-# which 3 um of met3 carries with room, and each cell's 1 um met1 rail carries its own share.
+# Supply trunks on met3, 3 um wide, for a peak supply current of 0.97 mA (decide bench at
+# ff_1v90_125c on the extracted channel); each cell's 1 um met1 rail carries its own share.
 VSS_TRUNK     = -38.0
 VDD_TRUNK     = -34.0
 TRUNK_W       = 3.0
