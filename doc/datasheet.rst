@@ -748,9 +748,10 @@ whose lower left corner is at (-40, 0). Every pin is labelled on metal at the ce
      - met3
      - bottom and top
      - trunks 3 um wide over the full height, vss at x = -39.5 to -36.5, vdd at x = -35.5 to
-       -32.5, for a peak supply current of 0.97 mA and a mean of 0.32 mA at ff_1v90_125c
-       (decide bench on the extracted channel); every cell's met1 rails reach them through via
-       arrays
+       -32.5, for a peak supply current of 0.97 mA and a mean of 0.32 mA at ff_1v90_125c (the
+       decide bench's deck from ``signoff sim signoff/centaz_channel.toml decide``, run again
+       with the largest vdd current printed, on the extracted channel); every cell's met1 rails
+       reach them through via arrays
    * - out, outb
      - met3
      - top
