@@ -93,7 +93,7 @@ layout:
 strap-caps: layout
 	signoff run signoff/centaz_core.toml --only pex
 	signoff run signoff/centaz_channel.toml --only pex
-	python3 layout/strap_caps.py build/signoff/centaz_channel/netlists/centaz_channel.spice \
+	$(LAYOUT_PYTHON) layout/strap_caps.py build/signoff/centaz_channel/netlists/centaz_channel.spice \
 		build/signoff/centaz_core/netlists "make strap-caps"
 
 # Curves of the datasheet from the runs above, with matplotlib in the project's own environment

@@ -766,7 +766,7 @@ strap-caps`` reads it from the assembled channel's extracted netlist against the
 and prints it as capacitors, which stand at the top level of ``spice/centaz_channel.spice`` so
 that every row of ``signoff/centaz.toml`` sees it: 0.13 and 0.12 fF on ap and an (with 0.055 fF
 of an to nbias), 0.72 fF on each of op and on, 0.10 and 0.09 fF on gp and gn, 7.7 fF on nbias
-and 2.9 fF on vref (extracted layout, this build).
+and 2.9 fF on vref (extracted layout, ``make strap-caps`` on the netlists of the CI run).
 
 The cells and the assembled channel are shown below.
 

@@ -4,9 +4,8 @@
 
 import klayout.db as db
 
-from devices import (CONTACT, LI_END, NPC_AROUND, POLY_AROUND, RES_WIDTH, SD_WIDTH,
-                     cap_mim_m3_1, label, mos, nm, rect, res_high_po, res_implants, snap, tap, via,
-                     wire)
+from devices import (RES_WIDTH, SD_WIDTH, cap_mim_m3_1, label, mos, nm, rect, res_high_po,
+                     res_implants, snap, tap, tie_gate, via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, axis at x = 0)
@@ -92,20 +91,6 @@ def strip_to(cell, device, index, y):
     rect(cell, "met1", x - 0.13, min(low, y), x + 0.13, max(high, y))
 
 
-def tie_gate(cell, device, strip):
-    """Tie a dummy's gate to one of its strips through li at the top, so met1 can pass."""
-    gate, cy = device.gates[0], device.contact_y("top")
-    half = device.l / 2
-    rect(cell, "poly", gate - half, device.top, gate + half, cy + CONTACT / 2 + POLY_AROUND)
-    rect(cell, "licon", gate - CONTACT / 2, cy - CONTACT / 2, gate + CONTACT / 2, cy + CONTACT / 2)
-    rect(cell, "npc", gate - CONTACT / 2 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND,
-         gate + CONTACT / 2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
-    sx = device.strips[strip]
-    rect(cell, "li", min(gate, sx) - CONTACT / 2 - LI_END, cy - CONTACT / 2,
-         max(gate, sx) + CONTACT / 2 + LI_END, cy + CONTACT / 2)
-    rect(cell, "li", sx - CONTACT / 2, device.top - 0.2, sx + CONTACT / 2, cy + CONTACT / 2)
-
-
 def unit(cell, kind, xc, y, w, l, **options):
     return mos(cell, kind, snap(xc - (l + 2 * SD_WIDTH) / 2), y, w, l, 1, **options)
 
@@ -181,7 +166,7 @@ def draw_nmos(cell, degen_x):
         xc = index * UNIT_PITCH
         if role == "D":
             dummy = unit(cell, "nfet_01v8", xc, NMOS_Y, UNIT_W, UNIT_L)
-            tie_gate(cell, dummy, 0 if index < 0 else 1)
+            tie_gate(cell, dummy, 0, 0 if index < 0 else 1)
             strip_to(cell, dummy, 0, vss_y)
             strip_to(cell, dummy, 1, vss_y)
             continue
@@ -298,7 +283,7 @@ def draw_mirror(cell):
         xc = index * MIRROR_PITCH
         if role == "D":
             dummy = unit(cell, "pfet_01v8_lvt", xc, PMOS_Y, MIRROR_W, MIRROR_L, well=False)
-            tie_gate(cell, dummy, 0 if index < 0 else 1)
+            tie_gate(cell, dummy, 0, 0 if index < 0 else 1)
             strip_to(cell, dummy, 0, vdd_y)
             strip_to(cell, dummy, 1, vdd_y)
             continue

@@ -311,6 +311,43 @@ def mos(cell, kind, x, y, w, l, fingers=1, bar=None, bar_fingers=None, pads=None
     return device
 
 
+def gate_bar(cell, device, fingers, side):
+    """Contacted poly bar over a run of adjacent fingers; returns its met1."""
+    cy = device.contact_y(side)
+    l = device.l
+    lefts = [snap(device.gates[i] - l / 2) for i in fingers]
+    for gx in lefts:
+        if side == "top":
+            rect(cell, "poly", gx, device.top, gx + l, cy)
+        else:
+            rect(cell, "poly", gx, cy, gx + l, device.y)
+    for i in fingers:
+        gc = device.gates[i]
+        rect(cell, "licon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
+        rect(cell, "mcon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
+    x1 = device.gates[fingers[0]] - CONTACT / 2
+    x2 = device.gates[fingers[-1]] + CONTACT / 2
+    rect(cell, "poly", min(lefts[0], x1 - POLY_AROUND), cy - CONTACT / 2 - POLY_AROUND,
+         max(lefts[-1] + l, x2 + POLY_AROUND), cy + CONTACT / 2 + POLY_AROUND)
+    rect(cell, "npc", x1 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND, x2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
+    rect(cell, "li", x1 - LI_END, cy - CONTACT / 2, x2 + LI_END, cy + CONTACT / 2)
+    return rect(cell, "met1", x1 - 0.06, cy - CONTACT / 2 - 0.06, x2 + 0.06, cy + CONTACT / 2 + 0.06)
+
+
+def tie_gate(cell, device, finger, strip):
+    """Ties one gate to a source/drain strip through li alone, so met1 can pass over it."""
+    gate, cy = device.gates[finger], device.contact_y("top")
+    half = device.l / 2
+    rect(cell, "poly", gate - half, device.top, gate + half, cy + CONTACT / 2 + POLY_AROUND)
+    rect(cell, "licon", gate - CONTACT / 2, cy - CONTACT / 2, gate + CONTACT / 2, cy + CONTACT / 2)
+    rect(cell, "npc", gate - CONTACT / 2 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND,
+         gate + CONTACT / 2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
+    sx = device.strips[strip]
+    rect(cell, "li", min(gate, sx) - CONTACT / 2 - LI_END, cy - CONTACT / 2,
+         max(gate, sx) + CONTACT / 2 + LI_END, cy + CONTACT / 2)
+    rect(cell, "li", sx - CONTACT / 2, device.top - 0.2, sx + CONTACT / 2, cy + CONTACT / 2)
+
+
 # --------------------------------------------------------------------------------------------------
 # Taps
 # --------------------------------------------------------------------------------------------------

@@ -2,8 +2,7 @@
 # gain.py  Layout of the gain stage centaz_gain
 # ==================================================================================================
 
-from devices import (CONTACT, LI_END, NPC_AROUND, POLY_AROUND, SD_WIDTH, cap_mim_m3_1, label, mos,
-                     rect, snap, tap, via, wire)
+from devices import (SD_WIDTH, cap_mim_m3_1, gate_bar, label, mos, rect, snap, tap, via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, mirror axis at x = 0)
@@ -67,29 +66,6 @@ def strip_to(cell, device, index, y):
 
 def hline(cell, metal, x1, x2, y, width):
     wire(cell, metal, min(x1, x2), y, max(x1, x2), y, width)
-
-
-def gate_bar(cell, device, fingers, side):
-    """Contacted poly bar over adjacent fingers; returns its met1."""
-    cy = device.contact_y(side)
-    l = device.l
-    lefts = [snap(device.gates[i] - l / 2) for i in fingers]
-    for gx in lefts:
-        if side == "top":
-            rect(cell, "poly", gx, device.top, gx + l, cy)
-        else:
-            rect(cell, "poly", gx, cy, gx + l, device.y)
-    for i in fingers:
-        gc = device.gates[i]
-        rect(cell, "licon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
-        rect(cell, "mcon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
-    x1 = device.gates[fingers[0]] - CONTACT / 2
-    x2 = device.gates[fingers[-1]] + CONTACT / 2
-    rect(cell, "poly", min(lefts[0], x1 - POLY_AROUND), cy - CONTACT / 2 - POLY_AROUND,
-         max(lefts[-1] + l, x2 + POLY_AROUND), cy + CONTACT / 2 + POLY_AROUND)
-    rect(cell, "npc", x1 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND, x2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
-    rect(cell, "li", x1 - LI_END, cy - CONTACT / 2, x2 + LI_END, cy + CONTACT / 2)
-    return rect(cell, "met1", x1 - 0.06, cy - CONTACT / 2 - 0.06, x2 + 0.06, cy + CONTACT / 2 + 0.06)
 
 
 def dummies(cell, kind, row_edge, y, w, l, side, reach=None):

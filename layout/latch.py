@@ -2,8 +2,8 @@
 # latch.py  StrongARM latch with SR latch and drivers
 # ==================================================================================================
 
-from devices import (CONTACT, GATE_CONTACT, LI_END, NPC_AROUND, POLY_AROUND, SD_WIDTH,
-                     label, mos, path, rect, snap, tap, via, wire)
+from devices import (CONTACT, GATE_CONTACT, SD_WIDTH, gate_bar, label, mos, path, rect, snap, tap,
+                     via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, the cell's axis at x = 0, y falls from the top rail)
@@ -47,29 +47,6 @@ def centred(cell, kind, xc, y, w, l, fingers=1, **options):
     """MOS centred on xc; the well is drawn once a region, so none here."""
     width = fingers * l + (fingers + 1) * SD_WIDTH
     return mos(cell, kind, snap(xc - width / 2), y, w, l, fingers, well=False, **options)
-
-
-def gate_bar(cell, device, fingers, side):
-    """Contacted poly bar over a run of adjacent fingers, for rows with several gate nets."""
-    cy = device.contact_y(side)
-    l = device.l
-    lefts = [snap(device.gates[i] - l / 2) for i in fingers]
-    for gx in lefts:
-        if side == "top":
-            rect(cell, "poly", gx, device.top, gx + l, cy)
-        else:
-            rect(cell, "poly", gx, cy, gx + l, device.y)
-    for i in fingers:
-        gc = device.gates[i]
-        rect(cell, "licon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
-        rect(cell, "mcon", gc - CONTACT / 2, cy - CONTACT / 2, gc + CONTACT / 2, cy + CONTACT / 2)
-    x1 = device.gates[fingers[0]] - CONTACT / 2
-    x2 = device.gates[fingers[-1]] + CONTACT / 2
-    rect(cell, "poly", min(lefts[0], x1 - POLY_AROUND), cy - CONTACT / 2 - POLY_AROUND,
-         max(lefts[-1] + l, x2 + POLY_AROUND), cy + CONTACT / 2 + POLY_AROUND)
-    rect(cell, "npc", x1 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND, x2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
-    rect(cell, "li", x1 - LI_END, cy - CONTACT / 2, x2 + LI_END, cy + CONTACT / 2)
-    return rect(cell, "met1", x1 - 0.06, cy - CONTACT / 2 - 0.06, x2 + 0.06, cy + CONTACT / 2 + 0.06)
 
 
 def riser(cell, x, y, bottom="met2"):

@@ -2,8 +2,8 @@
 # preamp.py  Layout of the auto-zeroed preamplifier centaz_preamp
 # ==================================================================================================
 
-from devices import (CONTACT, NPC_AROUND, POLY_AROUND, LI_END, RES_HEAD, RES_WIDTH, cap_mim_m3_1,
-                     label, mos, rect, res_high_po, res_implants, tap, via, wire)
+from devices import (RES_WIDTH, cap_mim_m3_1, label, mos, rect, res_high_po, res_implants, tap,
+                     tie_gate, via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, mirror axis at x = 0)
@@ -70,20 +70,6 @@ def width_of(fingers, length):
 
 def centred(cell, kind, xc, y, w, l, fingers, **options):
     return mos(cell, kind, xc - width_of(fingers, l) / 2, y, w, l, fingers, **options)
-
-
-def dummy_gate(cell, device, finger, strip):
-    """Ties one gate to a source/drain strip through li alone, so met1 can pass over it."""
-    gate, cy = device.gates[finger], device.contact_y("top")
-    half = device.l / 2
-    rect(cell, "poly", gate - half, device.top, gate + half, cy + CONTACT / 2 + POLY_AROUND)
-    rect(cell, "licon", gate - CONTACT / 2, cy - CONTACT / 2, gate + CONTACT / 2, cy + CONTACT / 2)
-    rect(cell, "npc", gate - CONTACT / 2 - NPC_AROUND, cy - CONTACT / 2 - NPC_AROUND,
-         gate + CONTACT / 2 + NPC_AROUND, cy + CONTACT / 2 + NPC_AROUND)
-    sx = device.strips[strip]
-    rect(cell, "li", min(gate, sx) - CONTACT / 2 - LI_END, cy - CONTACT / 2,
-         max(gate, sx) + CONTACT / 2 + LI_END, cy + CONTACT / 2)
-    rect(cell, "li", sx - CONTACT / 2, device.top - 0.2, sx + CONTACT / 2, cy + CONTACT / 2)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -164,7 +150,7 @@ def draw_pair(cell):
         inner = edge + sign * 0.27
         outer = inner + sign * width_of(1, PAIR_L)
         dummy = mos(cell, "nfet_01v8_lvt", min(inner, outer), PAIR_Y, PAIR_W, PAIR_L, 1)
-        dummy_gate(cell, dummy, 0, 0 if sign < 0 else 1)
+        tie_gate(cell, dummy, 0, 0 if sign < 0 else 1)
         near, far = outer + sign * 0.5, outer + sign * 1.1
         tap(cell, "p", min(near, far), PAIR_Y + 0.6, max(near, far), PAIR_Y + PAIR_W - 0.6)
         inner_strip = dummy.strips[1] if sign < 0 else dummy.strips[0]

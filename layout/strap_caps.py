@@ -19,6 +19,8 @@ import os
 import re
 import sys
 
+import channel
+
 INSTANCES = {"xsampler": "centaz_sampler", "xpreamp": "centaz_preamp", "xgain": "centaz_gain",
              "xlatch": "centaz_latch", "xbias": "centaz_bias"}
 STRAPS = ("ap", "an", "op", "on", "gp", "gn")
@@ -47,11 +49,12 @@ def caps(path, rename=lambda net: net):
     return pairs
 
 
-# Placement of each cell in the assembly (layout/channel.py): offset, and whether it is mirrored
-# about the x axis. A net that no label names is called after a point on it, net_X_Y in um with n
-# for minus and _ for the point, so the cell's name is moved to where the assembly has that point.
-PLACES = {"xsampler": (0.0, 0.0, False), "xpreamp": (0.0, 32.8, False), "xgain": (0.0, 100.75, False),
-          "xlatch": (0.0, 165.55, True), "xbias": (34.8, 100.75, False)}
+# Placement of each cell in the assembly: offset, and whether it is mirrored about the x axis. A
+# net that no label names is called after a point on it, net_X_Y in um with n for minus and _ for
+# the point, so the cell's name is moved to where the assembly has that point.
+PLACES = {"xsampler": (0.0, channel.SAMPLER_Y, False), "xpreamp": (0.0, channel.PREAMP_Y, False),
+          "xgain": (0.0, channel.GAIN_Y, False), "xlatch": (0.0, channel.LATCH_Y, True),
+          "xbias": (channel.BIAS_X, channel.BIAS_Y, False)}
 
 
 def coordinate(text):
@@ -112,7 +115,7 @@ def port_map(channel_schematic):
 
 def main(argv):
     if len(argv) != 4:
-        sys.exit(__doc__ if __doc__ else "usage: strap_caps.py CHANNEL.spice LEAF_DIR RUN")
+        sys.exit("usage: strap_caps.py CHANNEL.spice LEAF_DIR RUN")
     channel, leaves, run = argv[1:]
     maps = port_map(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice",
                                  "centaz_channel.spice"))

@@ -238,7 +238,9 @@ The smallest is the gain stage's tail at sf_1v70_m40c.
 ## 5 Own runs
 
 The own runs (`make corners`) are not rows. Their results at the three corners, from one run of
-`make corners` on the schematic at vcm 0.8 V unless stated, are listed in the table below.
+`make corners` at vcm 0.8 V unless stated, are listed in the table below. The operating run reads
+devices by name and runs on the schematic; the switch resistance is from the switches bench on
+the extracted sampler and preamplifier.
 
 | Figure | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
 |---|---|---|---|
@@ -249,7 +251,7 @@ The own runs (`make corners`) are not rows. Their results at the three corners, 
 | preamp tail, Vds - Vdsat | 133 mV | 119 mV | 131 mV |
 | gain stage pair, Vds - Vdsat | 410 mV | 338 mV | 405 mV |
 | gain stage tail, Vds - Vdsat | 106 mV | 113 mV | 102 mV |
-| switch resistance, worst over 0.8 to 1.2 V | 328 ohm | 763 ohm | 248 ohm |
+| switch resistance, worst over 0.8 to 1.2 V | 329 ohm | 768 ohm | 247 ohm |
 
 `make startup-samples` runs the startup bench with 5 mismatch samples at each corner, on the
 extracted bias (18 s of wall time with 8 jobs). Every sample started. On the 10 us and 1 ms ramps
