@@ -16,15 +16,17 @@ module centaz_testmode_reset_tb;
     logic                        rst_n = 1'b1;
     logic                        start = 1'b0;
     logic                        out   = 1'b0;
-    logic [3:0]                  addr  = 4'd0;
+    logic [4:0]                  addr  = 5'd0;
+    logic                        chop_mode = 1'b0;
     logic signed [CODE_BITS-1:0] code;
-    logic                        busy, done, range_flag, start_flag;
+    logic                        busy, done, range_flag, start_flag, chop, dout;
     logic [15:0]                 rdata;
 
     centaz_testmode dut (
         .phi1       (phi1),
         .rst_n      (rst_n),
         .start      (start),
+        .chop_mode  (chop_mode),
         .out        (out),
         .addr       (addr),
         .code       (code),
@@ -32,6 +34,8 @@ module centaz_testmode_reset_tb;
         .done       (done),
         .range_flag (range_flag),
         .start_flag (start_flag),
+        .chop       (chop),
+        .dout       (dout),
         .rdata      (rdata)
     );
 
@@ -63,8 +67,8 @@ module centaz_testmode_reset_tb;
         unknowns += unknown_bits({15'd0, range_flag}, 1);
         unknowns += unknown_bits({15'd0, start_flag}, 1);
 
-        for (int a = 0; a < 16; a++) begin
-            addr = 4'(a);
+        for (int a = 0; a < 32; a++) begin
+            addr = 5'(a);
             #1;
             if (unknown_bits(rdata, 16) != 0)
                 $display("register %0d reads %b", a, rdata);

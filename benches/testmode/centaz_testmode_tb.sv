@@ -128,7 +128,8 @@ module centaz_testmode_tb;
 
     logic                        rst_n       = 1'b0;
     logic                        start       = 1'b0;
-    logic [3:0]                  addr        = 4'd0;
+    logic [4:0]                  addr        = 5'd0;
+    logic                        chop_mode   = 1'b0;
     logic                        stuck       = 1'b0;
     logic                        stuck_level = 1'b0;
     int                          selected    = 0;
@@ -138,7 +139,7 @@ module centaz_testmode_tb;
     logic [MODELS-1:0]           decision;
     logic                        out;
     logic signed [CODE_BITS-1:0] code;
-    logic                        busy, done, range_flag, start_flag;
+    logic                        busy, done, range_flag, start_flag, chop, dout;
     logic [15:0]                 rdata;
 
     assign inp = code * lsb_v;
@@ -168,6 +169,7 @@ module centaz_testmode_tb;
         .phi1       (phi1),
         .rst_n      (rst_n),
         .start      (start),
+        .chop_mode  (chop_mode),
         .out        (out),
         .addr       (addr),
         .code       (code),
@@ -175,6 +177,8 @@ module centaz_testmode_tb;
         .done       (done),
         .range_flag (range_flag),
         .start_flag (start_flag),
+        .chop       (chop),
+        .dout       (dout),
         .rdata      (rdata)
     );
 
@@ -184,7 +188,7 @@ module centaz_testmode_tb;
 
     int          failures = 0;
     string       current  = "start-up";
-    logic [15:0] registers [0:15];
+    logic [15:0] registers [0:31];
 
     task automatic expect_true(input bit condition, input string what);
         if (!condition) begin
@@ -197,13 +201,13 @@ module centaz_testmode_tb;
         return int'($signed(value));
     endfunction
 
-    // Reads happen in the low half of phi1, one nanosecond apart, far from both clock edges.
+    // Reads happen in the low half of phi1, half a nanosecond apart, far from both clock edges.
     task automatic read_registers();
-        for (int a = 0; a < 16; a++) begin
-            addr = 4'(a);
-            #1 registers[a] = rdata;
+        for (int a = 0; a < 32; a++) begin
+            addr = 5'(a);
+            #0.5 registers[a] = rdata;
         end
-        addr = 4'd0;
+        addr = 5'd0;
     endtask
 
     // Icarus's $isunknown reports every concatenation as unknown, so the reduction XOR stands in.
@@ -213,7 +217,7 @@ module centaz_testmode_tb;
 
     task automatic check_outputs_known();
         expect_true(known({code, busy, done, range_flag, start_flag}), "unknown output bit");
-        for (int a = 0; a < 16; a++)
+        for (int a = 0; a < 32; a++)
             expect_true(known(registers[a]), $sformatf("unknown bit in register %0d", a));
     endtask
 
@@ -223,7 +227,7 @@ module centaz_testmode_tb;
         check_outputs_known();
         expect_true(code == START_CODE, $sformatf("code %0d under reset", code));
         expect_true(!busy && !done && !range_flag && !start_flag, "status output set under reset");
-        for (int a = 0; a < 16; a++)
+        for (int a = 0; a < 32; a++)
             expect_true(registers[a] == ((a == 1) ? 16'(START_CODE) : 16'd0),
                         $sformatf("register %0d reads %h under reset", a, registers[a]));
     endtask
@@ -268,10 +272,10 @@ module centaz_testmode_tb;
         read_registers();
         check_outputs_known();
         expect_true(!busy, "busy together with done");
-        expect_true(registers[0] == {12'd0, start_flag, range_flag, done, busy},
+        expect_true(registers[0] == {11'd0, chop_mode, start_flag, range_flag, done, busy},
                     $sformatf("status register %h", registers[0]));
         expect_true(registers[1] == 16'($signed(code)), $sformatf("code register %h", registers[1]));
-        for (int a = 10; a < 16; a++)
+        for (int a = 10; a < 32; a++)
             expect_true(registers[a] == 16'd0, $sformatf("unused register %0d reads %h", a, registers[a]));
     endtask
 
@@ -442,7 +446,7 @@ module centaz_testmode_tb;
         // wait for the 84% search
         @(negedge phi1) start = 1'b1;
         @(negedge phi1) start = 1'b0;
-        addr = 4'd5;
+        addr = 5'd5;
         #1 cycles = 1;
         while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
             @(negedge phi1);
@@ -480,7 +484,7 @@ module centaz_testmode_tb;
         int          failures_before;
         int          cycles;
         string       summary;
-        logic [15:0] finished_registers [0:15];
+        logic [15:0] finished_registers [0:31];
 
         current         = "start held high";
         failures_before = failures;
@@ -500,13 +504,13 @@ module centaz_testmode_tb;
         expect_true(done, $sformatf("watchdog expired after %0d cycles", cycles));
         if (done) begin
             read_registers();
-            for (int a = 0; a < 16; a++)
+            for (int a = 0; a < 32; a++)
                 finished_registers[a] = registers[a];
             judge_crossing(case_offset(0), case_sigma(0), lsb_v, 1'b0, summary);
             repeat (2 * WINDOW) @(negedge phi1);
             read_registers();
             expect_true(done && !busy, "search started again while start was held");
-            for (int a = 0; a < 16; a++)
+            for (int a = 0; a < 32; a++)
                 expect_true(registers[a] == finished_registers[a],
                             $sformatf("register %0d changed while start was held", a));
         end else begin
