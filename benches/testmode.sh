@@ -31,7 +31,7 @@ iverilog -g2012 -s centaz_testmode_reset_tb -o "$out_dir/reset.vvp" \
 # Run and read the figure
 # --------------------------------------------------------------------------------------------------
 
-# The search bench takes about 12 s of CPU; the time-out only guards against a hung simulator.
+# The search bench takes about 90 s of CPU; the time-out only guards against a hung simulator.
 run() {
     local name=$1 figure=$2 log="$out_dir/$1.log" lines
     timeout 600 vvp -n "$out_dir/$name.vvp" > "$log" 2>&1 || { cat "$log" >&2; die "$name run failed"; }

@@ -16,6 +16,9 @@ module centaz_testmode_tb;
     localparam int  TOP_CODE        = 2047;
     localparam int  THRESHOLD_50    = WINDOW / 2;
     localparam int  THRESHOLD_84    = (WINDOW * 1723 + 1024) / 2048;
+    localparam int  STATE_COUNT     = WINDOW / 2;
+    localparam int  STATE_50        = WINDOW / 4;
+    localparam int  STATE_84        = (WINDOW * 1723 + 2048) / 4096;
     localparam real POINT_84        = 0.8413;
     localparam real STEPS_PER_SIGMA = 16.0;
 
@@ -37,23 +40,39 @@ module centaz_testmode_tb;
     localparam real OFFSET_BOUND    = 0.3;
     localparam real SIGMA_BOUND     = 0.2;
 
-    // The longest case, the whole range in coarse steps, takes 257 windows. The bench limit lies
-    // above the sum of every case's watchdog, so it only trips on a fault of the bench itself.
+    // In chop mode each state has half the window. From 512 decisions a state's 50% point
+    // spreads by about 0.055 sigma, the chopped mean and the half difference by 0.039 sigma and a
+    // state's noise by 0.085 sigma, so these bounds sit about 3.5 spreads out.
+    localparam real STATE_BOUND     = 0.2;
+    localparam real CHOPPED_BOUND   = 0.14;
+    localparam real STATE_SIGMA     = 0.3;
+
+    // The longest case, the whole range in coarse steps, takes 257 windows, and a chopped search
+    // at 0.6 mV about 200. The bench limit lies above the sum of every case's watchdog, so it
+    // only trips on a fault of the bench itself.
     localparam int  WATCHDOG        = 300 * WINDOW;
-    localparam int  BENCH_LIMIT     = 16 * WATCHDOG;
+    localparam int  BENCH_LIMIT     = 32 * WATCHDOG;
 
     // ---------------------------------------------------------------------------------------------
     // Cases of the channel model
     // ---------------------------------------------------------------------------------------------
 
-    typedef enum int {CROSSING, ON_CODE, BELOW_RANGE, ABOVE_RANGE} outcome_t;
+    typedef enum int {CROSSING, ON_CODE, BELOW_RANGE, ABOVE_RANGE, CHOPPED, CHOPPED_ON_CODE} outcome_t;
 
-    localparam int  MODELS      = 10;
+    localparam int  MODELS      = 20;
     localparam int  RESET_CASE  = 9;
+    localparam int  FIRST_CHOP  = 10;
+    localparam int  CHOP_RESET  = 19;
 
     // The on-code case puts the zero input on this code, with a source step of 100 uV / 16.
     localparam int  ZERO_CODE   = -1200;
     localparam real ZERO_LSB_V  = 100.0e-6 / STEPS_PER_SIGMA;
+
+    // Chop-mode cases: the model's offset is the residual after the chop, so both states' mean
+    // lies at 0 and half their difference is the residual. The noiseless ones put the zero input
+    // half a step above a code, so that both states step from all 0 to all 1 on the next code.
+    localparam real CHOP_SIGMA_V = 50.0e-6;
+    localparam real CHOP_LSB_V   = CHOP_SIGMA_V / STEPS_PER_SIGMA;
 
     function automatic string case_name(input int index);
         case (index)
@@ -66,7 +85,17 @@ module centaz_testmode_tb;
             6:       return "offset on a code, sigma 0";
             7:       return "offset below the range";
             8:       return "offset above the range";
-            default: return "reset in mid-sweep";
+            9:       return "reset in mid-sweep";
+            10:      return "chopped, residual +0.6 mV";
+            11:      return "chopped, residual -0.6 mV";
+            12:      return "chopped, residual +sigma/4";
+            13:      return "chopped, residual -sigma/4";
+            14:      return "chopped, residual +sigma";
+            15:      return "chopped, residual -sigma";
+            16:      return "chopped, residual 0";
+            17:      return "chopped, residual 0, sigma 0";
+            18:      return "chopped, residual a third of a step, sigma 0";
+            default: return "reset in a chopped search";
         endcase
     endfunction
 
@@ -81,7 +110,16 @@ module centaz_testmode_tb;
             6:       return -(ZERO_CODE * ZERO_LSB_V);
             7:       return 20.00e-3;
             8:       return -20.00e-3;
-            default: return -0.42e-3;
+            9:       return -0.42e-3;
+            10:      return  0.60e-3;
+            11:      return -0.60e-3;
+            12:      return  CHOP_SIGMA_V / 4.0;
+            13:      return -CHOP_SIGMA_V / 4.0;
+            14:      return  CHOP_SIGMA_V;
+            15:      return -CHOP_SIGMA_V;
+            16, 17:  return  0.0;
+            18:      return  CHOP_LSB_V / 3.0;
+            default: return -0.30e-3;
         endcase
     endfunction
 
@@ -90,12 +128,22 @@ module centaz_testmode_tb;
             0, 1:    return  50.0e-6;
             4, 5:    return 250.0e-6;
             6:       return   0.0;
-            default: return 100.0e-6;
+            17, 18:  return   0.0;
+            default: return (index >= FIRST_CHOP) ? CHOP_SIGMA_V : 100.0e-6;
         endcase
     endfunction
 
     function automatic real case_lsb(input int index);
-        return (index == 6) ? ZERO_LSB_V : case_sigma(index) / STEPS_PER_SIGMA;
+        if (index == 6)
+            return ZERO_LSB_V;
+        else if (index >= FIRST_CHOP)
+            return CHOP_LSB_V;
+        else
+            return case_sigma(index) / STEPS_PER_SIGMA;
+    endfunction
+
+    function automatic real case_inn(input int index);
+        return (index == 17 || index == 18) ? CHOP_LSB_V / 2.0 : 0.0;
     endfunction
 
     function automatic outcome_t case_outcome(input int index);
@@ -103,7 +151,8 @@ module centaz_testmode_tb;
             6:       return ON_CODE;
             7:       return BELOW_RANGE;
             8:       return ABOVE_RANGE;
-            default: return CROSSING;
+            17, 18:  return CHOPPED_ON_CODE;
+            default: return (index >= FIRST_CHOP) ? CHOPPED : CROSSING;
         endcase
     endfunction
 
@@ -130,6 +179,7 @@ module centaz_testmode_tb;
     logic                        start       = 1'b0;
     logic [4:0]                  addr        = 5'd0;
     logic                        chop_mode   = 1'b0;
+    logic                        chopped_search = 1'b0;
     logic                        stuck       = 1'b0;
     logic                        stuck_level = 1'b0;
     int                          selected    = 0;
@@ -161,7 +211,7 @@ module centaz_testmode_tb;
             .WINDOW_NS (WINDOW_NS),
             .SEED      (1001 + 17 * i)
         ) model (
-            .inp (inp), .inn (inn), .clk (model_clk), .out (decision[i]), .outb ()
+            .inp (inp), .inn (inn), .clk (model_clk), .chop (chop), .out (decision[i]), .outb ()
         );
     end
 
@@ -239,20 +289,66 @@ module centaz_testmode_tb;
     endtask
 
     // ---------------------------------------------------------------------------------------------
+    // chop and dout
+    // ---------------------------------------------------------------------------------------------
+
+    // chop moves only while phi1 is high, or at once under reset.
+    always @(chop)
+        if (rst_n && phi1 !== 1'b1)
+            expect_true(1'b0, "chop moved while phi1 was low");
+
+    // Low out of a chopped search, low in its first period, then turned over every period
+    logic last_chop = 1'b0;
+    logic last_busy = 1'b0;
+
+    always @(negedge phi1) begin
+        if (rst_n) begin
+            if (busy && chopped_search && last_busy) begin
+                if (chop === last_chop)
+                    expect_true(1'b0, "chop did not toggle in a chopped search");
+            end else if (chop !== 1'b0) begin
+                expect_true(1'b0, "chop high out of a chopped search or in its first period");
+            end
+        end
+        last_chop = chop;
+        last_busy = busy;
+    end
+
+    // dout is the decision read at the last edge of phi1, turned over when it was made with chop
+    // high, and it holds for the period.
+    logic expected_dout = 1'b0;
+
+    always @(posedge phi1 or negedge rst_n)
+        expected_dout <= rst_n ? (out ^ chop) : 1'b0;
+
+    always @(negedge phi1)
+        if (dout !== expected_dout)
+            expect_true(1'b0, "dout is not the demodulated decision");
+
+    // ---------------------------------------------------------------------------------------------
     // One search
     // ---------------------------------------------------------------------------------------------
 
     // Starts a search and waits for done under the watchdog; the registers are read at the end.
-    task automatic run_search(output bit finished, output int cycles);
-        @(negedge phi1) start = 1'b1;
-        @(negedge phi1) start = 1'b0;
+    // The mode input is turned over right after the start, which the search must ignore.
+    task automatic run_search(input bit chopped, output bit finished, output int cycles);
+        @(negedge phi1) begin
+            start          = 1'b1;
+            chop_mode      = chopped;
+            chopped_search = chopped;
+        end
+        @(negedge phi1) begin
+            start     = 1'b0;
+            chop_mode = !chopped;
+        end
 
         // cleared at the start edge
         read_registers();
         check_outputs_known();
         expect_true(busy && !done && !range_flag && !start_flag, "status not cleared at start");
+        expect_true(registers[0][4] == chopped, "chop mode not taken at the start");
         expect_true(code == START_CODE, $sformatf("first code %0d", code));
-        for (int a = 2; a < 10; a++)
+        for (int a = 2; a < 18; a++)
             expect_true(registers[a] == 16'd0, $sformatf("register %0d not cleared at start", a));
 
         cycles = 1;
@@ -272,11 +368,12 @@ module centaz_testmode_tb;
         read_registers();
         check_outputs_known();
         expect_true(!busy, "busy together with done");
-        expect_true(registers[0] == {11'd0, chop_mode, start_flag, range_flag, done, busy},
+        expect_true(registers[0] == {11'd0, chopped, start_flag, range_flag, done, busy},
                     $sformatf("status register %h", registers[0]));
         expect_true(registers[1] == 16'($signed(code)), $sformatf("code register %h", registers[1]));
-        for (int a = 10; a < 32; a++)
+        for (int a = chopped ? 18 : 10; a < 32; a++)
             expect_true(registers[a] == 16'd0, $sformatf("unused register %0d reads %h", a, registers[a]));
+        chop_mode = 1'b0;
     endtask
 
     // ---------------------------------------------------------------------------------------------
@@ -287,6 +384,10 @@ module centaz_testmode_tb;
     function automatic real crossing(input int low_code, input int low_count,
                                      input int high_code, input int high_count, input real target);
         return low_code + (target - low_count) / (high_count - low_count) * (high_code - low_code);
+    endfunction
+
+    function automatic bit near(input real value, input real target, input real bound);
+        return (value - target) <= bound && (target - value) <= bound;
     endfunction
 
     task automatic judge_crossing(input real offset_v, input real sigma_v, input real lsb,
@@ -353,6 +454,79 @@ module centaz_testmode_tb;
         end
     endtask
 
+    // Both chop states of a chopped search. Each state's reading is minus its trip point in
+    // inp - inn: the straight state reads the residual and the crossed state minus it.
+    task automatic judge_chopped(input real residual_v, input real sigma_v, input real lsb,
+                                 input bit on_code, output string summary);
+        int  codes  [0:1][0:3];
+        int  counts [0:1][0:3];
+        real reading [0:1];
+        real noise   [0:1];
+        real x50, x84, mean, half;
+
+        expect_true(!range_flag && !start_flag, "flag set on a chopped search");
+        for (int s = 0; s < 2; s++) begin
+            for (int k = 0; k < 4; k++) begin
+                codes[s][k]  = as_code(registers[2 + 8 * s + 2 * k]);
+                counts[s][k] = registers[3 + 8 * s + 2 * k];
+            end
+
+            // brackets below and above 50% (0, 1) and 84% (2, 3)
+            expect_true(codes[s][1] == codes[s][0] + 1 && codes[s][3] == codes[s][2] + 1,
+                        $sformatf("state %0d: codes %0d %0d %0d %0d not adjacent", s,
+                                  codes[s][0], codes[s][1], codes[s][2], codes[s][3]));
+            expect_true(counts[s][0] < STATE_50 && counts[s][1] >= STATE_50
+                        && counts[s][2] < STATE_84 && counts[s][3] >= STATE_84
+                        && counts[s][3] <= STATE_COUNT,
+                        $sformatf("state %0d: counts %0d %0d %0d %0d", s, counts[s][0],
+                                  counts[s][1], counts[s][2], counts[s][3]));
+            expect_true(codes[s][3] >= codes[s][1], $sformatf("state %0d: 84%% below 50%%", s));
+            if (counts[s][1] == counts[s][0] || counts[s][3] == counts[s][2]) begin
+                summary = "no reading, equal counts in a bracket";
+                return;
+            end
+
+            x50        = crossing(codes[s][0], counts[s][0], codes[s][1], counts[s][1],
+                                  STATE_COUNT / 2.0);
+            x84        = crossing(codes[s][2], counts[s][2], codes[s][3], counts[s][3],
+                                  POINT_84 * STATE_COUNT);
+            reading[s] = inn - x50 * lsb;
+            noise[s]   = (x84 - x50) * lsb;
+        end
+
+        mean    = (reading[0] + reading[1]) / 2.0;
+        half    = (reading[0] - reading[1]) / 2.0;
+        summary = $sformatf({"residual %.4f mV, states read %.4f and %.4f mV, mean %.4f mV, ",
+                             "half difference %.4f mV, noise %.1f and %.1f uV"},
+                            residual_v * 1.0e3, reading[0] * 1.0e3, reading[1] * 1.0e3,
+                            mean * 1.0e3, half * 1.0e3, noise[0] * 1.0e6, noise[1] * 1.0e6);
+
+        // Noiseless, both states step from all 0 to all 1 on the same code.
+        if (on_code) begin
+            expect_true(codes[0][1] == codes[1][1] && codes[0][3] == codes[1][3],
+                        $sformatf("states cross on codes %0d and %0d", codes[0][1], codes[1][1]));
+            for (int s = 0; s < 2; s++)
+                expect_true(counts[s][0] == 0 && counts[s][1] == STATE_COUNT
+                            && codes[s][3] == codes[s][1],
+                            $sformatf("state %0d does not step from 0 to all", s));
+            expect_true(near(mean, 0.0, lsb), "chopped mean off by more than one step");
+            expect_true(near(half, residual_v, lsb), "half difference off by more than one step");
+            expect_true(noise[0] < lsb && noise[1] < lsb, "noise of a noiseless channel reads a step");
+        end else begin
+            expect_true(near(reading[0], residual_v, STATE_BOUND * sigma_v),
+                        $sformatf("straight state error %.1f uV", (reading[0] - residual_v) * 1.0e6));
+            expect_true(near(reading[1], -residual_v, STATE_BOUND * sigma_v),
+                        $sformatf("crossed state error %.1f uV", (reading[1] + residual_v) * 1.0e6));
+            expect_true(near(mean, 0.0, CHOPPED_BOUND * sigma_v),
+                        $sformatf("chopped mean %.1f uV", mean * 1.0e6));
+            expect_true(near(half, residual_v, CHOPPED_BOUND * sigma_v),
+                        $sformatf("half difference error %.1f uV", (half - residual_v) * 1.0e6));
+            for (int s = 0; s < 2; s++)
+                expect_true(near(noise[s], sigma_v, STATE_SIGMA * sigma_v),
+                            $sformatf("state %0d noise error %.1f%%", s, (noise[s] / sigma_v - 1.0) * 100.0));
+        end
+    endtask
+
     // At the bottom of the range the first window ends the search.
     task automatic judge_below_range(input int cycles, output string summary);
         expect_true(start_flag && !range_flag, "start_flag not alone");
@@ -392,17 +566,23 @@ module centaz_testmode_tb;
         summary         = "watchdog";
         selected        = index;
         lsb_v           = case_lsb(index);
+        inn             = case_inn(index);
         stuck           = 1'b0;
 
-        run_search(finished, cycles);
+        run_search(index >= FIRST_CHOP, finished, cycles);
         if (finished) begin
             case (case_outcome(index))
-                BELOW_RANGE: judge_below_range(cycles, summary);
-                ABOVE_RANGE: judge_above_range(THRESHOLD_50 - 1, summary);
-                default:     judge_crossing(case_offset(index), case_sigma(index), lsb_v,
-                                            case_outcome(index) == ON_CODE, summary);
+                BELOW_RANGE:     judge_below_range(cycles, summary);
+                ABOVE_RANGE:     judge_above_range(THRESHOLD_50 - 1, summary);
+                CHOPPED:         judge_chopped(case_offset(index), case_sigma(index), lsb_v, 1'b0,
+                                               summary);
+                CHOPPED_ON_CODE: judge_chopped(case_offset(index), case_sigma(index), lsb_v, 1'b1,
+                                               summary);
+                default:         judge_crossing(case_offset(index), case_sigma(index), lsb_v,
+                                                case_outcome(index) == ON_CODE, summary);
             endcase
         end
+        inn = 0.0;
         report(failures_before, cycles, summary);
     endtask
 
@@ -418,7 +598,7 @@ module centaz_testmode_tb;
         stuck           = 1'b1;
         stuck_level     = level;
 
-        run_search(finished, cycles);
+        run_search(1'b0, finished, cycles);
         if (finished) begin
             if (level)
                 judge_below_range(cycles, summary);
@@ -472,9 +652,63 @@ module centaz_testmode_tb;
         repeat (2) @(negedge phi1);
         expect_true(!busy && !done && code == START_CODE, "not idle after the reset");
 
-        run_search(finished, cycles);
+        run_search(1'b0, finished, cycles);
         if (finished)
             judge_crossing(case_offset(RESET_CASE), case_sigma(RESET_CASE), lsb_v, 1'b0, summary);
+        report(failures_before, cycles, summary);
+    endtask
+
+    // Resets a chopped search while phi1 and chop are high, as the datasheet's procedure does,
+    // then runs a whole chopped search on the same channel.
+    task automatic chop_reset_case();
+        int    failures_before;
+        int    cycles;
+        bit    finished;
+        string summary;
+
+        current         = case_name(CHOP_RESET);
+        failures_before = failures;
+        summary         = "watchdog";
+        selected        = CHOP_RESET;
+        lsb_v           = case_lsb(CHOP_RESET);
+        stuck           = 1'b0;
+
+        // wait for the crossed state's 50% point, then a few windows more
+        @(negedge phi1) begin
+            start          = 1'b1;
+            chop_mode      = 1'b1;
+            chopped_search = 1'b1;
+        end
+        @(negedge phi1) start = 1'b0;
+        addr = 5'd13;
+        #1 cycles = 1;
+        while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
+            @(negedge phi1);
+            cycles++;
+        end
+        repeat (2 * WINDOW + 7) @(negedge phi1);
+        read_registers();
+        expect_true(busy && registers[13] != 16'd0, "crossed state not past its 50% point");
+
+        do
+            @(posedge phi1) #10;
+        while (chop !== 1'b1);
+        rst_n = 1'b0;
+        #1 expect_true(chop === 1'b0, "chop not cleared at once by reset");
+        check_reset_values();
+        chop_mode      = 1'b0;
+        chopped_search = 1'b0;
+
+        // release in the low half of phi1
+        @(negedge phi1);
+        #30 rst_n = 1'b1;
+        repeat (2) @(negedge phi1);
+        expect_true(!busy && !done && code == START_CODE && chop === 1'b0,
+                    "not idle after the reset");
+
+        run_search(1'b1, finished, cycles);
+        if (finished)
+            judge_chopped(case_offset(CHOP_RESET), case_sigma(CHOP_RESET), lsb_v, 1'b0, summary);
         report(failures_before, cycles, summary);
     endtask
 
@@ -535,6 +769,9 @@ module centaz_testmode_tb;
         stuck_case(1'b1);
         reset_case();
         held_start_case();
+        for (int i = FIRST_CHOP; i < CHOP_RESET; i++)
+            model_case(i);
+        chop_reset_case();
 
         $display("failures = %0d", failures);
         $finish;
