@@ -32,7 +32,9 @@ def printed(tmp_path_factory):
     names = ["delay_zero_ns", "delay_pico_ns", "delay_large_ns", "delay_large_negative_ns", "clamped_delay_ns",
              "rising_steps", "negative_delays", "decision_positive", "decision_negative", "decision_delay_ns",
              "slow_held", "same_seed_differences", "other_seed_differences", "draws", "above_half",
-             "near_zero", "integer_above_half", "integer_near_zero"]
+             "near_zero", "integer_above_half", "integer_near_zero", "chop_low_large", "chop_high_large",
+             "chop_low_small", "chop_high_small", "flicker_line_lowest", "flicker_line_highest", "flicker_segments",
+             "flicker_drawn_1k", "flicker_drawn_10k"]
     return model.figures(output, names)
 
 
@@ -76,6 +78,21 @@ def test_normal_draw(printed):
 
 def test_integer_draw_is_rejected(printed):
     assert not statistics_hold(printed["integer_above_half"], printed["integer_near_zero"], printed["draws"])
+
+
+def test_chop_crosses_the_input_ahead_of_the_residual(printed):
+    assert (printed["chop_low_large"], printed["chop_high_large"]) == (1, 0)
+    assert (printed["chop_low_small"], printed["chop_high_small"]) == (1, 1)
+
+
+def test_flicker_sections_follow_the_line(printed):
+    assert 0.8 <= printed["flicker_line_lowest"] <= printed["flicker_line_highest"] <= 1.2
+
+
+def test_drawn_flicker_follows_the_line(printed):
+    assert printed["flicker_segments"] >= 75
+    assert printed["flicker_drawn_1k"] == pytest.approx(1, abs=0.2)
+    assert printed["flicker_drawn_10k"] == pytest.approx(1, abs=0.2)
 
 
 # --------------------------------------------------------------------------------------------------
