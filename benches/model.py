@@ -3,7 +3,9 @@
 # model.py  Model parameters, test-mode search and delay check
 # ==================================================================================================
 """Runs the block simulations of one corner, the test-mode search on the channel model in Icarus,
-and the whole channel at 1 mV of overdrive, and prints noise_error_pct and delay_error_pct.
+and the whole channel at 1 mV of overdrive, and prints noise_error_pct and delay_error_pct. Two
+chop-mode searches with a residual injected on top of the blocks' own then give
+chop_residual_mv and chop_mean_mv.
 
 Runs from the project's root as a sign-off command bench ($SIGNOFF_DIR, $SIGNOFF_HEADER,
 $SIGNOFF_NETLIST, $SIGNOFF_VDD and $SIGNOFF_TEMP set).
@@ -28,7 +30,11 @@ LSB_PER_SIGMA = 16
 DELAY_LEVELS_V = (10e-3, 100e-3)
 OVERDRIVE_V = 1e-3
 SEED = 1
+FLICKER_SEED = 2
 CYCLE_LIMIT = 400000
+WINDOW = 1024
+INJECTED_V = 0.6e-3
+CHOP_MODE_BIT = 0b10000
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
 
 
@@ -87,18 +93,51 @@ def crossing(code_below, count_below, code_above, count_above, target):
     return code_below + (target - count_below) / (count_above - count_below) * (code_above - code_below)
 
 
-def recovered(registers, window, lsb):
-    """(offset, sigma) in volts from the recorded codes and counts of a finished search."""
-    status = int(registers["status"])
+def finished(status, chopped):
+    """Raise unless the status register shows a finished search of the asked mode, with no flag."""
+    status = int(status)
     if status & 0b1100:
         raise Failed(f"the search ended with a flag raised (status {status})")
     if not status & 0b0010:
         raise Failed("the search did not raise done")
+    if bool(status & CHOP_MODE_BIT) != chopped:
+        raise Failed(f"the search ran {'out of' if chopped else 'in'} chop mode (status {status})")
+
+
+def recovered(registers, window, lsb):
+    """(offset, sigma) in volts from the recorded codes and counts of a finished search."""
+    finished(registers["status"], chopped=False)
     half = crossing(registers["below_50_code"], registers["below_50_count"],
                     registers["above_50_code"], registers["above_50_count"], window / 2)
     sigma = crossing(registers["below_84_code"], registers["below_84_count"],
                      registers["above_84_code"], registers["above_84_count"], window * SIGMA_POINT)
     return -half * lsb, (sigma - half) * lsb
+
+
+def chop_readings(registers, window, lsb):
+    """(straight, crossed) offset readings in volts of a finished chop-mode search.
+
+    Each state gets half of every window, so its 50% point is a quarter of the window. The counts
+    are demodulated, so both states rise with the code and a reading is minus its crossing.
+    """
+    finished(registers["status"], chopped=True)
+    readings = []
+    for prefix in ("", "crossed_"):
+        half = crossing(registers[f"{prefix}below_50_code"], registers[f"{prefix}below_50_count"],
+                        registers[f"{prefix}above_50_code"], registers[f"{prefix}above_50_count"], window / 4)
+        readings.append(-half * lsb)
+    return tuple(readings)
+
+
+def chop_errors(straight, crossed, injected):
+    """(residual error, chopped mean) in volts: half the states' difference less the injected
+    residual, and their mean."""
+    return (straight - crossed) / 2 - injected, (straight + crossed) / 2
+
+
+def larger(first, second):
+    """The one of larger magnitude, with its sign."""
+    return first if abs(first) >= abs(second) else second
 
 
 def error_pct(measured, reference):
@@ -148,18 +187,22 @@ def simulate(name, text, folder):
     return log
 
 
-def search(folder, offset, sigma, gain, t0, tau, swing, lsb):
-    """Registers of the test-mode search on the model, and the model's delay at 1 mV."""
-    parameters = {"OFFSET_V": offset, "SIGMA_V": sigma, "GAIN": gain, "T0_NS": t0, "TAU_NS": tau,
-                  "VSW_V": swing, "LSB_V": lsb, "SEED": SEED, "LIMIT": CYCLE_LIMIT}
-    defines = [f"-Psearch_tb.{name}={value!r}" for name, value in parameters.items()]
+REGISTERS = [f"{state}{side}_{point}_{kind}" for state in ("", "crossed_") for point in ("50", "84")
+             for side in ("below", "above") for kind in ("code", "count")]
+
+
+def search(folder, offset, sigma, gain, t0, tau, swing, lsb, chopped=False, flicker=0.0, name="search",
+           seeds=(SEED, FLICKER_SEED)):
+    """Registers of a test-mode search on the model, and the model's delay at 1 mV."""
+    parameters = {"OFFSET_V": offset, "SIGMA_V": sigma, "FLICKER_V": flicker, "GAIN": gain, "T0_NS": t0,
+                  "TAU_NS": tau, "VSW_V": swing, "LSB_V": lsb, "CHOP_MODE": int(chopped), "SEED": seeds[0],
+                  "FLICKER_SEED": seeds[1], "LIMIT": CYCLE_LIMIT}
+    defines = [f"-Psearch_tb.{key}={value!r}" for key, value in parameters.items()]
     sources = [ROOT / "benches/model/search_tb.sv", ROOT / "model/centaz_channel_model.sv",
                ROOT / "rtl/centaz_testmode.sv"]
-    run(["iverilog", "-g2012", "-o", "search.vvp", *defines, *map(str, sources)], folder, "search_build.log")
-    output = run(["vvp", "-n", "search.vvp"], folder, "search.log")
-    names = ["status", "cycles", "model_delay_ns"] + [f"{side}_{point}_{kind}" for point in ("50", "84")
-                                                      for side in ("below", "above") for kind in ("code", "count")]
-    return figures(output, names)
+    run(["iverilog", "-g2012", "-o", f"{name}.vvp", *defines, *map(str, sources)], folder, f"{name}_build.log")
+    output = run(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
+    return figures(output, ["status", "cycles", "model_delay_ns", *REGISTERS])
 
 
 # --------------------------------------------------------------------------------------------------
@@ -186,19 +229,21 @@ def main():
     latch = figures(simulate("latch", deck("benches/latch.sp"), folder),
                     ["gain", "gain_offset_mv", "offset_mv", "delay_10mv_ns", "delay_100mv_ns"])
 
-    # input-referred noise from .noise and sampled kT/C
+    # input-referred noise from .noise and sampled kT/C, and the gain stage's and latch's flicker
     simulate("noise", deck("benches/noise.sp", channel=True), folder)
-    terms = run([sys.executable, str(ROOT / "benches/noise_terms.py"), str(folder / "noise.log")],
-                folder, "noise_terms.log")
-    sigma = figures(terms, ["input_uv"])["input_uv"] * 1e-6
+    terms = figures(run([sys.executable, str(ROOT / "benches/noise_terms.py"), str(folder / "noise.log")],
+                        folder, "noise_terms.log"), ["input_uv", "flicker_1k_nv"])
+    sigma = terms["input_uv"] * 1e-6
+    flicker = terms["flicker_1k_nv"] * 1e-9
 
     offset = input_offset(latch["gain_offset_mv"], latch["offset_mv"], gains["a1k"], latch["gain"])
     t0, tau = delay_fit(latch["delay_10mv_ns"], DELAY_LEVELS_V[0], latch["delay_100mv_ns"], DELAY_LEVELS_V[1], swing)
     lsb = sigma / LSB_PER_SIGMA
+    parameters = (gains["latch_gain"], t0, tau, swing, lsb)
 
     # test-mode search on the model
-    registers = search(folder, offset, sigma, gains["latch_gain"], t0, tau, swing, lsb)
-    found_offset, found_sigma = recovered(registers, 1024, lsb)
+    registers = search(folder, offset, sigma, *parameters)
+    found_offset, found_sigma = recovered(registers, WINDOW, lsb)
 
     # whole channel at 1 mV
     channel = figures(simulate("delay", deck("benches/model/delay.sp", channel=True), folder),
@@ -210,6 +255,8 @@ def main():
     print(f"model_offset_uv = {offset * 1e6:.3f}")
     print(f"t0_ns = {t0:.4f}")
     print(f"tau_ns = {tau:.4f}")
+    print(f"swing_v = {swing:.4f}")
+    print(f"flicker_1k_nv = {flicker * 1e9:.4f}")
     print(f"injected_uv = {sigma * 1e6:.3f}")
     print(f"recovered_uv = {found_sigma * 1e6:.3f}")
     print(f"recovered_offset_uv = {found_offset * 1e6:.3f}")
@@ -218,6 +265,35 @@ def main():
     print(f"model_delay_ns = {registers['model_delay_ns']:.4f}")
     print(f"channel_delay_ns = {channel['channel_delay_ns']:.4f}")
     print(f"delay_error_pct = {error_pct(registers['model_delay_ns'], channel['channel_delay_ns']):.3f}")
+    sys.stdout.flush()
+
+    # A non-zero exit would void every figure of the run, the locked noise and delay ones too.
+    # A failed chop search is therefore reported here and leaves its two figures unprinted, which
+    # fails their rows, and the bench still exits 0.
+    try:
+        chop_searches(folder, offset, flicker, sigma, parameters)
+    except Failed as reason:
+        print(f"model: no chop figures, {reason}", file=sys.stderr)
+
+
+def chop_searches(folder, offset, flicker, sigma, parameters):
+    """Two chop-mode searches with the injected residual of each sign on top of the blocks' own."""
+    lsb = parameters[-1]
+    residuals, means = [], []
+    for name, injected in (("chop_plus", INJECTED_V), ("chop_minus", -INJECTED_V)):
+        try:
+            registers = search(folder, offset + injected, sigma, *parameters, chopped=True, flicker=flicker, name=name)
+            straight, crossed = chop_readings(registers, WINDOW, lsb)
+        except Failed as reason:
+            raise Failed(f"the search {name} failed: {reason}")
+        residual, mean = chop_errors(straight, crossed, injected)
+        print(f"{name}_cycles = {int(registers['cycles'])}")
+        print(f"{name}_straight_uv = {straight * 1e6:.3f}")
+        print(f"{name}_crossed_uv = {crossed * 1e6:.3f}")
+        residuals.append(residual)
+        means.append(mean)
+    print(f"chop_residual_mv = {larger(*residuals) * 1e3:.5f}")
+    print(f"chop_mean_mv = {larger(*means) * 1e3:.5f}")
 
 
 if __name__ == "__main__":

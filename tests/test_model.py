@@ -146,10 +146,62 @@ def test_recovered_known_answer():
     assert sigma == pytest.approx((point - half) * 3.75e-6)
 
 
-@pytest.mark.parametrize("status", [0, 1, 6, 10, 14])
-def test_recovered_rejects_flags_and_unfinished(status):
+@pytest.mark.parametrize("status", [0, 1, 6, 10, 14, 18])
+def test_recovered_rejects_flags_unfinished_and_chopped(status):
     with pytest.raises(model.Failed):
         model.recovered(REGISTERS | {"status": status}, 1024, 3.75e-6)
+
+
+# Straight state trips near -0.6 mV and crossed near +0.6 mV at an LSB of 3.75 uV
+CHOPPED = {"status": 18, "below_50_code": -161, "below_50_count": 240, "above_50_code": -160,
+           "above_50_count": 272, "below_84_code": -145, "below_84_count": 420, "above_84_code": -144,
+           "above_84_count": 436, "crossed_below_50_code": 159, "crossed_below_50_count": 250,
+           "crossed_above_50_code": 160, "crossed_above_50_count": 262, "crossed_below_84_code": 175,
+           "crossed_below_84_count": 425, "crossed_above_84_code": 176, "crossed_above_84_count": 440}
+
+
+def test_chop_readings_known_answer():
+    straight, crossed = model.chop_readings(CHOPPED, 1024, 3.75e-6)
+    assert straight == pytest.approx(-(-161 + 16 / 32) * 3.75e-6)
+    assert crossed == pytest.approx(-(159 + 6 / 12) * 3.75e-6)
+    assert straight == pytest.approx(0.601875e-3)
+    assert crossed == pytest.approx(-0.598125e-3)
+
+
+@pytest.mark.parametrize("status", [2, 16, 17, 22, 26])
+def test_chop_readings_reject_flags_unfinished_and_unchopped(status):
+    with pytest.raises(model.Failed):
+        model.chop_readings(CHOPPED | {"status": status}, 1024, 3.75e-6)
+
+
+def test_chop_readings_reject_a_crossing_outside_its_bracket():
+    with pytest.raises(model.Failed):
+        model.chop_readings(CHOPPED | {"crossed_above_50_count": 255}, 1024, 3.75e-6)
+
+
+def test_chop_errors_known_answer():
+    residual, mean = model.chop_errors(0.601875e-3, -0.598125e-3, 0.6e-3)
+    assert residual == pytest.approx(0.0)
+    assert mean == pytest.approx(1.875e-6)
+    residual, mean = model.chop_errors(-0.595e-3, 0.605e-3, -0.6e-3)
+    assert residual == pytest.approx(0.0)
+    assert mean == pytest.approx(5e-6)
+    residual, mean = model.chop_errors(0.62e-3, -0.60e-3, 0.6e-3)
+    assert residual == pytest.approx(10e-6)
+    assert mean == pytest.approx(10e-6)
+
+
+def test_a_residual_added_after_the_chop_is_caught():
+    # both states trip on the same side, so half the difference loses the injected residual
+    residual, mean = model.chop_errors(0.6e-3, 0.6e-3, 0.6e-3)
+    assert residual == pytest.approx(-0.6e-3)
+    assert mean == pytest.approx(0.6e-3)
+
+
+def test_larger_keeps_the_sign():
+    assert model.larger(-3e-6, 2e-6) == -3e-6
+    assert model.larger(1e-6, -0.5e-6) == 1e-6
+    assert model.larger(-2e-6, 2e-6) == -2e-6
 
 
 def test_error_pct_sign_and_zero():
@@ -186,3 +238,30 @@ def test_bench_fails_without_its_environment(tmp_path):
     result = subprocess.run([sys.executable, bench], capture_output=True, text=True, env=garbled)
     assert result.returncode == 1
     assert "SIGNOFF_VDD" in result.stderr
+
+
+def test_chop_searches_print_the_larger_errors(monkeypatch, capsys):
+    # the injected residual of the other sign swaps the states' records
+    mirrored = {("crossed_" + key if not key.startswith("crossed_") else key[8:]): value
+                for key, value in CHOPPED.items() if key != "status"}
+    answers = {0.6e-3: CHOPPED, -0.6e-3: mirrored | {"status": 18}}
+
+    def fake_search(folder, offset, sigma, *parameters, chopped, flicker, name):
+        assert chopped and flicker == 20e-9
+        return answers[round(offset, 6)] | {"cycles": 190000, "model_delay_ns": 2.0}
+
+    monkeypatch.setattr(model, "search", fake_search)
+    model.chop_searches(None, 0.0, 20e-9, 50e-6, (19.0, 1.5, 0.14, 1.8, 3.75e-6))
+    printed = model.figures(capsys.readouterr().out, ["chop_plus_cycles", "chop_residual_mv", "chop_mean_mv"])
+    assert printed["chop_plus_cycles"] == 190000
+    assert printed["chop_residual_mv"] == pytest.approx(0.0, abs=1e-5)
+    assert printed["chop_mean_mv"] == pytest.approx(1.875e-3, abs=1e-5)
+
+
+def test_a_failed_chop_search_names_itself(monkeypatch):
+    def fake_search(folder, offset, sigma, *parameters, chopped, flicker, name):
+        return CHOPPED | {"status": 26, "cycles": 400000, "model_delay_ns": 2.0}
+
+    monkeypatch.setattr(model, "search", fake_search)
+    with pytest.raises(model.Failed, match="chop_plus"):
+        model.chop_searches(None, 0.0, 20e-9, 50e-6, (19.0, 1.5, 0.14, 1.8, 3.75e-6))
