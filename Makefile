@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout strap-caps plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs chop-curve layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -63,6 +63,15 @@ datasheet-runs:
 	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/sim/datasheet_offset
 	signoff sim $(CONFIG) preamp --corner tt_1v80_27c --samples 30 -j $(JOBS) --out build/sim/datasheet_preamp
 	signoff sim $(CONFIG) history chop switches --corner $(CORNERS) -j $(JOBS) --out build/sim/datasheet_chop
+
+# Test-mode offset reading on the model against an injected residual, unchopped and chopped, with
+# the parameters of a model bench run at tt_1v80_27c (make model)
+CHOP_RUN ?= build/sim/model/spec/model/tt_1v80_27c
+
+chop-curve: $(VENV)/bin/python
+	python3 benches/chop_curve.py $(CHOP_RUN) build/sim/chop_curve
+	$(VENV)/bin/pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/curves.py build/sim doc/plots chop_curve
 
 # --------------------------------------------------------------------------------------------------
 # Test-mode logic for the cosim bench

@@ -266,10 +266,16 @@ def main():
     print(f"channel_delay_ns = {channel['channel_delay_ns']:.4f}")
     print(f"delay_error_pct = {error_pct(registers['model_delay_ns'], channel['channel_delay_ns']):.3f}")
     sys.stdout.flush()
+    report_chop(folder, offset, flicker, sigma, parameters)
 
-    # A non-zero exit would void every figure of the run, the locked noise and delay ones too.
-    # A failed chop search is therefore reported here and leaves its two figures unprinted, which
-    # fails their rows, and the bench still exits 0.
+
+def report_chop(folder, offset, flicker, sigma, parameters):
+    """The chop figures, or the reason on stderr.
+
+    A non-zero exit would void every figure of the run, the locked noise and delay ones too. A
+    failed chop search therefore leaves its two figures unprinted, which fails their rows, and the
+    bench still exits 0.
+    """
     try:
         chop_searches(folder, offset, flicker, sigma, parameters)
     except Failed as reason:

@@ -2,11 +2,13 @@
 # ==================================================================================================
 # curves.py  Datasheet curves from the signoff sim runs
 # ==================================================================================================
-"""Usage: curves.py SIM_FOLDER PLOT_FOLDER
+"""Usage: curves.py SIM_FOLDER PLOT_FOLDER [CURVE ...]
 
-Reads the runs of `make datasheet-runs` under SIM_FOLDER and writes the datasheet's PNG curves.
+Reads the runs of `make datasheet-runs` under SIM_FOLDER and writes the datasheet's PNG curves,
+with the chopping curve where `make chop-curve` has left its CSV. Named curves are drawn alone.
 """
 
+import csv
 import math
 import re
 import sys
@@ -150,18 +152,48 @@ def testmode_counts(sim, plots):
     figure_.savefig(plots / "testmode_counts.png", dpi=110)
 
 
+CHOP_CSV = "chop_curve/chop_curve.csv"
+
+
+def chop_curve(sim, plots):
+    path = sim / CHOP_CSV
+    if not path.exists():
+        raise Missing(f"{path} is missing")
+    with open(path, newline="") as handle:
+        rows = [{key: float(value) for key, value in row.items()} for row in csv.DictReader(handle)]
+    if not rows:
+        raise Missing(f"{path} has no rows")
+    injected = [row["injected_mv"] * 1e3 for row in rows]
+    figure_, axes = plt.subplots(figsize=(6, 3.4))
+    axes.plot(injected, [row["unchopped_mv"] * 1e3 for row in rows], "o-", ms=4, color="tab:orange",
+              label="unchopped")
+    axes.plot(injected, [row["chopped_mv"] * 1e3 for row in rows], "s-", ms=4, color="tab:blue",
+              label="chopped, mean of both states")
+    axes.set_xlabel("injected residual offset (uV)")
+    axes.set_ylabel("offset reading (uV)")
+    axes.set_title("Test-mode offset reading on the model, tt_1v80_27c, one search a point", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure_.tight_layout()
+    figure_.savefig(plots / "chop_offset_reading.png", dpi=110,
+                    metadata={"Description": "made by make chop-curve with doc/curves.py from build/sim/chop_curve"})
+
+
+CURVES = {"residual_offset": residual_offset, "delay_overdrive": delay_overdrive, "noise_terms": noise_terms,
+          "testmode_counts": testmode_counts, "chop_curve": chop_curve}
+
+
 def main():
-    if len(sys.argv) != 3:
+    if len(sys.argv) < 3 or any(name not in CURVES for name in sys.argv[3:]):
         sys.exit(__doc__)
     sim, plots = Path(sys.argv[1]), Path(sys.argv[2])
     plots.mkdir(parents=True, exist_ok=True)
+    names = sys.argv[3:] or [name for name in CURVES if name != "chop_curve" or (sim / CHOP_CSV).exists()]
     try:
-        residual_offset(sim, plots)
-        delay_overdrive(sim, plots)
-        noise_terms(sim, plots)
-        testmode_counts(sim, plots)
+        for name in names:
+            CURVES[name](sim, plots)
     except Missing as reason:
-        sys.exit(f"curves: {reason}; run make datasheet-runs first")
+        sys.exit(f"curves: {reason}; run make datasheet-runs (or make chop-curve) first")
 
 
 if __name__ == "__main__":

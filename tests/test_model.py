@@ -265,3 +265,16 @@ def test_a_failed_chop_search_names_itself(monkeypatch):
     monkeypatch.setattr(model, "search", fake_search)
     with pytest.raises(model.Failed, match="chop_plus"):
         model.chop_searches(None, 0.0, 20e-9, 50e-6, (19.0, 1.5, 0.14, 1.8, 3.75e-6))
+
+
+def test_a_failed_chop_search_leaves_its_figures_out_and_goes_on(monkeypatch, capsys):
+    def fake_search(folder, offset, sigma, *parameters, chopped, flicker, name):
+        if name == "chop_minus":
+            raise model.Failed("vvp -n chop_minus.vvp exited with 1")
+        return CHOPPED | {"cycles": 190000, "model_delay_ns": 2.0}
+
+    monkeypatch.setattr(model, "search", fake_search)
+    model.report_chop(None, 0.0, 20e-9, 50e-6, (19.0, 1.5, 0.14, 1.8, 3.75e-6))
+    captured = capsys.readouterr()
+    assert "chop_minus" in captured.err
+    assert "chop_residual_mv" not in captured.out and "chop_mean_mv" not in captured.out
