@@ -77,8 +77,8 @@ module centaz_channel_model #(
     endfunction
 
     // Each section is advanced exactly over the real time since the last call, so the process
-    // holds its spectrum at any decision rate. The first call draws the sections at rest. The
-    // decays are kept while the step repeats, as it does at a fixed clock.
+    // holds its spectrum at any decision rate. The first call draws each section from its steady
+    // spread. The decays are kept while the step repeats, as it does at a fixed clock.
     real decay [0:SECTIONS-1];
     real spread [0:SECTIONS-1];
     real decay_step_s = -1.0;
