@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout strap-caps plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs offset-population layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -63,6 +63,11 @@ datasheet-runs:
 	signoff sim $(CONFIG) offset --corner $(CORNERS) --samples 30 -j $(JOBS) --out build/sim/datasheet_offset
 	signoff sim $(CONFIG) preamp --corner tt_1v80_27c --samples 30 -j $(JOBS) --out build/sim/datasheet_preamp
 	signoff sim $(CONFIG) history chop switches --corner $(CORNERS) -j $(JOBS) --out build/sim/datasheet_chop
+
+# Residual offset over 100 samples at the slow corner, where CI's 30 leave the 3 sigma uncertain
+offset-population:
+	signoff sim $(CONFIG) offset --corner ss_1v70_m40c --samples 100 -j $(JOBS) --out build/sim/offset_population
+	python3 benches/offset_population.py build/sim/offset_population --corner ss_1v70_m40c --samples 100
 
 # --------------------------------------------------------------------------------------------------
 # Test-mode logic for the cosim bench
