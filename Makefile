@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs offset-population layout strap-caps plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs offset-population isolation-paths chop-drop layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -68,6 +68,18 @@ datasheet-runs:
 offset-population:
 	signoff sim $(CONFIG) offset --corner ss_1v70_m40c --samples 100 -j $(JOBS) --out build/sim/offset_population
 	python3 benches/offset_population.py build/sim/offset_population --corner ss_1v70_m40c --samples 100
+
+# Own runs of the chop review, from a configuration outside signoff/ so that CI never runs them.
+# The isolation run reads device currents by instance name, which only the schematic keeps, and
+# the switches bench gives the extracted sampler's total beside it.
+RUNS = crossings/centaz_runs.toml
+
+isolation-paths:
+	signoff sim $(RUNS) isolation_paths --schematic --corner fs_1v70_125c -j 1 --out build/sim/isolation_paths
+	signoff sim $(RUNS) switches --corner fs_1v70_125c -j 1 --out build/sim/isolation_extracted
+
+chop-drop:
+	signoff sim $(RUNS) chop_drop --corner ss_1v70_m40c,ff_1v90_125c -j $(JOBS) --out build/sim/chop_drop
 
 # --------------------------------------------------------------------------------------------------
 # Test-mode logic for the cosim bench
