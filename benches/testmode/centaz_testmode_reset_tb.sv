@@ -66,6 +66,8 @@ module centaz_testmode_reset_tb;
         unknowns += unknown_bits({15'd0, done}, 1);
         unknowns += unknown_bits({15'd0, range_flag}, 1);
         unknowns += unknown_bits({15'd0, start_flag}, 1);
+        unknowns += unknown_bits({15'd0, chop}, 1);
+        unknowns += unknown_bits({15'd0, dout}, 1);
 
         for (int a = 0; a < 32; a++) begin
             addr = 5'(a);

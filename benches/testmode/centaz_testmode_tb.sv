@@ -266,7 +266,7 @@ module centaz_testmode_tb;
     endfunction
 
     task automatic check_outputs_known();
-        expect_true(known({code, busy, done, range_flag, start_flag}), "unknown output bit");
+        expect_true(known({code, busy, done, range_flag, start_flag, chop, dout}), "unknown output bit");
         for (int a = 0; a < 32; a++)
             expect_true(known(registers[a]), $sformatf("unknown bit in register %0d", a));
     endtask
@@ -277,6 +277,7 @@ module centaz_testmode_tb;
         check_outputs_known();
         expect_true(code == START_CODE, $sformatf("code %0d under reset", code));
         expect_true(!busy && !done && !range_flag && !start_flag, "status output set under reset");
+        expect_true(chop === 1'b0 && dout === 1'b0, "chop or dout not low under reset");
         for (int a = 0; a < 32; a++)
             expect_true(registers[a] == ((a == 1) ? 16'(START_CODE) : 16'd0),
                         $sformatf("register %0d reads %h under reset", a, registers[a]));
