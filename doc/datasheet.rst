@@ -129,13 +129,17 @@ is defined while ``rst_n`` is low.
      - input
      - 1
      - A rising ``start``, seen at an edge of phi1 while idle or finished, starts a search
+   * - chop_mode
+     - input
+     - 1
+     - Chop mode of the next search, sampled at its start and held until the next start
    * - out
      - input
      - 1
      - The channel's decision
    * - addr
      - input
-     - 4
+     - 5
      - Register address for ``rdata``
    * - code
      - output
@@ -155,6 +159,16 @@ is defined while ``rst_n`` is low.
      - 1
      - The first step was already at or past 50% (offset beyond the bottom of the range, or
        ``out`` stuck at 1)
+   * - chop
+     - output
+     - 1
+     - Drives the channel's ``chop``. It toggles at each rising edge of phi1 during a chop-mode
+       search and is low otherwise, and reset clears it at once.
+   * - dout
+     - output
+     - 1
+     - Demodulated decision, ``out`` XOR the chop value under which it was made, registered at
+       each rising edge of phi1 and held for the period
    * - rdata
      - output
      - 16
@@ -294,10 +308,24 @@ add typed in at the top level. Mismatch samples use the sign-off's fixed seeds.
      - CI, extracted bias
    * - Test-mode noise recovery error
      - model, 1024 decisions a step
-     - +3.6%
+     - +3.8%
      - -6.8%
      - +4.2%
      - +/-20%
+     - model bench (datasheet runs), model
+   * - Chopped search, half difference minus the injected residual
+     - model, +/-0.6 mV injected, worse of two
+     - -0.005 mV
+     - -0.004 mV
+     - -0.012 mV
+     - +/-0.06 mV
+     - model bench (datasheet runs), model
+   * - Chopped search, mean of the two states
+     - model, +/-0.6 mV injected, worse of two
+     - +0.002 mV
+     - +0.001 mV
+     - +0.003 mV
+     - +/-0.02 mV
      - model bench (datasheet runs), model
    * - Model delay error at 1 mV
      - model against channel
@@ -320,6 +348,29 @@ trip point by a decision search that closes a bracket of 0.1 mV or less and take
 0.01 mV or less at vcm 1.0 V.
 
 .. image:: plots/residual_offset.png
+
+A sigma from 30 samples carries about 13% of sampling error, so the population at ss_1v70_m40c
+was also run with 100 samples (``make offset-population``, five extracted cells). The figures are
+listed in the table below. The interval is a percentile bootstrap of 10,000 resamples with a
+fixed seed, so it carries the error of the mean as well as that of sigma. Samples 1 to 30 of the
+100 are CI's own 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run at ss_1v70_m40c
+     - Mean, sigma
+     - \|mean\| + 3 sigma
+     - 90% interval
+   * - CI, 30 samples
+     - 0.054 mV, 0.178 mV
+     - 0.587 mV
+     - 0.472 to 0.679 mV
+   * - ``make offset-population``, 100 samples
+     - 0.013 mV, 0.168 mV
+     - 0.517 mV
+     - 0.465 to 0.572 mV
 
 Auto-zero runs for 140 ns before the storage switches open, so the storage loop forgets even a
 fully driven previous cycle. The trip point after a cycle at +300 mV and after one at -300 mV,
@@ -542,7 +593,7 @@ points. Every recorded step has a full window. For each crossing it keeps the co
 on both sides, so the tester can interpolate.
 
 The logic's parameters are listed in the table below. The short-window values are those of the
-transistor run in section 9.4.
+transistor run in section 9.5.
 
 .. list-table::
    :header-rows: 1
@@ -577,11 +628,50 @@ The tester's source sets the LSB. At an LSB of sigma/16 the range of +/-2048 cod
 +/-(1.5 mV + 4 sigma) for any sigma from 12 uV up, and the 50% and 84% points are each found to
 about 4 to 5% of sigma from their counts' binomial spread.
 
-9.2 Registers
+9.2 Chop mode
+-------------
+
+With ``chop_mode`` high at the start of a search, the logic drives the channel's ``chop`` and
+counts the two chop states apart. ``chop`` toggles at each rising edge of phi1 during the search,
+so it moves only while phi1 is high, and the straight state (``chop`` low) and the crossed state
+(``chop`` high) alternate from one decision to the next. Every window of 1024 decisions gives
+each state 512 and begins in the straight state. The decision read at an edge was made under the
+chop value before that edge's toggle, and the logic counts it demodulated (``out`` XOR that
+value), so the counts of both states rise with the code. The straight state trips near minus the
+residual offset and the crossed state near plus it, and both carry whatever offset lies ahead of
+the input gates.
+
+Each state keeps its own records, updated in every counted window whatever the step. The search
+takes coarse steps until a window finds either state at 50% or more, returns to the last coarse
+code at which both were below 50%, and steps finely from there. Coarse steps resume only when
+one state has both points recorded and the other is still below 50%, and the search returns to
+fine steps from the last code below as before. Both states may cross on one code, as nominal
+transistors do. The search ends when both 84% points are recorded. At a residual of 0.6 mV of
+either sign it takes 188,000 to 198,000 cycles on the model at the three corners (model bench),
+against 150,000 to 165,000 for an unchopped search. Each state counts half of every window, so
+its points carry about 1.4 times the binomial spread of an unchopped search.
+
+The chopped offset is the mean of the two states' readings, the residual offset half their
+difference, and each state's noise its own distance from 50% to 84%. The test-mode offset reading
+on the model at tt_1v80_27c is plotted below against an injected residual, unchopped and chopped
+(``make chop-curve``, with the parameters of the model bench at that corner, the model's white
+noise and its 25 nV/rtHz flicker, one search a point). The unchopped reading follows the residual
+from -0.601 to +0.598 mV, and the chopped mean stays between -0.001 and +0.003 mV.
+
+.. image:: plots/chop_offset_reading.png
+
+Outside the test mode, a user who chops drives ``chop`` under the same rule and reads ``dout``
+(or ``out`` XOR the chop value that each decision was made under), averaged over an even number
+of decisions. The average no longer holds the residual offset, but a single decision still
+carries it with its sign.
+
+9.3 Registers
 -------------
 
 The registers read through ``addr`` and ``rdata`` are listed in the table below. Codes are sign
-extended to 16 bits, and addresses 10 to 15 read 0.
+extended to 16 bits. An unchopped search keeps its records in the straight state's registers and
+leaves the crossed state's at 0. A state's thresholds are 512 and 862 of 1024 decisions
+unchopped, and 256 and 431 of 512 in chop mode.
 
 .. list-table::
    :header-rows: 1
@@ -592,45 +682,57 @@ extended to 16 bits, and addresses 10 to 15 read 0.
      - Contents
    * - 0
      - status
-     - bit 3 start_flag, bit 2 range_flag, bit 1 done, bit 0 busy
+     - bit 4 chop mode of the present or last search, bit 3 start_flag, bit 2 range_flag, bit 1
+       done, bit 0 busy
    * - 1
      - code
      - Present code
    * - 2, 3
      - below_50 code, count
-     - Last code counted below 512, and its count
+     - Straight state: last code counted below 50%, and its count
    * - 4, 5
      - above_50 code, count
-     - First fine code at 512 or more, and its count
+     - Straight state: first fine code at 50% or more, and its count
    * - 6, 7
      - below_84 code, count
-     - Last code counted below 862, and its count
+     - Straight state: last code counted below 84%, and its count
    * - 8, 9
      - above_84 code, count
-     - First code at 862 or more, and its count
+     - Straight state: first code at 84% or more, and its count
+   * - 10 to 17
+     - the same four pairs
+     - Crossed state, in the order of addresses 2 to 9
+   * - 18 to 31
+     - unused
+     - Read 0
 
-9.3 Procedure
+9.4 Procedure
 -------------
 
 A search is run and read as follows.
 
-1. Set the source's LSB (sigma/16 of the expected noise) and hold ``rst_n`` low for a cycle of
-   phi1, then high.
-2. Raise ``start`` and wait for ``done``. A search from the bottom of the range takes about
-   150,000 cycles (30 ms) at the channel's own offset.
+1. Set the source's LSB (sigma/16 of the expected noise). Hold ``rst_n`` low for a cycle of phi1
+   and release it. Assert it while phi1 is high, because reset clears ``chop`` at once, and a
+   ``chop`` that falls during phi2 makes both input sets conduct together for a fraction of a
+   nanosecond.
+2. Set ``chop_mode`` (low for an unchopped search), raise ``start`` and wait for ``done``. A
+   search from the bottom of the range takes about 150,000 cycles (30 ms) unchopped and about
+   200,000 (40 ms) chopped.
 3. Read the status. A raised ``range_flag`` or ``start_flag`` means that the offset lies outside
    the range or that ``out`` is stuck, and the registers do not bracket a crossing.
-4. Read registers 2 to 9 and interpolate each crossing,
-   x50 = c_lo + (512 - n_lo) / (n_hi - n_lo) x (c_hi - c_lo), and x84 likewise at 861.5.
+4. Read registers 2 to 9 (and 10 to 17 in chop mode) and interpolate each crossing,
+   x50 = c_lo + (T50 - n_lo) / (n_hi - n_lo) x (c_hi - c_lo), and x84 likewise at T84, with T50
+   and T84 at 512 and 861.5 of 1024 unchopped and 256 and 430.8 of 512 in chop mode.
 5. The offset is -x50 x LSB (``out`` is high when inp - inn exceeds minus the offset), and the
-   noise sigma is (x84 - x50) x LSB.
+   noise sigma is (x84 - x50) x LSB. In chop mode, with s and x the straight and crossed states'
+   offsets, the chopped offset is (s + x) / 2 and the residual offset (s - x) / 2.
 
 The counts of a search on the model at tt_1v80_27c (model bench, datasheet runs) are plotted
 below against the applied difference.
 
 .. image:: plots/testmode_counts.png
 
-9.4 Verification
+9.5 Verification
 ----------------
 
 The runs of the test mode, every one a part of the sign-off, are listed in the table below with

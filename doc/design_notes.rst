@@ -586,3 +586,132 @@ preamplifier still passes DRC, and LVS finds the on capacitor's top plate on a n
   moves each cell's names to where the assembly places the cell.
 - op and on each gain 0.718 fF, but op's goes mostly to vdd (0.621 fF) and on's mostly to vss
   (0.612 fF). Both are signal grounds, and the two totals agree.
+
+11 Chopping in the test mode and the model
+==========================================
+
+The test-mode logic, the model with its bench, and the review's transistor runs were built side
+by side, the logic first so that the model bench and the co-simulation could take its interface.
+The notes below are the failures met on the way and the runs that the review asked for.
+
+11.1 Search order in chop mode
+------------------------------
+
+- The first form of the rule "coarse steps once one state is done and the other is below 50%"
+  held at every window, so the fine steps after a coarse window that met the second state's 50%
+  point would have turned coarse again at once, and an unchopped search, whose crossed state
+  counts as done from the start, would never have stepped finely. Coarse steps now resume only
+  at the window in which a state records its 84% point while the other is still below 50%.
+- A coarse window that meets a 50% point records nothing, so a state's last code below 50% is
+  always the code before its first fine window, and its two 50% codes are adjacent even when the
+  other state crossed first.
+- The unchopped search is the same logic with one state: every case of the self-checking bench
+  read exactly the figures and cycle counts of the logic before chop mode.
+- The register map first came as a case statement on an array of records, which Icarus reads
+  with a "constant selects" warning for every register. It is now a packed array of registers
+  assigned outside any process.
+
+11.2 Benches of the logic
+-------------------------
+
+- Reading all 32 addresses one nanosecond apart pushed the reads past clk and moved the reset
+  case's reset onto a rising edge of phi1 at 200 ns. The reads are now half a nanosecond apart,
+  so they end 16 ns after the fall of phi1 as before.
+- ``within`` is a SystemVerilog keyword, so the first self-checking bench did not compile with a
+  helper of that name.
+- The chop-mode reset case first chose its edge by counting windows and met ``chop`` low. It now
+  waits for an edge after which ``chop`` is high, then asserts ``rst_n`` 10 ns into phi1 and
+  checks that ``chop`` falls within 1 ns.
+- The self-checking bench takes about 90 s of CPU, against 20 s before chop mode. In a chopped
+  search ``out`` and ``chop`` change at every period, so Icarus evaluates the logic about three
+  times as often per cycle as in an unchopped search, where ``out`` holds for most of a window.
+
+11.3 Load on chop
+-----------------
+
+The flow first took the default 10 fF on every output. The ``chop_load`` bench integrates the
+current drawn by the channel's chop input through a full swing with phi2 high, on the five
+extracted cells and the typed straps, and reads 20.9, 20.1 and 21.8 fF at tt_1v80_27c,
+ss_1v70_m40c and ff_1v90_125c (``signoff sim signoff/centaz.toml chop_load``). The SDC loads
+``chop`` with 22 fF and requires it 55 ns before the next edge of phi1, so that it settles while
+phi1 is high. The routed logic keeps 0.865 ns of slack at the slow corner and 0.233 ns at the
+fast one (``bash flow/run.sh``).
+
+11.4 Model
+----------
+
+- The first drawn-spectrum check of the model's flicker term took about 8 s in Icarus, more than
+  the rest of the model test together, because each of the 240,000 steps recomputed the six
+  sections' exponentials and square roots for a step that never changes. The model keeps the
+  step factors while the step repeats, and the check takes about 5 s.
+- Once the search bench took the channel's phases, ``model_noise_recovery`` at tt_1v80_27c moved
+  from 3.617% to 3.751% with no change to the model. Reset is released at 300 ns, which now falls
+  while phi1 is high, so the search starts one period earlier and meets another stretch of the
+  seeded noise. The model decides at clk, which did not move.
+- signoff voids every figure of a command bench that exits non-zero or prints an error line, so
+  a failing chop search would have withheld the locked noise and delay figures. The model bench
+  prints those first, reports a failed chop search on stderr without an error prefix and exits 0,
+  and the chop rows then fail on their missing figures.
+- The bench's unchopped search carries no flicker, because ``model_noise_recovery`` compares the
+  recovered sigma with the white sigma. Both chop searches carry the flicker that the noise run
+  of the same corner prints.
+
+11.5 Offset population at ss_1v70_m40c
+--------------------------------------
+
+The residual offset was run with 100 mismatch samples at ss_1v70_m40c on the five extracted
+cells (``make offset-population``, 6 min 33 s of wall time and 18 min 54 s of CPU with 3 jobs).
+\|mean\| + 3 sigma reads 0.517 mV (mean 0.013 mV, sigma 0.168 mV), and a percentile bootstrap of
+10,000 resamples with a fixed seed gives a 90% interval of 0.465 to 0.572 mV. Samples 1 to 30 of
+the run reproduce CI's 0.587 mV exactly, so they are CI's own draws. The interval straddles the
+stretch row's 0.5 mV, so the population neither meets nor misses it with confidence, and CI keeps
+its 30 samples.
+
+11.6 Chop isolation path
+------------------------
+
+The isolation at fs_1v70_125c is set by the off pfet_01v8_lvt of the input set that is off, the
+crossed set with chop low and the straight set with chop high. The worst level is 1.2 V, where
+that device's gate stands only 0.5 V above its channel. A schematic run of
+``benches/isolation_paths.sp`` (``make isolation-paths``) reads 1.29 Gohm in all four cases. The
+PMOS carries 99.9% of the 0.79 pA that a 1 mV step drives into the far node, and the NMOS of the
+same gate carries 2e-11 pA. The extracted sampler reads 1.256 Gohm in the switches bench. Its
+three 8 um fingers give the same figure when typed into the schematic, so the difference comes
+from the finger width and not from wiring. Even with the whole 0.4 V of the common-mode range
+across it, the path draws 0.3 nA, which moves the input by 0.3 uV at a 1 kohm source.
+
+11.7 chop dropped inside phi2
+-----------------------------
+
+A run of ``benches/chop_drop.sp`` on the five extracted cells drops ``chop`` 10 ns into phi2
+while the crossed set conducts (``make chop-drop``). Both sets then conduct together for 0.13 ns
+at ss_1v70_m40c and 0.23 ns at ff_1v90_125c, and the largest product of the NMOS gate drives
+reaches 1.80 and 3.31 V2, against 0.018 and 0.021 V2 in the cycle before with ``chop`` steady.
+The crossed NAND releases phi2xb only once ``chop`` falls below the NMOS threshold, and its output
+inverter pulls phi2x down through a 1 um NMOS, while the straight set's inverter pulls phi2s up
+through a 3 um PMOS and wins the race. The common mode of ap/an jumps by 35 to 55 mV, and a +3 mV
+input is still decided correctly, but gp - gn at clk is about half of a straight cycle's. The
+logic moves ``chop`` only at a rising edge of phi1 except under reset, so the reset procedure
+asserts ``rst_n`` while phi1 is high, and the self-checking bench resets a chopped search that
+way. The gating was left as it is; a gating that breaks before it makes would need its own
+change of the sampler.
+
+11.8 Bench slips of the transistor runs
+---------------------------------------
+
+- The first isolation deck took a central difference of ``[id]`` over +/-1 mV. The off PMOS's
+  ``[id]`` keeps its sign when Vds reverses, so the two readings cancelled and the devices
+  appeared to carry 1.3% of the leakage. Each current is now the change from Vds = 0 to a single
+  1 mV step, and the devices add up to 99.9%.
+- The same deck first took the total from the branch currents of a DC sweep. At the low levels
+  the difference came out exactly zero and the run stopped on a division by zero. Each level now
+  uses an ac run, as in the switches bench.
+- ngspice read ``$instance.$device`` as a variable called ``instance.``, so the device names are
+  written with braces.
+- Vectors made by ``let`` or ``compose`` drop out of view after every new analysis, and loop
+  counters with them, so everything kept between analyses is held in variables.
+- A scratch copy of a run deck cut off at ``.control`` lost the trailing ``.param vdd=`` line
+  that the sign-off adds, and ran at the deck's own 1.8 V. Both new decks print ``supply_v``
+  (1.7 and 1.9 V at ss and ff).
+- The first ``chop_load`` deck divided by ``{vdd}`` inside ``.control``, where it is read as the
+  node voltage vector, and printed a vector. It now divides by the supply found by a measure.
