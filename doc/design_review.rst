@@ -415,3 +415,150 @@ the plan and the design before filing. The findings are listed in the table belo
        current followed vdd along the 1 ms ramp (design notes 10.1); the startup row and the
        fault ``startup_kick_gate`` run on the drawn bias in the CI run. The operating run,
        which reads devices by name, stays a schematic-only own run.
+
+7 Review of the chopped input
+=============================
+
+The chopped channel was read as waveforms on the extracted core, and the held-out runs were
+repeated, before the test mode took chopping. The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - A sigma from 30 samples carries about 13% of sampling error, and any edit of a drawn cell
+       deals a new draw, so a 30-sample 3 sigma decides the stretch row by chance.
+     - Moderate
+     - ``make offset-population``: the offset bench with 100 samples at ss_1v70_m40c, and
+       \|mean\| + 3 sigma with a 90% bootstrap interval that carries the errors of both the
+       mean and sigma. CI keeps 30 samples.
+     - That run, once on the five extracted cells: 0.517 mV, 90% interval 0.465 to 0.572 mV,
+       beside CI's 0.587 mV from the same first 30 samples (datasheet section 5, design notes
+       11.5).
+   * - CR2
+     - The model's search bench still held phi1 for 90 ns, so it no longer matched the channel
+       it stands for.
+     - Minor
+     - The channel's phases (phi1 0 to 145 ns, clk 175 to 198 ns), each edge named once in
+       ``benches/model/search_tb.sv``.
+     - The model bench: ``model_noise_recovery`` +3.8%, -6.8% and +4.2% at tt, ss and ff
+       (design notes 11.4).
+   * - CR3
+     - A chopped search that sweeps finely from one state's 50% point to the other's 84% point
+       takes 300 to 400 windows at a residual of 0.6 mV, past the bench's limit.
+     - Serious
+     - Coarse steps again once one state has both points and the other is still below 50%, then
+       fine steps from the last code below.
+     - The model bench's printed cycle counts at +/-0.6 mV: 188,416 to 197,632 at the three
+       corners. The self-checking bench's +/-0.6 mV cases: 194,561 and 210,945.
+   * - CR4
+     - The chop isolation falls to 1.29 Gohm at fs_1v70_125c with its path unnamed, and a
+       co-simulation on nominal devices reads both states on one code.
+     - Minor
+     - One device-current run names the path. The chop co-simulation runs 3 mismatch samples
+       at every corner.
+     - ``make isolation-paths`` (schematic): the off pfet_01v8_lvt of the input set that is off
+       carries 99.9% of the leakage at 1.2 V (design notes 11.6). ``testmode_cosim_chop`` and
+       ``testmode_cosim_chop_states``.
+
+8 Review of the chopping issue
+==============================
+
+The draft of the chopping issue (test-mode logic, model and co-simulation) was read against the
+specification, the plan and the present logic, model and benches before filing. The findings are
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NC1
+     - The model's chop rows would have judged a residual of microvolts, which a model that adds
+       the residual ahead of the chop also passes.
+     - Serious
+     - Two chop searches at each corner with +0.6 and -0.6 mV of residual injected on top of
+       the block runs' offset.
+     - ``model_chop_residual`` (worst -0.012 mV, ff_1v90_125c) and ``model_chop_mean`` (worst
+       +0.003 mV, ff_1v90_125c), both the model's figures.
+   * - NC2
+     - With the two states' crossings 2.6 codes apart, the second state already counts about
+       80% when the first state's 84% window closes, and a search that steps from a code below
+       the second state's 50% point finds none.
+     - Serious
+     - Each state's records updated in every counted window, fine steps from the last coarse
+       code where both were below 50%, coarse steps only while one state is done and the other
+       below 50%, and both allowed to cross on one code.
+     - The self-checking bench's chopped cases at +/-sigma/4, +/-sigma and 0 with noise, and the
+       two noiseless ones (0 and a third of a step) in which both states cross on one code: 0
+       failures.
+   * - NC3
+     - ``out`` XOR ``chop`` taken directly is inverted from the phi1 edge to the next decision,
+       most of the period.
+     - Serious
+     - A registered ``dout``, ``out`` XOR the chop value before the toggle, held for the period.
+     - The self-checking bench's ``dout`` monitor at every period, the reset checks, and the
+       fault ``testmode_chop_after_toggle``.
+   * - NC4
+     - A 2048-cycle window overruns the model bench's 400,000 cycles and the self-checking
+       bench's watchdog, and a failed chop search would withhold the locked model rows.
+     - Serious
+     - 1024-cycle windows (512 a state) with tolerances from the half-window spreads, limits in
+       windows, and a failed chop search that leaves the noise and delay figures standing.
+     - The model bench's printed cycle counts, and the unit test of a failed chop search in
+       ``tests/test_model.py``.
+   * - NC5
+     - With ``chop`` stuck low both states read the sample's own trip, which passes a 0.15 mV
+       mean in about two samples of three, and a mode change mid-search mixes windows.
+     - Moderate
+     - Each sample searched unchopped and chopped in one deck, both states judged against its
+       own trip, and the mode sampled at the start and held.
+     - ``testmode_cosim_chop_states``. The self-checking bench turns ``chop_mode`` over right
+       after every start.
+   * - NC6
+     - One periodogram bin lies within 20% of its mean with a probability of 0.29, so a flicker
+       check at two single frequencies fails a correct model by chance.
+     - Moderate
+     - The density of the sections' sum computed from their parameters within 20% from 10 Hz to
+       10 kHz, and a drawn record averaged over 120 segments at 1 kHz and 10 kHz.
+     - The model test in ``tests/test_model.py``.
+   * - NC7
+     - A reset inside phi2 moves ``chop`` while an input set conducts, a case never run.
+     - Moderate
+     - The datasheet's procedure asserts ``rst_n`` while phi1 is high, and one run drops
+       ``chop`` 10 ns into phi2.
+     - ``make chop-drop``: both sets conduct together for 0.13 ns (ss_1v70_m40c) and 0.23 ns
+       (ff_1v90_125c), products 1.80 and 3.31 V2, no wrong decision (design notes 11.7). The
+       self-checking bench's reset of a chopped search while phi1 is high.
+   * - NC8
+     - Two states of eight results with status and code make 18 registers, past a 4-bit
+       address.
+     - Moderate
+     - A 5-bit ``addr``, every address read by both benches, unused addresses reading 0.
+     - ``testmode_reset`` and ``testmode_bench``, each over all 32 addresses.
+   * - NC9
+     - New ports would go unconstrained through the flow.
+     - Minor
+     - ``chop_mode``, ``chop`` and ``dout`` named in the SDC, with a 22 fF load on ``chop`` from
+       the ``chop_load`` bench.
+     - ``testmode_route``, ``testmode_slack_slow`` and ``testmode_slack_fast``.
+   * - NC10
+     - A chi-square interval on sigma alone leaves out the mean's error.
+     - Minor
+     - A bootstrap over the samples.
+     - ``make offset-population`` and ``tests/test_offset_population.py``.
+   * - NC11
+     - The co-simulation's ``to_bench`` bridge stops at 1 V, too low for the chop gate input.
+     - Minor
+     - A bridge of its own for ``chop``, 0 to vdd with 1 ns edges, then 200 ohm.
+     - The chop co-simulation bench.
