@@ -747,15 +747,21 @@ the results of one CI run on a clean clone.
      - Result
    * - model bench, three corners (model)
      - The search in Icarus on the model, with the noise, offset, gain and delay that the
-       block runs give at that corner, at an LSB of sigma/16
-     - noise recovered within -6.8% to +4.2% (section 4)
+       block runs give at that corner, at an LSB of sigma/16, and two chopped searches with
+       +0.6 and -0.6 mV of residual injected
+     - noise recovered within -6.8% to +4.2%; chopped half difference within 0.012 mV of the
+       injected residual and chopped mean within 0.003 mV of 0 (section 4)
    * - testmode bench (RTL and model)
      - Self-checking bench around the model and the RTL: six offset and sigma cases from 50 to
        250 uV, an offset on a code with zero noise, the offset beyond each end of the range,
-       ``out`` stuck at 0 and at 1, reset in the 84% search, and ``start`` held high
+       ``out`` stuck at 0 and at 1, reset in the 84% search, and ``start`` held high; in chop
+       mode, residuals of +/-0.6 mV, +/-sigma/4, +/-sigma and 0 at a sigma of 50 uV, two
+       noiseless cases that cross both states on one code, and reset while phi1 is high in a
+       chopped search; ``chop`` and ``dout`` checked at every period, and all 32 addresses
+       read after every search
      - 0 failures
    * - reset test (RTL)
-     - Every output bit and every register under reset, in Icarus
+     - Every output bit and all 32 addresses under reset, in Icarus
      - 0 unknown bits
    * - cosim bench, three corners (extracted channel and RTL)
      - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4

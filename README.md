@@ -17,8 +17,10 @@ production tester read back the channel's offset and noise from counts of decisi
 real-number SystemVerilog model of the channel (`model/centaz_channel_model.sv`) runs that search
 with parameters taken from block simulations at each corner. A `chop` input connects the inputs
 to the preamplifier crossed, through a second set of input gates, so that the mean of the two
-states' trip points holds only what lies ahead of the crossing. Chopping in the test-mode logic
-and in the model is not built yet. The datasheet is `doc/datasheet.rst`.
+states' trip points holds only what lies ahead of the crossing. In chop mode the test-mode logic
+drives `chop`, counts both chop states apart in one search and reads back their mean (the
+chopped offset) and half their difference (the residual offset), and the model chops too and
+carries the gain stage's and latch's flicker. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -227,9 +229,10 @@ load on out, the kit's sky130_fd_sc_hd__inv_1, is a schematic.
 
 The history shift is largest at ff_1v70_125c_rchi, where the high resistors and capacitors
 lengthen the storage pole, and stays within its 0.1 mV. The chop isolation falls with the supply
-when hot, to 4.27 Gohm at ff_1v70_125c_rchi and 1.26 Gohm at fs_1v70_125c. The leakage path that
-sets it was not separated. It is far above what disturbs a 1 kohm source, but it holds little
-margin over the row's 1 Gohm at fs_1v70_125c. The residual offset at the crossings, 0.475 to
+when hot, to 4.27 Gohm at ff_1v70_125c_rchi and 1.26 Gohm at fs_1v70_125c. At fs_1v70_125c the
+off pfet_01v8_lvt of the input set that is off carries 99.9% of the leakage at 1.2 V
+(`make isolation-paths`, schematic, design notes 11.6). It is far above what disturbs a 1 kohm
+source, but it holds little margin over the row's 1 Gohm at fs_1v70_125c. The residual offset at the crossings, 0.475 to
 0.587 mV with 10 samples, stays well within its 1.5 mV.
 
 Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
@@ -387,7 +390,7 @@ below (CPU is user and system).
 | `benches/` | ngspice testbenches, the noise post script, the budget script, the model bench and the test-mode benches |
 | `layout/` | one layout script a cell, the assembly of the channel, the device primitives, the LEF script, the strap capacitance script and the plot script |
 | `signoff/` | sign-off configurations, the locked limits, and the open items |
-| `crossings/` | configuration of the crossings, run by `make crossings` and not by CI |
+| `crossings/` | configurations of the crossings and of the review's own runs (`make crossings`, `make isolation-paths`, `make chop-drop`), not run by CI |
 | `tests/` | tests of the noise post script, the model and the model bench, and the planted faults |
 | `doc/design_review.rst` | review findings with their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
