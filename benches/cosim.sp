@@ -54,9 +54,9 @@ vrst_n  rst_n   0  pwl(0 0 190n 0    191n {vdd})
 vstart  start   0  pwl(0 0 290n 0    291n {vdd} 490n {vdd} 491n 0)
 
 * addr = 4 reads back the first code at or above 50%
-asense  [vss vdd vss vss out start rst_n phi1]
-+       [addr3_d addr2_d addr1_d addr0_d out_d start_d rst_n_d phi1_d]  to_logic
-alogic  [addr3_d addr2_d addr1_d addr0_d out_d start_d rst_n_d phi1_d]
+asense  [vss vss vdd vss vss out start rst_n phi1]
++       [addr4_d addr3_d addr2_d addr1_d addr0_d out_d start_d rst_n_d phi1_d]  to_logic
+alogic  [addr4_d addr3_d addr2_d addr1_d addr0_d out_d start_d rst_n_d phi1_d]
 +       [code11_d code10_d code9_d code8_d code7_d code6_d code5_d code4_d
 +        code3_d code2_d code1_d code0_d
 +        rdata15_d rdata14_d rdata13_d rdata12_d rdata11_d rdata10_d rdata9_d rdata8_d

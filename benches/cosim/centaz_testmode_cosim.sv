@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module centaz_testmode_cosim (
-    input  logic [7:0]  from_bench,
+    input  logic [8:0]  from_bench,
     output logic [31:0] to_bench
 );
 
@@ -18,7 +18,7 @@ module centaz_testmode_cosim (
     // One vector each way keeps the order of the nodes on the d_cosim instance plain: bit 0 of
     // each vector is the last node in its list.
     logic        phi1, rst_n, start, out;
-    logic [3:0]  addr;
+    logic [4:0]  addr;
     logic [11:0] code;
     logic [15:0] rdata;
     logic        busy, done, range_flag, start_flag;
@@ -30,7 +30,8 @@ module centaz_testmode_cosim (
     // Logic
     // ---------------------------------------------------------------------------------------------
 
-    // Four decisions a code in steps of 0.1 mV, starting 2 mV below the trip expected at code 10
+    // Four decisions a code in steps of 0.1 mV, starting 2 mV below the trip expected at code 10.
+    // Chop mode stays off, and chop and dout are left open.
     centaz_testmode #(
         .CODE_BITS   (12),
         .WINDOW      (4),
@@ -41,6 +42,7 @@ module centaz_testmode_cosim (
         .phi1       (phi1),
         .rst_n      (rst_n),
         .start      (start),
+        .chop_mode  (1'b0),
         .out        (out),
         .addr       (addr),
         .code       (code),
@@ -48,6 +50,8 @@ module centaz_testmode_cosim (
         .done       (done),
         .range_flag (range_flag),
         .start_flag (start_flag),
+        .chop       (),
+        .dout       (),
         .rdata      (rdata)
     );
 
