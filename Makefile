@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim corners budget crossings startup-samples datasheet-runs layout strap-caps plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim cosim_chop corners budget crossings startup-samples datasheet-runs layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -27,6 +27,9 @@ $(BENCHES) switches:
 
 cosim: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j $(JOBS) --out build/sim/$@
+
+cosim_chop: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 3 -j $(JOBS) --out build/sim/$@
 
 # Own runs at the three corners of the specification. The operating run reads device
 # parameters by instance name, which only the schematic keeps.
@@ -65,14 +68,19 @@ datasheet-runs:
 	signoff sim $(CONFIG) history chop switches --corner $(CORNERS) -j $(JOBS) --out build/sim/datasheet_chop
 
 # --------------------------------------------------------------------------------------------------
-# Test-mode logic for the cosim bench
+# Test-mode logic for the cosim benches
 # --------------------------------------------------------------------------------------------------
 
-COSIM_VVP = build/rtl/centaz_testmode_cosim.vvp
+COSIM_VVP      = build/rtl/centaz_testmode_cosim.vvp
+COSIM_CHOP_VVP = build/rtl/centaz_testmode_cosim_chop.vvp
 
-rtl: $(COSIM_VVP)
+rtl: $(COSIM_VVP) $(COSIM_CHOP_VVP)
 
 $(COSIM_VVP): benches/cosim/centaz_testmode_cosim.sv rtl/centaz_testmode.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+$(COSIM_CHOP_VVP): benches/cosim/centaz_testmode_cosim_chop.sv rtl/centaz_testmode.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
