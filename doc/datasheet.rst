@@ -577,6 +577,10 @@ are listed in the table below.
      - 55.7 uV
      - 49.1 uV
      - 67.1 uV
+   * - Flicker density at 1 kHz, chop searches only
+     - 25.1 nV/rtHz
+     - 24.7 nV/rtHz
+     - 26.5 nV/rtHz
 
 9 Test mode
 ===========
@@ -593,33 +597,39 @@ points. Every recorded step has a full window. For each crossing it keeps the co
 on both sides, so the tester can interpolate.
 
 The logic's parameters are listed in the table below. The short-window values are those of the
-transistor run in section 9.5.
+two transistor runs in section 9.5, unchopped and chopped.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 18 46
+   :widths: 20 12 14 14 40
 
    * - Parameter
      - Default
      - Short window
+     - Chop window
      - Meaning
    * - CODE_BITS
+     - 12
      - 12
      - 12
      - Width of the signed code, -2048 to 2047
    * - WINDOW
      - 1024
      - 4
-     - Decisions counted at each code
+     - 4
+     - Decisions counted at each code, half a state in chop mode
    * - START_CODE
      - -2048
      - -10
+     - -9
      - First code of a search
    * - COARSE_STEP
      - 16
      - 1
-     - Step before the 50% point is found
+     - 3
+     - Step before a 50% point is found
    * - FINE_STEP
+     - 1
      - 1
      - 1
      - Step from the last coarse code below 50%
@@ -767,14 +777,22 @@ the results of one CI run on a clean clone.
      - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4
        decisions, steps of 0.1 mV from -1 mV, against an applied offset of 1.0 mV
      - trip at code 11, offset read 0.1 mV, no flag, at every corner
+   * - cosim_chop bench, three corners, 3 mismatch samples each (extracted channel and RTL)
+     - Each sample searched unchopped and then in chop mode in one transient, with the chop-mode
+       window of 4 decisions (2 a state), coarse steps of 0.3 mV and fine steps of 0.1 mV from
+       -0.9 mV, ``chop`` driven by the logic through a 0 to vdd bridge and 200 ohm
+     - unchopped trips u of 0.05 to 0.25 mV; the straight state reads u and the crossed state
+       -u in every sample, chopped mean 0, no flag
    * - flow bench (routed netlist)
      - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
        1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
      - no route violation, worst slack 0.883 ns (slow) and 0.238 ns (fast), hold binding
 
-The cosim run judges the code where the count trips, ``done`` and the flags, never the noise,
-because ngspice's devices are silent in a transient. Its 0.1 mV reading is the upper edge of a
-0.1 mV bracket around the channel's own nominal offset.
+The cosim runs judge the code where the count trips, ``done`` and the flags, never the noise,
+because ngspice's devices are silent in a transient. The unchopped run's 0.1 mV reading is the
+upper edge of a 0.1 mV bracket around the channel's own nominal offset. On the chop run's 0.1 mV
+grid a chopped mean of 0 shows that the logic demodulates and averages both states, but it does
+not resolve the chopped offset itself, which the offset bench finds to 0.01 mV (section 5.1).
 
 10 Layout
 =========

@@ -696,7 +696,30 @@ asserts ``rst_n`` while phi1 is high, and the self-checking bench resets a chopp
 way. The gating was left as it is; a gating that breaks before it makes would need its own
 change of the sampler.
 
-11.8 Bench slips of the transistor runs
+11.8 Chop mode on transistors
+-----------------------------
+
+- The first chop wrapper sent 33 outputs to the bench (chop, the code, the read-back word, both
+  flags, done and busy). Icarus under d_cosim then hung before the first time point, while the
+  same deck ran with 32 or 31 outputs. The wrapper leaves range_flag and start_flag off its
+  output vector, and the bench takes both from the status register, which it reads anyway for
+  the chop-mode bit.
+- The bench prints an analog figure in every sample beside the codes, so that a sample that did
+  not take its mismatch would show. It first read op - on at the end of auto-zero, but the closed
+  storage switches hold both plates at vref and the figure was below 0.2 uV. It now reads dp - dn
+  at the same instant, the preamplifier offset that auto-zero stores: 4.8 to 27.6 mV over the
+  samples.
+- Each trip point is the midpoint of the two codes where the counts step from none to all, so
+  the readings are odd multiples of 0.05 mV. A logic that never chops reads x = u, and 2|u| is
+  then either 0.1 mV, which passes, or 0.3 mV or more, which fails. It is therefore caught when a
+  sample's trip lies beyond 0.1 mV rather than 0.075 mV. With the fixed seeds, samples 1 and 3
+  catch it at tt and ss and sample 1 at ff (``testmode_never_chops``, 0.5, 0.1 and 0.3 mV at
+  tt_1v80_27c).
+- One transient holds both searches of a sample: 12.8 to 14.4 us for 60 to 68 cycles, 60 to 73 s
+  of CPU a sample at the three corners (``signoff sim signoff/centaz.toml cosim_chop --samples
+  3``, five extracted cells). A trip below -0.9 mV raises start_flag and fails the flags row.
+
+11.9 Bench slips of the transistor runs
 ---------------------------------------
 
 - The first isolation deck took a central difference of ``[id]`` over +/-1 mV. The off PMOS's
