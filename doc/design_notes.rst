@@ -622,6 +622,13 @@ The notes below are the failures met on the way and the runs that the review ask
 - The chop-mode reset case first chose its edge by counting windows and met ``chop`` low. It now
   waits for an edge after which ``chop`` is high, then asserts ``rst_n`` 10 ns into phi1 and
   checks that ``chop`` falls within 1 ns.
+- The chop-mode reset case waited without a bound for an edge after which ``chop`` is high.
+  Under the planted fault ``testmode_chop_after_toggle`` every chopped search ends on start_flag
+  after one window, so the wait never ended, the bench ran into its own cycle limit and printed
+  no figure, and the first CI run failed the faults check (no row went from pass to fail). The
+  wait now ends after four edges with a failure, and the bench prints failures = 11296 under that
+  fault. The monitors of ``chop`` and ``dout`` print only their first miss in each case and count
+  the rest, so such a run no longer prints a line for every period.
 - The self-checking bench takes about 90 s of CPU, against 20 s before chop mode. In a chopped
   search ``out`` and ``chop`` change at every period, so Icarus evaluates the logic about three
   times as often per cycle as in an unchopped search, where ``out`` holds for most of a window.

@@ -247,6 +247,19 @@ module centaz_testmode_tb;
         end
     endtask
 
+    // The period monitors print their first miss in each case and count the rest.
+    string monitored = "";
+
+    task automatic expect_each_period(input bit condition, input string what);
+        if (!condition) begin
+            if (current != monitored)
+                expect_true(1'b0, {what, ", first of the case"});
+            else
+                failures++;
+            monitored = current;
+        end
+    endtask
+
     function automatic int as_code(input logic [15:0] value);
         return int'($signed(value));
     endfunction
@@ -296,7 +309,7 @@ module centaz_testmode_tb;
     // chop moves only while phi1 is high, or at once under reset.
     always @(chop)
         if (rst_n && phi1 !== 1'b1)
-            expect_true(1'b0, "chop moved while phi1 was low");
+            expect_each_period(1'b0, "chop moved while phi1 was low");
 
     // Low out of a chopped search, low in its first period, then turned over every period
     logic last_chop = 1'b0;
@@ -306,9 +319,9 @@ module centaz_testmode_tb;
         if (rst_n) begin
             if (busy && chopped_search && last_busy) begin
                 if (chop === last_chop)
-                    expect_true(1'b0, "chop did not toggle in a chopped search");
+                    expect_each_period(1'b0, "chop did not toggle in a chopped search");
             end else if (chop !== 1'b0) begin
-                expect_true(1'b0, "chop high out of a chopped search or in its first period");
+                expect_each_period(1'b0, "chop high out of a chopped search or in its first period");
             end
         end
         last_chop = chop;
@@ -324,7 +337,7 @@ module centaz_testmode_tb;
 
     always @(negedge phi1)
         if (dout !== expected_dout)
-            expect_true(1'b0, "dout is not the demodulated decision");
+            expect_each_period(1'b0, "dout is not the demodulated decision");
 
     // ---------------------------------------------------------------------------------------------
     // One search
@@ -556,19 +569,25 @@ module centaz_testmode_tb;
                  (failures == failures_before) ? "pass" : "FAIL", cycles, summary);
     endtask
 
-    task automatic model_case(input int index);
-        bit    finished;
-        int    cycles;
-        int    failures_before;
-        string summary;
-
-        current         = case_name(index);
+    // A case on the selected model, with its own source step and clean failure count
+    task automatic select_case(input string name, input int index, output int failures_before,
+                               output string summary);
+        current         = name;
         failures_before = failures;
         summary         = "watchdog";
         selected        = index;
         lsb_v           = case_lsb(index);
         inn             = case_inn(index);
         stuck           = 1'b0;
+    endtask
+
+    task automatic model_case(input int index);
+        bit    finished;
+        int    cycles;
+        int    failures_before;
+        string summary;
+
+        select_case(case_name(index), index, failures_before, summary);
 
         run_search(index >= FIRST_CHOP, finished, cycles);
         if (finished) begin
@@ -617,12 +636,7 @@ module centaz_testmode_tb;
         bit    finished;
         string summary;
 
-        current         = case_name(RESET_CASE);
-        failures_before = failures;
-        summary         = "watchdog";
-        selected        = RESET_CASE;
-        lsb_v           = case_lsb(RESET_CASE);
-        stuck           = 1'b0;
+        select_case(case_name(RESET_CASE), RESET_CASE, failures_before, summary);
 
         // wait for the 84% search
         @(negedge phi1) start = 1'b1;
@@ -667,12 +681,7 @@ module centaz_testmode_tb;
         bit    finished;
         string summary;
 
-        current         = case_name(CHOP_RESET);
-        failures_before = failures;
-        summary         = "watchdog";
-        selected        = CHOP_RESET;
-        lsb_v           = case_lsb(CHOP_RESET);
-        stuck           = 1'b0;
+        select_case(case_name(CHOP_RESET), CHOP_RESET, failures_before, summary);
 
         // wait for the crossed state's 50% point, then a few windows more
         @(negedge phi1) begin
@@ -691,9 +700,13 @@ module centaz_testmode_tb;
         read_registers();
         expect_true(busy && registers[13] != 16'd0, "crossed state not past its 50% point");
 
-        do
+        // A search that has already ended never raises chop, so the wait is bounded.
+        cycles = 0;
+        do begin
             @(posedge phi1) #10;
-        while (chop !== 1'b1);
+            cycles++;
+        end while (chop !== 1'b1 && cycles < 4);
+        expect_true(chop === 1'b1, "chop not high at the edge chosen for the reset");
         rst_n = 1'b0;
         #1 expect_true(chop === 1'b0, "chop not cleared at once by reset");
         check_reset_values();
@@ -721,12 +734,7 @@ module centaz_testmode_tb;
         string       summary;
         logic [15:0] finished_registers [0:31];
 
-        current         = "start held high";
-        failures_before = failures;
-        summary         = "watchdog";
-        selected        = 0;
-        lsb_v           = case_lsb(0);
-        stuck           = 1'b0;
+        select_case("start held high", 0, failures_before, summary);
 
         @(negedge phi1) start = 1'b1;
         @(negedge phi1);

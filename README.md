@@ -84,7 +84,7 @@ corner, 10 for the 3 mV decisions).
 | startup, settling after vdd reaches 95% | 5 us | 0.151 us | ss_1v70_m40c (tt 0.047 us, ff 0.048 us) | CI | extracted bias |
 | residual_offset_stretch (stretch) | 0.5 mV | 0.587 mV, missed | ss_1v70_m40c | CI | five extracted cells |
 | offset_before_az (reported), 3 sigma | 1.5 mV | 3.79 mV | tt_1v80_27c | CI | five extracted cells |
-| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.6%, ff +4.2%) | CI | model, parameters from the five extracted cells |
+| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.8%, ff +4.2%) | CI | model, parameters from the five extracted cells |
 | model_delay_agreement at 1 mV | +/-20% | -1.5% | ss_1v70_m40c (tt -0.4%, ff +0.4%) | CI | model against the five extracted cells |
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
@@ -93,6 +93,11 @@ corner, 10 for the 3 mV decisions).
 | testmode_slack_fast, 5% derate | 0 ns or more | 0.238 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
 | testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | five extracted cells and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | five extracted cells and RTL |
+| model_chop_residual (own row), half the difference of the two states' 50% points minus the injected +/-0.6 mV, worse of two searches | +/-0.06 mV | -0.012 mV | ff_1v90_125c (tt -0.005 mV, ss -0.004 mV) | CI | model, parameters from the five extracted cells |
+| model_chop_mean (own row), mean of the two states' readings, worse of two searches | +/-0.02 mV | +0.003 mV | ff_1v90_125c (tt +0.002 mV, ss +0.001 mV) | CI | model, parameters from the five extracted cells |
+| testmode_cosim_chop (own row), chopped mean read by the logic on transistors, 3 samples | +/-0.15 mV | 0 mV | every corner and sample | CI | five extracted cells and RTL |
+| testmode_cosim_chop_states (own row), larger of \|s - u\| and \|x + u\| | 0.15 mV | 0 mV | every corner and sample | CI | five extracted cells and RTL |
+| testmode_cosim_chop_flags (own row) | 0 | 0 | every corner and sample | CI | five extracted cells and RTL |
 | history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.039 mV | ss_1v70_m40c (tt 0.0064 mV, ff 0.0010 mV) | CI | five extracted cells |
 | history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.000014 mV | ss_1v70_m40c | CI | five extracted cells |
 | chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.011 mV | ss_1v70_m40c (tt 0.008 mV, ff 0.010 mV) | CI | five extracted cells |
