@@ -70,7 +70,7 @@ extracted cells (capacitance only) with the straps' capacitance from the assembl
 channel's top level (source "five extracted cells"). signoff prints them as "on the schematic"
 because the benches' load on out, the kit's sky130_fd_sc_hd__inv_1, is a schematic; it names
 none of the five cells. The offset rows hold mismatch samples with fixed seeds (30 samples a
-corner, 10 for the 3 mV decisions).
+corner, 10 for the 3 mV decisions, 3 for the chop-mode co-simulation).
 
 | Row | Limit | Result | Where | Run | Source |
 |---|---|---|---|---|---|
@@ -89,8 +89,8 @@ corner, 10 for the 3 mV decisions).
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
-| testmode_slack_slow, 5% derate | 0 ns or more | 0.883 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
-| testmode_slack_fast, 5% derate | 0 ns or more | 0.238 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
+| testmode_slack_slow, 5% derate | 0 ns or more | 0.865 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
+| testmode_slack_fast, 5% derate | 0 ns or more | 0.233 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
 | testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | five extracted cells and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | five extracted cells and RTL |
 | model_chop_residual (own row), half the difference of the two states' 50% points minus the injected +/-0.6 mV, worse of two searches | +/-0.06 mV | -0.012 mV | ff_1v90_125c (tt -0.005 mV, ss -0.004 mV) | CI | model, parameters from the five extracted cells |
@@ -117,7 +117,9 @@ copy is rebuilt with `make layout`.
 |---|---|---|
 | startup_kick_gate | the start-up kick's gate wired to vss, layout and schematic | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
 | bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.18 to 0.23 V |
-| testmode_sigma_count | the 84% test compares the count with the 50% threshold | testmode_bench: 16 failed checks |
+| testmode_sigma_count | the 84% test compares each state's count with the 50% threshold | testmode_bench: 46 failed checks |
+| testmode_chop_after_toggle | each chopped decision demodulated with the chop value after its edge's toggle | testmode_bench: 11296 failed checks |
+| testmode_never_chops | `chop` held low while the logic still counts two chop states | testmode_cosim_chop_states: 0.5 mV at tt_1v80_27c sample 1, 5 of 9 samples past 0.15 mV |
 | chop_crossed_gate | one crossed input gate's NMOS on the ungated phi2, layout and schematic | chop_isolation: 2.3e-7 Gohm at ff_1v90_125c |
 
 The rows of the assembled channel alone (`signoff/centaz_channel.toml`, same CI run) are listed
@@ -313,8 +315,10 @@ make test
 ```
 
 `make BENCH CORNER=ss_1v70_m40c SAMPLES=10` runs any testbench at another corner or with mismatch
-samples. `make corners`, `make crossings`, `make budget` and `make startup-samples` run the tables
-above, and `make signoff` runs the whole sign-off of the channel. Runs go to `build/`. The channel
+samples, and `make cosim_chop CORNER=...` the chop-mode co-simulation with its 3 samples.
+`make corners`, `make crossings`, `make budget` and `make startup-samples` run the tables above,
+`make offset-population`, `make isolation-paths`, `make chop-drop` and `make chop-curve` the own
+runs of the chopping review and the datasheet's chopping curve, and `make signoff` runs the whole sign-off of the channel. Runs go to `build/`. The channel
 benches need the drawn core, so `make layout` comes first, and the cosim bench needs the logic
 compiled for Icarus (`make rtl`). `make datasheet-runs` makes the runs behind the datasheet, and
 `make plots` draws its curves and the layout views into `doc/plots/`, with matplotlib installed
@@ -361,12 +365,15 @@ and the extraction are included, is listed in the table below.
 | history | 31.1 s | 3 |
 | chop | 45.6 s | 3 |
 | switches | 5.2 s | 3, and 3 with the planted chop fault |
-| testmode (command: self-checking bench and reset test in Icarus) | 13.4 s | 1, and 1 with the planted logic fault |
+| testmode (command: self-checking bench and reset test in Icarus) | 90 s | 1, and 2 with the planted logic faults |
+| cosim_chop (a mismatch sample searched unchopped and chopped under d_cosim) | 60 to 73 s a sample | 9, and 9 with the planted never-chops fault |
 | flow (command: the stock flow and two timing runs) | 4 min 43 s | 1 |
 
 These times were measured on the two-cell core (the preamplifier and latch extracted, the other
 cells on the schematic) and were not measured again on the five extracted cells; the CI times
-below are. The model, cosim, testmode and flow times are single `signoff sim` runs at
+below are. The testmode time is one run of `bash benches/testmode.sh` on the chop-mode logic, and
+the cosim_chop time is each sample's ngspice process at the three corners, on the five extracted
+cells. The model, cosim and flow times are single `signoff sim` runs at
 tt_1v80_27c with `-j 1` (CPU as user and system time). The benches that simulate the channel (decide, offset,
 noise, model, cosim, history, chop and switches) were timed on the present phases. The preamp,
 latch, startup, testmode and flow times are from an earlier measurement, since none of those
@@ -379,10 +386,15 @@ below (CPU is user and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the four planted faults included | 8 min 47 s | 45 min 54 s |
-| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 18 s | 1 min 20 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 20 s | 1 min 15 s |
-| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 9 min 38 s | 48 min 40 s |
+| `signoff run signoff/centaz.toml`, the six planted faults included | 17 min 2 s | 70 min 42 s |
+| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 28 s | 1 min 52 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 23 s | 1 min 26 s |
+| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 18 min 14 s | 74 min 20 s |
+
+The run of `signoff/centaz.toml` takes about twice as long as before chop mode. Most of the
+increase is the nine samples of the chop-mode co-simulation and the nine that the check of the
+fault `testmode_never_chops` runs again one at a time, and the self-checking bench, which takes
+90 s and runs three times.
 
 ## 11 Files
 
