@@ -670,10 +670,11 @@ from -0.601 to +0.598 mV, and the chopped mean stays between -0.001 and +0.003 m
 
 .. image:: plots/chop_offset_reading.png
 
-Outside the test mode, a user who chops drives ``chop`` under the same rule and reads ``dout``
-(or ``out`` XOR the chop value that each decision was made under), averaged over an even number
-of decisions. The average no longer holds the residual offset, but a single decision still
-carries it with its sign.
+In chop mode a user reads ``dout``, the decision demodulated with the chop value it was made
+under, averaged over an even number of decisions. A user who chops in normal operation drives
+``chop`` from its own logic under the same rule and demodulates each decision the same way. The
+average no longer holds the residual offset, but a single decision still carries it with its
+sign.
 
 9.3 Registers
 -------------

@@ -523,8 +523,9 @@ listed in the table below.
      - Moderate
      - Each sample searched unchopped and chopped in one deck, both states judged against its
        own trip, and the mode sampled at the start and held.
-     - ``testmode_cosim_chop_states``. The self-checking bench turns ``chop_mode`` over right
-       after every start.
+     - ``testmode_cosim_chop_states`` (0 mV in all nine samples), and the planted fault
+       ``testmode_never_chops``, which it catches at 0.5 mV (tt_1v80_27c sample 1, CI run). The
+       self-checking bench turns ``chop_mode`` over right after every start.
    * - NC6
      - One periodogram bin lies within 20% of its mean with a probability of 0.29, so a flicker
        check at two single frequencies fails a correct model by chance.
