@@ -353,7 +353,8 @@ A sigma from 30 samples carries about 13% of sampling error, so the population a
 was also run with 100 samples (``make offset-population``, five extracted cells). The figures are
 listed in the table below. The interval is a percentile bootstrap of 10,000 resamples with a
 fixed seed, so it carries the error of the mean as well as that of sigma. Samples 1 to 30 of the
-100 are CI's own 30.
+100 are CI's own 30, and the first row's interval is the same script on them
+(``benches/offset_population.py --first 30``).
 
 .. list-table::
    :header-rows: 1

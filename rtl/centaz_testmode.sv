@@ -181,8 +181,9 @@ module centaz_testmode #(
         end
     endtask
 
-    // Every state's records from a fine window
-    task automatic record_fine_window();
+    // Every state's records from a window. A coarse window comes here only when no state met its
+    // 50% point, so it records just the codes below 50%.
+    task automatic record_window();
         for (int s = 0; s < STATES; s++) begin
             if (point[s] == LOW && !rising[s]) begin
                 below_50_code[s]  <= code;
@@ -253,29 +254,17 @@ module centaz_testmode #(
                         // A coarse window that meets a 50% point records nothing and steps
                         // finely from the last code at which the states still short of 50%
                         // were all below it.
-                        end else if (!fine) begin
-                            if (|rising) begin
-                                fine <= 1'b1;
-                                code <= saturate(return_code);
-                            end else begin
-                                for (int s = 0; s < STATES; s++) begin
-                                    if (point[s] == LOW) begin
-                                        below_50_code[s]  <= code;
-                                        below_50_count[s] <= total[s];
-                                    end
-                                end
-                                anchor     <= code;
-                                has_anchor <= 1'b1;
-                                step_or_finish(coarse_code);
-                            end
+                        end else if (!fine && (|rising)) begin
+                            fine <= 1'b1;
+                            code <= saturate(return_code);
 
                         end else begin
-                            record_fine_window();
+                            record_window();
                             anchor     <= code;
                             has_anchor <= 1'b1;
                             if (all_crossed) begin
                                 state <= FINISHED;
-                            end else if (coarse_again) begin
+                            end else if (!fine || coarse_again) begin
                                 fine <= 1'b0;
                                 step_or_finish(coarse_code);
                             end else begin

@@ -345,7 +345,7 @@ module centaz_testmode_tb;
 
     // Starts a search and waits for done under the watchdog; the registers are read at the end.
     // The mode input is turned over right after the start, which the search must ignore.
-    task automatic run_search(input bit chopped, output bit finished, output int cycles);
+    task automatic start_search(input bit chopped);
         @(negedge phi1) begin
             start          = 1'b1;
             chop_mode      = chopped;
@@ -355,6 +355,21 @@ module centaz_testmode_tb;
             start     = 1'b0;
             chop_mode = !chopped;
         end
+    endtask
+
+    // Waits in a running search until the register at the address turns nonzero.
+    task automatic wait_for_register(input logic [4:0] address);
+        int cycles;
+        addr = address;
+        #1 cycles = 1;
+        while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
+            @(negedge phi1);
+            cycles++;
+        end
+    endtask
+
+    task automatic run_search(input bit chopped, output bit finished, output int cycles);
+        start_search(chopped);
 
         // cleared at the start edge
         read_registers();
@@ -639,14 +654,8 @@ module centaz_testmode_tb;
         select_case(case_name(RESET_CASE), RESET_CASE, failures_before, summary);
 
         // wait for the 84% search
-        @(negedge phi1) start = 1'b1;
-        @(negedge phi1) start = 1'b0;
-        addr = 5'd5;
-        #1 cycles = 1;
-        while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
-            @(negedge phi1);
-            cycles++;
-        end
+        start_search(1'b0);
+        wait_for_register(5'd5);
         repeat (3 * WINDOW + WINDOW / 2) @(negedge phi1);
         read_registers();
         expect_true(busy && registers[5] != 16'd0 && registers[7] != 16'd0,
@@ -683,20 +692,10 @@ module centaz_testmode_tb;
 
         select_case(case_name(CHOP_RESET), CHOP_RESET, failures_before, summary);
 
-        // wait for the crossed state's 50% point, then a few windows more
-        @(negedge phi1) begin
-            start          = 1'b1;
-            chop_mode      = 1'b1;
-            chopped_search = 1'b1;
-        end
-        @(negedge phi1) start = 1'b0;
-        addr = 5'd13;
-        #1 cycles = 1;
-        while (!(busy && rdata != 16'd0) && cycles < WATCHDOG) begin
-            @(negedge phi1);
-            cycles++;
-        end
-        repeat (2 * WINDOW + 7) @(negedge phi1);
+        // wait for the crossed state's 50% point, then two windows more
+        start_search(1'b1);
+        wait_for_register(5'd13);
+        repeat (2 * WINDOW) @(negedge phi1);
         read_registers();
         expect_true(busy && registers[13] != 16'd0, "crossed state not past its 50% point");
 
