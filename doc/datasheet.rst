@@ -788,7 +788,7 @@ the results of one CI run on a clean clone.
    * - flow bench (routed netlist)
      - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
        1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
-     - no route violation, worst slack 0.865 ns (slow) and 0.233 ns (fast), hold binding
+     - no route violation, worst slack 0.857 ns (slow) and 0.231 ns (fast), hold binding
 
 The cosim runs judge the code where the count trips, ``done`` and the flags, never the noise,
 because ngspice's devices are silent in a transient. The unchopped run's 0.1 mV reading is the

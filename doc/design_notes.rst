@@ -641,8 +641,8 @@ current drawn by the channel's chop input through a full swing with phi2 high, o
 extracted cells and the typed straps, and reads 20.9, 20.1 and 21.8 fF at tt_1v80_27c,
 ss_1v70_m40c and ff_1v90_125c (``signoff sim signoff/centaz.toml chop_load``). The SDC loads
 ``chop`` with 22 fF and requires it 55 ns before the next edge of phi1, so that it settles while
-phi1 is high. The routed logic keeps 0.865 ns of slack at the slow corner and 0.233 ns at the
-fast one (``bash flow/run.sh``).
+phi1 is high. The routed logic keeps 0.857 ns of slack at the slow corner and 0.231 ns at the
+fast one (flow bench, CI run).
 
 11.4 Model
 ----------

@@ -89,8 +89,8 @@ corner, 10 for the 3 mV decisions, 3 for the chop-mode co-simulation).
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
-| testmode_slack_slow, 5% derate | 0 ns or more | 0.865 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
-| testmode_slack_fast, 5% derate | 0 ns or more | 0.233 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
+| testmode_slack_slow, 5% derate | 0 ns or more | 0.857 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
+| testmode_slack_fast, 5% derate | 0 ns or more | 0.231 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
 | testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | five extracted cells and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | five extracted cells and RTL |
 | model_chop_residual (own row), half the difference of the two states' 50% points minus the injected +/-0.6 mV, worse of two searches | +/-0.06 mV | -0.012 mV | ff_1v90_125c (tt -0.005 mV, ss -0.004 mV) | CI | model, parameters from the five extracted cells |
@@ -386,10 +386,10 @@ below (CPU is user and system).
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the six planted faults included | 17 min 2 s | 70 min 42 s |
-| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 28 s | 1 min 52 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 23 s | 1 min 26 s |
-| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 18 min 14 s | 74 min 20 s |
+| `signoff run signoff/centaz.toml`, the six planted faults included | 16 min 2 s | 68 min 18 s |
+| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 24 s | 1 min 43 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 24 s | 1 min 29 s |
+| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 17 min 12 s | 71 min 52 s |
 
 The run of `signoff/centaz.toml` takes about twice as long as before chop mode. Most of the
 increase is the nine samples of the chop-mode co-simulation and the nine that the check of the
