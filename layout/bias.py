@@ -336,3 +336,6 @@ def draw(cell):
     # nbias from the top plate, met4 kept to the MIM's own strap
     rect(cell, "met4", TOP_PLATE_X - 0.5, cap.capm[3] - 0.5, TOP_PLATE_X + 0.5, NBIAS_Y + 0.3)
     via(cell, TOP_PLATE_X, NBIAS_Y, "met2", "met4")
+
+    pins = {"nbias": ("met2", LEFT + 0.2, NBIAS_Y), "vref": ("met2", LEFT + 0.2, VREF_Y)}
+    return {"edge": (LEFT, RIGHT), "rails": {"vss": (0.0, RAIL), "vdd": (TOP - RAIL, TOP)}, "pins": pins}

@@ -2,6 +2,8 @@
 # channel.py  Assembly of the comparator channel centaz_channel from its five drawn cells
 # ==================================================================================================
 
+import math
+
 import klayout.db as db
 
 import bias
@@ -14,18 +16,17 @@ from devices import label, nm, rect, snap, via, wire
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um). The signal path stands on the axis x = 0, bottom up, so that every matched pair
 # meets the next cell at mirrored x; supplies come in from trunks on the left, the bias sits to
-# the right of the gain stage, beside the two cells it feeds.
+# the right of the gain stage, beside the two cells it feeds. Every rail, edge and pin comes from
+# the outline that the leaf's draw function returns; only the gaps between cells are set here.
 # --------------------------------------------------------------------------------------------------
 
-SAMPLER_Y     = 0.0      # 29.8 tall
-PREAMP_Y      = 32.8     # 3 um for the ap/an straps
-GAIN_Y        = 100.75   # 4 um for the op/on jogs and the bias lanes
-LATCH_Y       = 165.55   # mirrored: its gp/gn edge faces the gain stage 2 um below
-BIAS_X        = 34.8     # its left edge 4 um right of the gain stage
-BIAS_Y        = GAIN_Y   # vss rails in line
+AP_GAP        = 3.0      # sampler to preamplifier, for the ap/an straps
+OP_GAP        = 4.05     # preamplifier to gain stage, for the op/on jogs and the bias lanes
+GP_GAP        = 2.2      # gain stage to the latch's gp/gn edge
+BIAS_GAP      = 4.0      # gain stage to bias
+TOP_MARGIN    = 0.5      # out, outb and clk carried past the latch's edge to a whole micron
 
 LEFT          = -40.0
-TOP           = 201.0    # out, outb and clk carried 1 um past the latch's edge
 
 # Supply trunks on met3, 3 um wide, for a peak supply current of 0.97 mA (decide bench at
 # ff_1v90_125c on the extracted channel); each cell's 1 um met1 rail carries its own share.
@@ -33,61 +34,67 @@ VSS_TRUNK     = -38.0
 VDD_TRUNK     = -34.0
 TRUNK_W       = 3.0
 
-# Cell rails, (bottom, top) in channel coordinates; the latch rails stop at its 10.6 um half width
-RAILS = {
-    "sampler": {"vss": (0.0, 1.0), "vdd": (28.8, 29.8)},
-    "preamp":  {"vss": (32.8, 33.8), "vdd": (95.7, 96.7)},
-    "gain":    {"vss": (100.75, 101.75), "vdd": (162.35, 163.35)},
-    "latch":   {"vdd": (165.55, 166.45), "vss": (190.83, 191.73), "vdd_logic": (199.145, 200.045)},
-}
-LEFT_EDGE = {"sampler": -13.8, "preamp": -31.5, "gain": -14.0, "latch": -10.6}
-
-# Matched pairs: ap/an on met3 at -/+3, op/on from the preamplifier's met4 risers at -/+9.6 to the
-# gain stage's met3 inputs at -/+6, gp/gn on met3 at -/+5
-AP_X          = 3.0
-OP_RISER_X    = 9.6
-OP_INPUT_X    = 6.0
-OP_JOG_Y      = 98.75
-GP_X          = 5.0
+# Matched pairs: ap/an on met3, op/on from the preamplifier's met4 risers jogging in to the gain
+# stage's met3 inputs, gp/gn on met3
+OP_JOG        = 2.05     # above the preamplifier
 PAIR_W        = 0.4
 RISER_W       = 1.0
 
 # Bias lanes on met3 between the gain stage and the bias; each leaves the preamplifier's right edge,
 # crosses the gap below the gain stage and climbs to the bias's pins
-VREF_LANE_X   = 33.0     # beside the preamplifier
-NBIAS_LANE_X  = 35.0
-VREF_GAP_Y    = 98.0
-NBIAS_GAP_Y   = 99.4
-VREF_UP_X     = 15.6     # beside the gain stage
-NBIAS_UP_X    = 16.8
+VREF_LANE     = 1.5      # right of the preamplifier
+NBIAS_LANE    = 3.5
+VREF_GAP      = 1.3      # above the preamplifier
+NBIAS_GAP     = 2.7
+VREF_UP       = 1.6      # right of the gain stage
+NBIAS_UP      = 2.8
+BIAS_VDD_UP   = 2.2      # met3 from the bias's vdd rail to the gain stage's
 LANE_W        = 0.4
-BIAS_VDD_X    = 16.2     # met3 from the bias's vdd rail to the gain stage's
-
-# Pins of the cells, in channel coordinates
-PREAMP_NBIAS_Y = PREAMP_Y + 1.6
-PREAMP_VREF_Y  = PREAMP_Y + 49.965
-PREAMP_PHI1E_Y = PREAMP_Y + 48.8
-GAIN_NBIAS_Y   = GAIN_Y + 9.965
-BIAS_NBIAS_Y   = BIAS_Y + 28.3
-BIAS_VREF_Y    = BIAS_Y + 26.8
-BIAS_LEFT      = BIAS_X - 16.8
-BIAS_VDD       = (BIAS_Y + 40.0, BIAS_Y + 41.0)
-PHASE_PINS     = {"phi1": 3.25, "phi2": 3.85, "chop": 4.45}
-LATCH_PIN_END  = 200.045
-OUT_X          = 5.72
-CLK_X          = -1.0
-LINE           = 0.3
+LINE          = 0.3
 
 
-def leaf(top, module, name):
-    cell = top.layout().create_cell(name)
-    module.draw(cell)
-    return cell
+class Placed:
+    """A leaf drawn by its script, with its outline, and where the channel puts it."""
 
+    def __init__(self, top, module, name):
+        self.cell = top.layout().create_cell(name)
+        self.outline = module.draw(self.cell)
+        self.x, self.y, self.mirror = 0.0, 0.0, False
 
-def place(top, cell, x, y, mirror=False):
-    trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(nm(x), nm(y)))
-    top.insert(db.CellInstArray(cell.cell_index(), trans))
+    def put(self, top, x, y, mirror=False):
+        self.x, self.y, self.mirror = x, y, mirror
+        trans = db.Trans(db.Trans.M0 if mirror else db.Trans.R0, db.Vector(nm(x), nm(y)))
+        top.insert(db.CellInstArray(self.cell.cell_index(), trans))
+
+    def point(self, x, y):
+        return self.x + x, (self.y - y if self.mirror else self.y + y)
+
+    def pin(self, net):
+        return self.point(*self.outline["pins"][net][1:])
+
+    def rails(self):
+        for name, (y1, y2) in self.outline["rails"].items():
+            ends = sorted((self.point(0.0, y1)[1], self.point(0.0, y2)[1]))
+            yield name, tuple(ends)
+
+    def rail(self, name):
+        return dict(self.rails())[name]
+
+    @property
+    def left(self):
+        return self.x + self.outline["edge"][0]
+
+    @property
+    def right(self):
+        return self.x + self.outline["edge"][1]
+
+    @property
+    def bottom(self):
+        return min(y1 for _, (y1, _) in self.rails())
+
+    @property
+    def top(self):
+        return max(y2 for _, (_, y2) in self.rails())
 
 
 def hline(cell, metal, x1, x2, y, width):
@@ -98,96 +105,145 @@ def vline(cell, metal, x, y1, y2, width):
     wire(cell, metal, x, y1, x, y2, width)
 
 
+def floorplan(top):
+    """Draws the five leaves and places them; returns them by role."""
+    cells = {
+        "sampler": Placed(top, sampler, "centaz_sampler"),
+        "preamp":  Placed(top, preamp, "centaz_preamp"),
+        "gain":    Placed(top, gain, "centaz_gain"),
+        "latch":   Placed(top, latch, "centaz_latch"),
+        "bias":    Placed(top, bias, "centaz_bias"),
+    }
+    cells["sampler"].put(top, 0.0, 0.0)
+    cells["preamp"].put(top, 0.0, snap(cells["sampler"].top + AP_GAP))
+    cells["gain"].put(top, 0.0, snap(cells["preamp"].top + OP_GAP))
+    cells["latch"].put(top, 0.0, snap(cells["gain"].top + GP_GAP), mirror=True)
+    bias_x = snap(cells["gain"].right + BIAS_GAP - cells["bias"].outline["edge"][0])
+    cells["bias"].put(top, bias_x, cells["gain"].y)
+    return cells
+
+
+def placements():
+    """Each leaf instance's origin and mirror in the channel, for the strap-capacitance script."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = floorplan(layout.create_cell("centaz_channel"))
+    return {"x" + role: (placed.x, placed.y, placed.mirror) for role, placed in cells.items()}
+
+
 # --------------------------------------------------------------------------------------------------
 # Supplies
 # --------------------------------------------------------------------------------------------------
 
-def draw_supplies(top):
-    rect(top, "met3", VSS_TRUNK - TRUNK_W / 2, 0.0, VSS_TRUNK + TRUNK_W / 2, TOP)
-    rect(top, "met3", VDD_TRUNK - TRUNK_W / 2, 0.0, VDD_TRUNK + TRUNK_W / 2, TOP)
+def draw_supplies(top, cells, height):
+    rect(top, "met3", VSS_TRUNK - TRUNK_W / 2, 0.0, VSS_TRUNK + TRUNK_W / 2, height)
+    rect(top, "met3", VDD_TRUNK - TRUNK_W / 2, 0.0, VDD_TRUNK + TRUNK_W / 2, height)
     label(top, "met3", "vss", VSS_TRUNK, 0.1)
     label(top, "met3", "vdd", VDD_TRUNK, 0.1)
 
     # each rail carried out on met1 to the trunk of its net, where a via array takes it up
-    for block, rails in RAILS.items():
-        for name, (y1, y2) in rails.items():
-            net = "vss" if name == "vss" else "vdd"
-            trunk = VSS_TRUNK if net == "vss" else VDD_TRUNK
-            rect(top, "met1", trunk - TRUNK_W / 2, y1, LEFT_EDGE[block], y2)
+    for role in ("sampler", "preamp", "gain", "latch"):
+        placed = cells[role]
+        for name, (y1, y2) in placed.rails():
+            trunk = VSS_TRUNK if name == "vss" else VDD_TRUNK
+            rect(top, "met1", trunk - TRUNK_W / 2, y1, placed.left, y2)
             via(top, trunk, (y1 + y2) / 2, "met1", "met3", nx=8, ny=2)
 
     # the bias shares the gain stage's rails: vss in line, vdd by a met3 strap up its left side
-    rect(top, "met1", gain.EDGE, BIAS_Y, BIAS_LEFT, BIAS_Y + 1.0)
-    y_bias = (BIAS_VDD[0] + BIAS_VDD[1]) / 2
-    y_gain = sum(RAILS["gain"]["vdd"]) / 2
-    rect(top, "met1", BIAS_VDD_X - 0.5, BIAS_VDD[0], BIAS_LEFT, BIAS_VDD[1])
-    rect(top, "met1", gain.EDGE, RAILS["gain"]["vdd"][0], BIAS_VDD_X + 0.5, RAILS["gain"]["vdd"][1])
-    vline(top, "met3", BIAS_VDD_X, y_bias, y_gain, 1.0)
+    amp, bias_cell = cells["gain"], cells["bias"]
+    vss_y1, vss_y2 = bias_cell.rail("vss")
+    rect(top, "met1", amp.right, vss_y1, bias_cell.left, vss_y2)
+    bias_vdd, gain_vdd = bias_cell.rail("vdd"), amp.rail("vdd")
+    strap_x = amp.right + BIAS_VDD_UP
+    y_bias = (bias_vdd[0] + bias_vdd[1]) / 2
+    y_gain = (gain_vdd[0] + gain_vdd[1]) / 2
+    rect(top, "met1", strap_x - 0.5, bias_vdd[0], bias_cell.left, bias_vdd[1])
+    rect(top, "met1", amp.right, gain_vdd[0], strap_x + 0.5, gain_vdd[1])
+    vline(top, "met3", strap_x, y_bias, y_gain, 1.0)
     for y in (y_bias, y_gain):
-        via(top, BIAS_VDD_X, y, "met1", "met3", nx=2, ny=2)
+        via(top, strap_x, y, "met1", "met3", nx=2, ny=2)
 
 
 # --------------------------------------------------------------------------------------------------
 # Signal path
 # --------------------------------------------------------------------------------------------------
 
-def draw_pairs(top):
-    for sign in (-1, 1):
+def straight(lower, upper):
+    """The x that two pins share; a matched strap must not jog."""
+    if abs(lower[0] - upper[0]) > 1e-6:
+        raise ValueError(f"pins at x = {lower[0]} and {upper[0]} do not line up")
+    return lower[0]
+
+
+def draw_pairs(top, cells):
+    for net_low, net_op, net_gp in (("ap", "op", "gp"), ("an", "on", "gn")):
         # ap/an from the sampler's top edge to the preamplifier's bottom edge
-        vline(top, "met3", sign * AP_X, SAMPLER_Y + 29.6, PREAMP_Y + 0.2, PAIR_W)
+        start, end = cells["sampler"].pin(net_low), cells["preamp"].pin(net_low)
+        vline(top, "met3", straight(start, end), start[1], end[1], PAIR_W)
 
         # op/on: the preamplifier's met4 risers step in to the gain stage's met3 inputs
-        x_riser, x_input = sign * OP_RISER_X, sign * OP_INPUT_X
-        vline(top, "met4", x_riser, PREAMP_Y + 63.4, OP_JOG_Y, RISER_W)
-        hline(top, "met4", x_riser, x_input, OP_JOG_Y, RISER_W)
-        via(top, x_input, OP_JOG_Y, "met3", "met4")
-        vline(top, "met3", x_input, OP_JOG_Y, GAIN_Y + 0.2, PAIR_W)
+        riser, entry = cells["preamp"].pin(net_op), cells["gain"].pin(net_op)
+        jog_y = cells["preamp"].top + OP_JOG
+        vline(top, "met4", riser[0], riser[1], jog_y, RISER_W)
+        hline(top, "met4", riser[0], entry[0], jog_y, RISER_W)
+        via(top, entry[0], jog_y, "met3", "met4")
+        vline(top, "met3", entry[0], jog_y, entry[1], PAIR_W)
 
         # gp/gn from the gain stage's top edge to the latch's inputs
-        vline(top, "met3", sign * GP_X, GAIN_Y + 62.4, LATCH_Y + 0.3, PAIR_W)
+        start, end = cells["gain"].pin(net_gp), cells["latch"].pin(net_gp)
+        vline(top, "met3", straight(start, end), start[1], end[1], PAIR_W)
 
 
-def draw_bias_lanes(top):
+def draw_bias_lanes(top, cells):
+    amp, bias_cell, pre = cells["gain"], cells["bias"], cells["preamp"]
+    vref_lane, nbias_lane = pre.right + VREF_LANE, pre.right + NBIAS_LANE
+    vref_gap, nbias_gap = pre.top + VREF_GAP, pre.top + NBIAS_GAP
+    vref_up, nbias_up = amp.right + VREF_UP, amp.right + NBIAS_UP
+
     # vref: out of the preamplifier on met3, across below the gain stage, up to the bias's pin
-    hline(top, "met3", 31.5 - 0.2, VREF_LANE_X, PREAMP_VREF_Y, LANE_W)
-    vline(top, "met3", VREF_LANE_X, PREAMP_VREF_Y, VREF_GAP_Y, LANE_W)
-    hline(top, "met3", VREF_LANE_X, VREF_UP_X, VREF_GAP_Y, LANE_W)
-    vline(top, "met3", VREF_UP_X, VREF_GAP_Y, BIAS_VREF_Y, LANE_W)
-    via(top, VREF_UP_X, BIAS_VREF_Y, "met2", "met3")
-    hline(top, "met2", VREF_UP_X, BIAS_LEFT + 0.2, BIAS_VREF_Y, LINE)
+    source, sink = pre.pin("vref"), bias_cell.pin("vref")
+    hline(top, "met3", source[0], vref_lane, source[1], LANE_W)
+    vline(top, "met3", vref_lane, source[1], vref_gap, LANE_W)
+    hline(top, "met3", vref_lane, vref_up, vref_gap, LANE_W)
+    vline(top, "met3", vref_up, vref_gap, sink[1], LANE_W)
+    via(top, vref_up, sink[1], "met2", "met3")
+    hline(top, "met2", vref_up, sink[0], sink[1], LINE)
 
     # nbias: out of the preamplifier on met2, up the outer lane, across above vref, then up
     # beside the gain stage, which it meets on met2, to the bias's pin
-    hline(top, "met2", 31.5 - 0.2, NBIAS_LANE_X, PREAMP_NBIAS_Y, LINE)
-    via(top, NBIAS_LANE_X, PREAMP_NBIAS_Y, "met2", "met3")
-    vline(top, "met3", NBIAS_LANE_X, PREAMP_NBIAS_Y, NBIAS_GAP_Y, LANE_W)
-    hline(top, "met3", NBIAS_LANE_X, NBIAS_UP_X, NBIAS_GAP_Y, LANE_W)
-    vline(top, "met3", NBIAS_UP_X, NBIAS_GAP_Y, BIAS_NBIAS_Y, LANE_W)
-    hline(top, "met2", gain.EDGE - 0.2, NBIAS_UP_X, GAIN_NBIAS_Y, LINE)
-    via(top, NBIAS_UP_X, GAIN_NBIAS_Y, "met2", "met3")
-    via(top, NBIAS_UP_X, BIAS_NBIAS_Y, "met2", "met3")
-    hline(top, "met2", NBIAS_UP_X, BIAS_LEFT + 0.2, BIAS_NBIAS_Y, LINE)
+    source, tap_pin, sink = pre.pin("nbias"), amp.pin("nbias"), bias_cell.pin("nbias")
+    hline(top, "met2", source[0], nbias_lane, source[1], LINE)
+    via(top, nbias_lane, source[1], "met2", "met3")
+    vline(top, "met3", nbias_lane, source[1], nbias_gap, LANE_W)
+    hline(top, "met3", nbias_lane, nbias_up, nbias_gap, LANE_W)
+    vline(top, "met3", nbias_up, nbias_gap, sink[1], LANE_W)
+    hline(top, "met2", tap_pin[0], nbias_up, tap_pin[1], LINE)
+    via(top, nbias_up, tap_pin[1], "met2", "met3")
+    via(top, nbias_up, sink[1], "met2", "met3")
+    hline(top, "met2", nbias_up, sink[0], sink[1], LINE)
 
 
-def draw_controls(top):
+def draw_controls(top, cells, height):
     # phases and chop on met2 from the sampler's left edge to the channel's
-    for name, y in PHASE_PINS.items():
-        hline(top, "met2", LEFT + LINE / 2, -13.8 + 0.2, SAMPLER_Y + y, LINE)
-        label(top, "met2", name, LEFT + 0.1, SAMPLER_Y + y)
+    for name in ("phi1", "phi2", "chop"):
+        x, y = cells["sampler"].pin(name)
+        hline(top, "met2", LEFT + LINE / 2, x, y, LINE)
+        label(top, "met2", name, LEFT + 0.1, y)
     # phi1e on met1 from the preamplifier's left edge
-    hline(top, "met1", LEFT + 0.145, -31.5 + 0.2, PREAMP_PHI1E_Y, 0.29)
-    label(top, "met1", "phi1e", LEFT + 0.1, PREAMP_PHI1E_Y)
+    x, y = cells["preamp"].pin("phi1e")
+    hline(top, "met1", LEFT + 0.145, x, y, 0.29)
+    label(top, "met1", "phi1e", LEFT + 0.1, y)
 
     # inputs at the bottom edge, where the sampler has them
-    for name, x in (("inp", -4.0), ("vcm", 0.0), ("inn", 4.0)):
-        label(top, "met2", name, x, SAMPLER_Y + 0.1)
+    for name in ("inp", "vcm", "inn"):
+        x, y = cells["sampler"].pin(name)
+        label(top, "met2", name, x, y)
 
     # out, outb and clk carried from the latch's edge to the channel's top edge
-    for name, x in (("out", -OUT_X), ("outb", OUT_X)):
-        vline(top, "met3", x, LATCH_PIN_END - 0.2, TOP - PAIR_W / 2, PAIR_W)
-        label(top, "met3", name, x, TOP - 0.1)
-    vline(top, "met4", CLK_X, LATCH_PIN_END - 0.2, TOP - PAIR_W / 2, PAIR_W)
-    label(top, "met4", "clk", CLK_X, TOP - 0.1)
+    for name, metal in (("out", "met3"), ("outb", "met3"), ("clk", "met4")):
+        x, y = cells["latch"].pin(name)
+        vline(top, metal, x, y, height - PAIR_W / 2, PAIR_W)
+        label(top, metal, name, x, height - 0.1)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -195,20 +251,10 @@ def draw_controls(top):
 # --------------------------------------------------------------------------------------------------
 
 def draw(top):
-    cells = {
-        "sampler": leaf(top, sampler, "centaz_sampler"),
-        "preamp":  leaf(top, preamp, "centaz_preamp"),
-        "gain":    leaf(top, gain, "centaz_gain"),
-        "latch":   leaf(top, latch, "centaz_latch"),
-        "bias":    leaf(top, bias, "centaz_bias"),
-    }
-    place(top, cells["sampler"], 0.0, SAMPLER_Y)
-    place(top, cells["preamp"], 0.0, PREAMP_Y)
-    place(top, cells["gain"], 0.0, GAIN_Y)
-    place(top, cells["latch"], 0.0, LATCH_Y, mirror=True)
-    place(top, cells["bias"], BIAS_X, BIAS_Y)
+    cells = floorplan(top)
+    height = math.ceil(cells["latch"].top + TOP_MARGIN)
 
-    draw_supplies(top)
-    draw_pairs(top)
-    draw_bias_lanes(top)
-    draw_controls(top)
+    draw_supplies(top, cells, height)
+    draw_pairs(top, cells)
+    draw_bias_lanes(top, cells)
+    draw_controls(top, cells, height)

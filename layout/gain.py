@@ -109,6 +109,7 @@ def draw_tail(cell):
     via(cell, x, nbias_y, "met1", "met2")
     rect(cell, "met2", x - 0.15, nbias_y - 0.15, EDGE, nbias_y + 0.15)
     label(cell, "met2", "nbias", EDGE - 0.1, nbias_y)
+    return nbias_y
 
 
 # --------------------------------------------------------------------------------------------------
@@ -264,7 +265,12 @@ def draw(cell):
     label(cell, "met1", "vss", -EDGE + 0.1, RAIL / 2)
     label(cell, "met1", "vdd", -EDGE + 0.1, top - RAIL / 2)
 
-    draw_tail(cell)
+    nbias_y = draw_tail(cell)
     draw_pair(cell)
     draw_caps(cell)
     draw_loads(cell, top)
+
+    pins = {"op": ("met3", -INPUT_X, 0.2), "on": ("met3", INPUT_X, 0.2),
+            "gp": ("met3", -OUT_X, top - 0.2), "gn": ("met3", OUT_X, top - 0.2),
+            "nbias": ("met2", EDGE - 0.2, nbias_y)}
+    return {"edge": (-EDGE, EDGE), "rails": {"vss": (0.0, RAIL), "vdd": (top - RAIL, top)}, "pins": pins}

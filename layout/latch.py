@@ -375,3 +375,12 @@ def draw(cell):
     via(cell, -CLOCK_PIN_X, level[1], "met2", "met4")
     vline(cell, "met4", -CLOCK_PIN_X, level[1], bottom + VERTICAL / 2, VERTICAL)
     label(cell, "met4", "clk", -CLOCK_PIN_X, bottom + 0.1)
+
+    # drawn downward from the gp/gn edge at y = 0; the channel places it mirrored
+    end = bottom + VERTICAL / 2
+    ports = {"gp": ("met3", -INPUT_X, -0.3), "gn": ("met3", INPUT_X, -0.3),
+             "out": ("met3", pins[-1]["drive"]["drain"], end), "outb": ("met3", pins[1]["drive"]["drain"], end),
+             "clk": ("met4", -CLOCK_PIN_X, end)}
+    rails = {"vdd": (-RAIL_HEIGHT, 0.0), "vss": (VSS_TOP - RAIL_HEIGHT, VSS_TOP),
+             "vdd_logic": (vdd_rail_top - RAIL_HEIGHT, vdd_rail_top)}
+    return {"edge": (-HALF_WIDTH, HALF_WIDTH), "rails": rails, "pins": ports}

@@ -342,3 +342,9 @@ def draw(cell):
     draw_loads(cell)
     draw_caps(cell)
     draw_switches(cell)
+
+    pins = {"ap": ("met3", -PIN_X, 0.2), "an": ("met3", PIN_X, 0.2),
+            "op": ("met4", -OP_X, TOP - 0.5), "on": ("met4", OP_X, TOP - 0.5),
+            "nbias": ("met2", EDGE - 0.2, NBIAS_Y), "vref": ("met3", EDGE - 0.2, NVREF_Y),
+            "phi1e": ("met1", -EDGE + 0.2, PHI_Y)}
+    return {"edge": (-EDGE, EDGE), "rails": {"vss": (0.0, RAIL), "vdd": (TOP - RAIL, TOP)}, "pins": pins}

@@ -266,3 +266,8 @@ def draw(cell):
         inner = COLUMN_X["common"] - p_half - 0.18
         rect(cell, "lvtn", sign * inner, PMOS_Y - 0.18, sign * (p_edge + 0.18), PMOS_Y + PMOS_W + 0.18)
     rect(cell, "nwell", -EDGE + 0.2, PMOS_Y - 0.3, EDGE - 0.2, TOP)
+
+    pins = {name: ("met2", -EDGE + 0.2, y) for name, y in PHASE_IN.items()}
+    pins.update({name: ("met2", x, 0.1) for name, x in INPUT_PIN.items()})
+    pins.update({"ap": ("met3", -OUTPUT_PIN, TOP - VERTICAL / 2), "an": ("met3", OUTPUT_PIN, TOP - VERTICAL / 2)})
+    return {"edge": (-EDGE, EDGE), "rails": {"vss": (0.0, RAIL), "vdd": (TOP - RAIL, TOP)}, "pins": pins}

@@ -52,9 +52,7 @@ def caps(path, rename=lambda net: net):
 # Placement of each cell in the assembly: offset, and whether it is mirrored about the x axis. A
 # net that no label names is called after a point on it, net_X_Y in um with n for minus and _ for
 # the point, so the cell's name is moved to where the assembly has that point.
-PLACES = {"xsampler": (0.0, channel.SAMPLER_Y, False), "xpreamp": (0.0, channel.PREAMP_Y, False),
-          "xgain": (0.0, channel.GAIN_Y, False), "xlatch": (0.0, channel.LATCH_Y, True),
-          "xbias": (channel.BIAS_X, channel.BIAS_Y, False)}
+PLACES = channel.placements()
 
 
 def coordinate(text):
