@@ -40,9 +40,9 @@ corners:
 operating:
 	signoff sim $(CONFIG) $@ --schematic --corner $(CORNER) -j $(JOBS) --out build/sim/$@
 
-# Offset budget by block, 30 samples at the typical and slow corners
+# Offset budget in the offset run's own samples, 30 at the typical and slow corners
 budget:
-	signoff sim $(CONFIG) latch offset --corner tt_1v80_27c,ss_1v70_m40c --samples 30 -j $(JOBS) --out build/sim/budget
+	signoff sim $(CONFIG) offset --corner tt_1v80_27c,ss_1v70_m40c --samples 30 -j $(JOBS) --out build/sim/budget
 	python3 benches/budget.py build/sim/budget tt_1v80_27c ss_1v70_m40c
 
 # Every block once at the crossings of the ranges, decisions and offset with 10 samples, and

@@ -50,7 +50,7 @@ xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 .ic v(xdut.op)=1.05 v(xdut.on)=0.85
 
 .control
-save v(out) v(vdd) v(chop) v(xdut.op) v(xdut.on)
+save v(out) v(vdd) v(chop) v(xdut.op) v(xdut.on) v(xdut.gp) v(xdut.gn)
 
 * --------------------------------------------------------------------------------------------------
 * Settling cycle
@@ -168,10 +168,12 @@ alter vchopoff dc = $&fall
 * --------------------------------------------------------------------------------------------------
 
 * Two more cycles at +/-5 mV. The plates' swing from the end of auto-zero to the decision, over
-* the 10 mV between them, gives the gain from the input to op/on with the offsets cancelled.
-* The plates' step while phi1e opens and phi1 still holds the input, divided by that gain, is
-* the storage switches' injection referred to the input.
+* the 10 mV between them, gives the gain from the input to op/on with the offsets cancelled, and
+* the swing of gp - gn the gain to the latch's input, both 1 ns before clk. The plates' step
+* while phi1e opens and phi1 still holds the input, divided by that gain, is the storage
+* switches' injection referred to the input.
 let swings = vector(2) * 0
+let latch_swings = vector(2) * 0
 let side = 0
 while (side lt 2) and (failed eq 0)
   let half = 2.5e-3 * (1 - 2 * side)
@@ -194,8 +196,54 @@ while (side lt 2) and (failed eq 0)
   meas tran plate_before find plates at=$&before
   let swings[side] = plate_decided - plate_held
   let step_out = plate_held - plate_before
+  let latch_in = v(xdut.gp) - v(xdut.gn)
+  let latch_held = 0
+  let latch_decided = 0
+  meas tran latch_held find latch_in at=$&held
+  meas tran latch_decided find latch_in at=$&decided
+  let latch_swings[side] = latch_decided - latch_held
   let cycle = cycle + 1
   let side = side + 1
+end
+
+* --------------------------------------------------------------------------------------------------
+* Budget in this sample
+* --------------------------------------------------------------------------------------------------
+
+* One more straight cycle at vcm 1.0 V with the input at the trip found there. 1 ns before clk
+* gp - gn is the latch's own trip level, and op - on less that level referred back through the
+* gain stage is what the gain stage adds; with the plates' step at the opening of phi1e each is
+* referred to the input by the gains of the cycles above, and the rest is what the trip holds
+* beyond the three.
+let budget_read = 0
+if failed eq 0
+  let half = trips[1] / 2
+  alter vpos dc = $&half
+  alter vneg dc = $&half
+  delete all
+  let until = (cycle + 1) * period + 1e-9
+  stop when time > $&until
+  resume
+  let plates = v(xdut.op) - v(xdut.on)
+  let latch_in = v(xdut.gp) - v(xdut.gn)
+  let start = cycle * period
+  let held = start + before_input
+  let decided = start + before_clock
+  let before = start + before_open
+  let trip_plates = 1e9
+  let trip_latch = 1e9
+  let trip_held = 1e9
+  let trip_before = 1e9
+  meas tran trip_plates find plates at=$&decided
+  meas tran trip_latch find latch_in at=$&decided
+  meas tran trip_held find plates at=$&held
+  meas tran trip_before find plates at=$&before
+  let cycle = cycle + 1
+  if (trip_plates gt 1e8) or (trip_latch gt 1e8) or (trip_held gt 1e8) or (trip_before gt 1e8)
+    echo "budget cycle not read"
+  else
+    let budget_read = 1
+  end
 end
 
 * --------------------------------------------------------------------------------------------------
@@ -248,6 +296,19 @@ if failed eq 0
   let injection = step_out / a1k * 1e3
   echo "a1k = $&a1k"
   echo "injection_mv = $&injection"
+  if budget_read eq 1
+    let gain_latch = (latch_swings[0] - latch_swings[1]) / 10e-3
+    let budget_latch = trip_latch / gain_latch * 1e3
+    let budget_gain = (trip_plates / a1k - trip_latch / gain_latch) * 1e3
+    let budget_injection = -(trip_held - trip_before) / a1k * 1e3
+    let budget_rest = trips[1] - budget_latch - budget_gain - budget_injection
+    echo "gain_latch = $&gain_latch"
+    echo "budget_trip_mv = $&midcm"
+    echo "budget_latch_mv = $&budget_latch"
+    echo "budget_gain_mv = $&budget_gain"
+    echo "budget_injection_mv = $&budget_injection"
+    echo "budget_rest_mv = $&budget_rest"
+  end
 end
 .endc
 
