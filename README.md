@@ -154,50 +154,33 @@ ff_1v90_125c (same run).
 
 ## 3 Offset budget
 
-The residual offset is split by block in `make budget`, which runs the latch bench and the offset
-bench with 30 samples at tt_1v80_27c and ss_1v70_m40c and prints the table below through
-`benches/budget.py`. Each term is 3 sigma at the channel's input. The gain stage's offset (at
-op/on) is divided by the gain from the input to the storage nodes, A1k, which the offset bench
-measures from two extra cycles at +/-5 mV. The latch's offset (at gp/gn, by decision search with
-the gain stage as its source) is divided by A1k times the gain stage's gain A2. The injection is
-the step of op - on while the storage switches open, divided by A1k. The rest is what the three
-terms leave of the channel's own spread (root of the difference of squares). It holds the
-search's bracket and whatever the block runs do not see. With 30 samples each sigma is known
-only to about 13%, so the rest is a rough figure.
+The residual offset is split by block in the offset bench's own mismatch samples, so that every
+term and the rest belong to the same draw. After its searches each sample runs two cycles at
++/-5 mV, which give the gain from the input to op - on (A1k) and to gp - gn, both read 1 ns
+before clk, and one cycle at the trip that it found at vcm 1.0 V. In that cycle gp - gn 1 ns
+before clk is the latch's own trip level, op - on less that level referred back through the gain
+stage is what the gain stage adds, and the step of op - on while phi1e opens is the storage
+switches' injection. Each is referred to the input by the gains of the same sample, and the rest
+is the trip less the three terms, a figure of each sample. `make budget` runs the offset bench
+with 30 samples at tt_1v80_27c and ss_1v70_m40c and prints |mean| + 3 sigma of each term, of the
+rest and of the trip through `benches/budget.py`.
 
-The budget of the five extracted cells with the straps' capacitance, from one run of `make budget`
-(3 min 55 s of wall time with 8 jobs), is listed in the table below. All figures are in mV except
-the gains.
+The budget of the five extracted cells with the straps' capacitance, before the second offset
+storage, from one run of `make budget` on the channel of this README's section 2 (5 min 31 s of
+wall time with 3 jobs), is listed in the table below. All figures are in mV except the gains.
 
-| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 5.63 | 3.68 | 0.289 | 0.288 | 0.061 | 0.413 | 0.258 | 0.487 | 0.524 |
-| ss_1v70_m40c | 5.38 | 3.50 | 0.311 | 0.309 | 0.067 | 0.443 | 0.296 | 0.533 | 0.587 |
+| Corner | Samples | A1k at clk | Gain to gp - gn at clk | Latch | Gain stage | Injection | Rest | Trip at vcm 1.0 V |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 30 | 5.63 | 19.16 | 0.308 | 0.404 | 0.069 | 0.043 | 0.471 |
+| ss_1v70_m40c | 30 | 5.38 | 16.95 | 0.345 | 0.453 | 0.067 | 0.040 | 0.524 |
 
-The latch term rests on one 30-sample draw of the extracted latch: offset sigma 1.99 mV at gp/gn
-at tt_1v80_27c (the latch run of `make budget`), against 1.51 mV in the budget of the two-cell
-core. ngspice deals mismatch draws in netlist order, so an edit of a drawn cell that reorders
-Magic's device list deals a new sample, and the latch's clk and output pins were re-routed for
-the assembly since that budget; four orders gave about 1.9 mV over 120 samples (design notes
-7.7), which this draw is close to. The residual rose from 0.544 to 0.587 mV at ss_1v70_m40c,
-most of it in the latch term, while the gain stage's term fell from 0.330 to 0.311 mV. How much
-of the latch term's rise is a new draw was not separated.
-
-The budget of the two-cell core (preamplifier and latch extracted, the other cells on the
-schematic) is listed in the table below.
-
-| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 5.69 | 3.69 | 0.305 | 0.216 | 0.080 | 0.382 | 0.173 | 0.420 | 0.480 |
-| ss_1v70_m40c | 5.43 | 3.50 | 0.330 | 0.243 | 0.089 | 0.419 | 0.225 | 0.475 | 0.544 |
-
-The budget on the first phases, before the core was drawn and while each load was still one
-32 um device, is listed in the table below.
-
-| Corner | A1k | A2 | Gain stage | Latch | Injection | Sum of terms | Rest | Channel 3 sigma | Channel, mean and 3 sigma |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27c | 5.61 | 3.69 | 0.309 | 0.308 | 0.064 | 0.441 | 0.228 | 0.497 | 0.541 |
-| ss_1v70_m40c | 5.38 | 3.50 | 0.332 | 0.343 | 0.070 | 0.483 | 0.290 | 0.563 | 0.602 |
+The rest is 0.04 mV, so the gain stage's and the latch's offsets make nearly the whole residual.
+The earlier budget took each term's sigma from the latch bench's own draw and the rest as the root
+of the difference of squares between spreads, and read a rest of 0.26 to 0.30 mV. That rest was
+the sampling error of two separate 30-sample draws, not a physical source. The gain stage's term
+is larger here than in the earlier budget (0.453 against 0.311 mV at ss_1v70_m40c) because it is
+referred by the gain that the chain has delivered 1 ns before clk (16.95 at ss_1v70_m40c), not by
+the settled A1k times A2 (18.8).
 
 The first cut read 1.06 mV at ss_1v70_m40c. The gain stage and latch terms were cut by four times
 the area in the gain stage's pair and loads and in the latch's input pair and cross-coupled NMOS,
