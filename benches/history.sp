@@ -44,7 +44,7 @@ xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
 .control
-save v(out) v(vdd) v(xdut.gp) v(xdut.gn)
+save v(out) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgain.gp0) v(xdut.xgain.gn0)
 
 * --------------------------------------------------------------------------------------------------
 * Plan of the searches
@@ -191,6 +191,55 @@ while (search lt searches) and (failed eq 0)
 end
 
 * --------------------------------------------------------------------------------------------------
+* What gp0 keeps of the previous cycle
+* --------------------------------------------------------------------------------------------------
+
+* gp0 - gn0 1 ns before phi1 falls, when the second storage takes it, in the cycle after a
+* history cycle, less its value after quiet cycles at the trip. A quiet cycle after two quiet
+* ones must read under 0.1 mV of that value.
+compose sequence values 0 0 0 0.3 0 (-0.3) 0 0 0
+compose readings values 0 0 1 0 1 0 1 0 1
+let memory = vector(4) * 0
+let taken = 0
+let sampling = @vphi1[pulse]
+let before_release = sampling[2] + sampling[3] + sampling[5] - 1e-9
+let gain_out = v(xdut.xgain.gp0) - v(xdut.xgain.gn0)
+let k = 0
+while (k lt length(sequence)) and (failed eq 0)
+  let half = (sequence[k] + estimate * (sequence[k] eq 0)) / 2
+  alter vpos dc = $&half
+  alter vneg dc = $&half
+  delete all
+  let until = (cycle + 1) * period + 1e-9
+  stop when time > $&until
+  resume
+  if readings[k] eq 1
+    let gain_out = v(xdut.xgain.gp0) - v(xdut.xgain.gn0)
+    let at = cycle * period + before_release
+    let level = 1e9
+    meas tran level find gain_out at=$&at
+    if level gt 1e8
+      echo "gp0 - gn0 not read in cycle $&cycle"
+      let failed = 1
+    else
+      let memory[taken] = level
+      let taken = taken + 1
+    end
+  end
+  let cycle = cycle + 1
+  let k = k + 1
+end
+
+let memory = (memory - memory[0]) * 1e3
+let memory_positive = memory[1]
+let memory_negative = memory[2]
+let memory_quiet = memory[3]
+if (failed eq 0) and (abs(memory_quiet) ge 0.1)
+  echo "gp0 after a quiet cycle moved by $&memory_quiet mV, past its 0.1 mV known answer"
+  let failed = 1
+end
+
+* --------------------------------------------------------------------------------------------------
 * Figures
 * --------------------------------------------------------------------------------------------------
 
@@ -208,6 +257,9 @@ if failed eq 0
   echo "history_shift_mv = $&shift"
   echo "repeat_mv = $&repeat"
   echo "confirmed_searches = $&confirmed"
+  echo "gp0_after_positive_mv = $&memory_positive"
+  echo "gp0_after_negative_mv = $&memory_negative"
+  echo "gp0_after_quiet_mv = $&memory_quiet"
   echo "history_cycles = $&cycle"
 end
 .endc

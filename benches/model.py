@@ -76,12 +76,13 @@ def delay_fit(delay_low_ns, level_low, delay_high_ns, level_high, swing):
     return delay_low_ns - tau * math.log(swing / level_low), tau
 
 
-def input_offset(gain_offset_mv, latch_offset_mv, a1k, a2):
-    """Model offset in volts: the decision is the sign of vin + offset, so it is minus the trip."""
-    if a1k <= 0 or a2 <= 0:
-        raise Failed(f"gains a1k {a1k} and a2 {a2} must be positive")
-    trip_mv = (gain_offset_mv + latch_offset_mv / a2) / a1k
-    return -trip_mv * 1e-3
+def input_offset(latch_offset_mv, latch_gain):
+    """Model offset in volts: the decision is the sign of vin + offset, so it is minus the trip.
+    The gain stage's own offset is held by the second storage, so only the latch's is left, referred
+    by the gain that the chain has delivered 1 ns before clk."""
+    if latch_gain <= 0:
+        raise Failed(f"the gain to the latch {latch_gain} must be positive")
+    return -latch_offset_mv / latch_gain * 1e-3
 
 
 def crossing(code_below, count_below, code_above, count_above, target):
@@ -227,7 +228,7 @@ def main():
 
     # gain stage and latch offsets, latch delays
     latch = figures(simulate("latch", deck("benches/latch.sp"), folder),
-                    ["gain", "gain_offset_mv", "offset_mv", "delay_10mv_ns", "delay_100mv_ns"])
+                    ["gain", "offset_mv", "delay_10mv_ns", "delay_100mv_ns"])
 
     # input-referred noise from .noise and sampled kT/C, and the gain stage's and latch's flicker
     simulate("noise", deck("benches/noise.sp", channel=True), folder)
@@ -236,7 +237,7 @@ def main():
     sigma = terms["input_uv"] * 1e-6
     flicker = terms["flicker_1k_nv"] * 1e-9
 
-    offset = input_offset(latch["gain_offset_mv"], latch["offset_mv"], gains["a1k"], latch["gain"])
+    offset = input_offset(latch["offset_mv"], gains["latch_gain"])
     t0, tau = delay_fit(latch["delay_10mv_ns"], DELAY_LEVELS_V[0], latch["delay_100mv_ns"], DELAY_LEVELS_V[1], swing)
     lsb = sigma / LSB_PER_SIGMA
     parameters = (gains["latch_gain"], t0, tau, swing, lsb)

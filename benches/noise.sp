@@ -52,12 +52,23 @@ xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 rholdp  xdut.op  xdut.vref  10meg  noisy=0
 rholdn  xdut.on  xdut.vref  10meg  noisy=0
 
+* gp/gn float behind the second storage in the same way and are held to vrefl alike.
+rholdgp xdut.gp  xdut.vrefl 10meg  noisy=0
+rholdgn xdut.gn  xdut.vrefl 10meg  noisy=0
+
 * Probe of one StrongARM integration node, for the latch's kT/C term
 iprobe  0  xdut.xlatch.mid_p  dc 0  ac 0
 
-* Differential voltage stored across the two storage capacitors
-bstore  stored  0  v = v(xdut.dp, xdut.dn) - v(xdut.op, xdut.on)
-rstore  stored  0  1meg  noisy=0
+* Differential voltages held across each storage's two capacitors, summed referred to the input.
+* Each weight is set to the inverse of its gain from the input once the comparison state has
+* given that gain, so one .noise keeps what the two have in common.
+bfirst   held_first   0             v = v(xdut.dp, xdut.dn) - v(xdut.op, xdut.on)
+bsecond  held_second  0             v = v(xdut.xgain.gp0, xdut.xgain.gn0) - v(xdut.gp, xdut.gn)
+rfirst   held_first   0             1meg  noisy=0
+rsecond  held_second  0             1meg  noisy=0
+eweight1 held_partial 0             held_first   0  1
+eweight2 stored       held_partial  held_second  0  1
+rstore   stored       0             1meg  noisy=0
 
 .control
 
@@ -71,12 +82,22 @@ let drift_p = (v(xdut.op) - v(xdut.vref)) * 1e3
 let drift_n = (v(xdut.on) - v(xdut.vref)) * 1e3
 echo "op_drift_mv = $&drift_p"
 echo "on_drift_mv = $&drift_n"
+let drift_gp = (v(xdut.gp) - v(xdut.vrefl)) * 1e3
+let drift_gn = (v(xdut.gn) - v(xdut.vrefl)) * 1e3
+echo "gp_drift_mv = $&drift_gp"
+echo "gn_drift_mv = $&drift_gn"
 
 ac lin 1 1meg 1meg
 let chain = abs(v(xdut.gp, xdut.gn))
 let first = abs(v(xdut.dp, xdut.dn))
+let second = abs(v(xdut.xgain.gp0, xdut.xgain.gn0))
 echo "chain_gain = $&chain"
 echo "preamp_gain = $&first"
+echo "storage_gain = $&second"
+let weight1 = 1 / first
+let weight2 = 1 / second
+alter eweight1 gain = $&weight1
+alter eweight2 gain = $&weight2
 
 ac lin 1 10meg 10meg
 let chain_10m = abs(v(xdut.gp, xdut.gn))

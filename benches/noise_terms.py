@@ -14,6 +14,10 @@ import sys
 
 BOLTZMANN = 1.380649e-23
 DRIFT_LIMIT_MV = 1.0
+DRIFTS = ("op_drift_mv", "on_drift_mv", "gp_drift_mv", "gn_drift_mv")
+
+# The latch's integration node lies within this range; outside it the probe is on the wrong node.
+CINT_RANGE_FF = (20.0, 500.0)
 CLOSURE = 0.01
 
 # frequency of each single-point .noise state
@@ -121,17 +125,21 @@ def terms(text, temperature):
         if state not in states:
             raise Garbled(f"the log has no {state} state")
     gains = ("chain_gain", "preamp_gain", "chain_gain_10m")
-    for name in ("op_drift_mv", "on_drift_mv", *gains, "latch_cint_ff"):
+    for name in (*DRIFTS, *gains, "latch_cint_ff"):
         if name not in figures:
             raise Garbled(f"the log has no {name}")
-    for name in ("op_drift_mv", "on_drift_mv"):
+    for name in DRIFTS:
         if abs(figures[name]) > DRIFT_LIMIT_MV:
             raise Garbled(f"{name} = {figures[name]:g} mV: the comparison-state operating point has drifted")
-    if any(figures[name] <= 0 for name in gains) or figures["latch_cint_ff"] <= 0:
-        raise Garbled("a gain or the latch capacitance is not positive")
+    if any(figures[name] <= 0 for name in gains):
+        raise Garbled("a gain is not positive")
+    if not CINT_RANGE_FF[0] <= figures["latch_cint_ff"] <= CINT_RANGE_FF[1]:
+        raise Garbled(f"the latch capacitance {figures['latch_cint_ff']:g} fF lies outside "
+                      f"{CINT_RANGE_FF[0]:g} to {CINT_RANGE_FF[1]:g} fF")
 
     comparison = {block: value / figures["chain_gain"] for block, value in by_block(states["comparison"]).items()}
-    stored = {block: value / figures["preamp_gain"] for block, value in by_block(states["autozero"]).items()}
+    # the bench sums both storages' held voltages already referred to the input
+    stored = by_block(states["autozero"])
     kelvin = temperature + 273.15
     latch = math.sqrt(2 * BOLTZMANN * kelvin / (figures["latch_cint_ff"] * 1e-15)) / figures["chain_gain"]
 

@@ -69,6 +69,7 @@ let clock = @vclk[pulse]
 let before_open = storage[2] + storage[3] + storage[5] - 0.5e-9
 let before_input = sampling[2] + sampling[3] + sampling[5] - 0.5e-9
 let before_clock = clock[2] - 1e-9
+let after_release = sampling[2] + sampling[3] + sampling[5] + sampling[4] + 1e-9
 * Searches at vcm 0.8, 1.0 and 1.2 V in the straight state, then at 1.0 V in the crossed state.
 * The two at 1.0 V close to 0.01 mV and give the chopped offset.
 compose levels values 0.8 1.0 1.2 1.0
@@ -211,10 +212,11 @@ end
 * --------------------------------------------------------------------------------------------------
 
 * One more straight cycle at vcm 1.0 V with the input at the trip found there. 1 ns before clk
-* gp - gn is the latch's own trip level, and op - on less that level referred back through the
-* gain stage is what the gain stage adds; with the plates' step at the opening of phi1e each is
-* referred to the input by the gains of the cycles above, and the rest is what the trip holds
-* beyond the three.
+* gp - gn is the latch's own trip level. op - on, less what it held when the second storage
+* opened and less that trip level and the second storage's step referred back through the gain
+* stage, is what the gain stage adds. The steps of op - on at the opening of phi1e and of gp - gn
+* at the opening of phi1 are the two storages' injections. Each is referred to the input by the
+* gains of the cycles above, and the rest is what the trip holds beyond the four.
 let budget_read = 0
 if failed eq 0
   let half = trips[1] / 2
@@ -234,12 +236,18 @@ if failed eq 0
   let trip_latch = 1e9
   let trip_held = 1e9
   let trip_before = 1e9
+  let release_before = 1e9
+  let release_after = 1e9
+  let released = start + after_release
+  meas tran release_before find latch_in at=$&held
+  meas tran release_after find latch_in at=$&released
   meas tran trip_plates find plates at=$&decided
   meas tran trip_latch find latch_in at=$&decided
   meas tran trip_held find plates at=$&held
   meas tran trip_before find plates at=$&before
   let cycle = cycle + 1
-  if (trip_plates gt 1e8) or (trip_latch gt 1e8) or (trip_held gt 1e8) or (trip_before gt 1e8)
+  let unread = (trip_plates gt 1e8) or (trip_latch gt 1e8) or (trip_held gt 1e8) or (trip_before gt 1e8)
+  if unread or (release_before gt 1e8) or (release_after gt 1e8)
     echo "budget cycle not read"
   else
     let budget_read = 1
@@ -298,15 +306,18 @@ if failed eq 0
   echo "injection_mv = $&injection"
   if budget_read eq 1
     let gain_latch = (latch_swings[0] - latch_swings[1]) / 10e-3
+    let release = release_after - release_before
     let budget_latch = trip_latch / gain_latch * 1e3
-    let budget_gain = (trip_plates / a1k - trip_latch / gain_latch) * 1e3
+    let budget_gain = ((trip_plates - trip_held) / a1k - (trip_latch - release) / gain_latch) * 1e3
     let budget_injection = -(trip_held - trip_before) / a1k * 1e3
-    let budget_rest = trips[1] - budget_latch - budget_gain - budget_injection
+    let budget_injection2 = -release / gain_latch * 1e3
+    let budget_rest = trips[1] - budget_latch - budget_gain - budget_injection - budget_injection2
     echo "gain_latch = $&gain_latch"
     echo "budget_trip_mv = $&midcm"
     echo "budget_latch_mv = $&budget_latch"
     echo "budget_gain_mv = $&budget_gain"
     echo "budget_injection_mv = $&budget_injection"
+    echo "budget_injection2_mv = $&budget_injection2"
     echo "budget_rest_mv = $&budget_rest"
   end
 end

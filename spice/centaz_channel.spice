@@ -16,14 +16,14 @@
 
 xsampler  vdd vss inp inn vcm phi1 phi2 chop ap an            centaz_sampler
 xpreamp   vdd vss ap an nbias vref phi1e dp dn op on          centaz_preamp
-xgain     vdd vss op on nbias gp gn                           centaz_gain
+xgain     vdd vss op on nbias vrefl phi1 gp gn                centaz_gain
 xlatch    vdd vss gp gn clk out outb                          centaz_latch
 
 * --------------------------------------------------------------------------------------------------
 * Bias and reference
 * --------------------------------------------------------------------------------------------------
 
-xbias     vdd vss nbias vref                                  centaz_bias
+xbias     vdd vss nbias vref vrefl                            centaz_bias
 
 .ends centaz_channel
 

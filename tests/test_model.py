@@ -126,11 +126,13 @@ def test_crossing_known_answer_and_bracket():
 
 
 def test_input_offset_sign_and_scale():
-    assert model.input_offset(0.5, 0.0, 5.0, 4.0) == pytest.approx(-0.1e-3)
-    assert model.input_offset(0.0, 2.0, 5.0, 4.0) == pytest.approx(-0.1e-3)
-    assert model.input_offset(-0.5, 0.0, 5.0, 4.0) == pytest.approx(0.1e-3)
+    assert model.input_offset(2.0, 20.0) == pytest.approx(-0.1e-3)
+    assert model.input_offset(-2.0, 20.0) == pytest.approx(0.1e-3)
+    assert model.input_offset(2.0, 10.0) == pytest.approx(-0.2e-3)
     with pytest.raises(model.Failed):
-        model.input_offset(0.5, 0.0, 0.0, 4.0)
+        model.input_offset(2.0, 0.0)
+    with pytest.raises(model.Failed):
+        model.input_offset(2.0, -20.0)
 
 
 REGISTERS = {"status": 2, "below_50_code": -80, "below_50_count": 489, "above_50_code": -79,

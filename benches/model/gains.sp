@@ -15,11 +15,13 @@ Centaz gains ahead of the latch
 
 vdd     vdd     0  {vdd}
 vss     vss     0  0
-xbias   vdd vss nbias vref  centaz_bias
+xbias   vdd vss nbias vref vrefl  centaz_bias
 
+vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
 vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
 vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
+rphi1   phi1s   phi1   200
 rphi1e  phi1es  phi1e  200
 rclk    clks    clk    200
 
@@ -29,6 +31,7 @@ rclk    clks    clk    200
 
 * The difference follows phi2: +1 mV in the second cycle's comparison and -1 mV in the third, so
 * the injection of the opening switches cancels in the difference. phi2 drives nothing else here.
+* Held only from phi2 to clk, the steps pass both storages, which store whatever phi1 sees.
 vcm     cm      0      dc 1.0
 vsign   sign    0      pwl(0 0 200n 0 201n 1 400n 1 401n -1 600n -1)
 bdiff   diff    0      v = 1m * v(sign) * v(phi2s) / {vdd}
@@ -42,7 +45,7 @@ ran     anx     an     1k
 * --------------------------------------------------------------------------------------------------
 
 xpre    vdd vss ap an nbias vref phi1e dp dn op on  centaz_preamp
-xgain   vdd vss op on nbias gp gn                   centaz_gain
+xgain   vdd vss op on nbias vrefl phi1 gp gn        centaz_gain
 xlatch  vdd vss gp gn clk out outb                  centaz_latch
 
 .control
