@@ -12,11 +12,12 @@ Centaz preamplifier offset and gain before auto-zero
 
 * ---- Supply and bias -----------------------------------------------------------------------------
 vdd    vdd   0      {vdd}
-xbias  vdd   0      nbias  vref  centaz_bias
+xbias  vdd   0      nbias  vref  vrefl  centaz_bias
 
 * ---- Storage switches closed ---------------------------------------------------------------------
 vphi   phi   0      {vdd}
 rphi   phi   phi1e  200
+rphig  phi   phi1   200
 
 * ---- Differential input --------------------------------------------------------------------------
 vcm    cm    0      {vcm}
@@ -30,7 +31,7 @@ ran    anx   an     1k
 xdut   vdd 0 ap an nbias vref phi1e dp dn op on  centaz_preamp
 
 * ---- Gain stage as the load ---------------------------------------------------------------------
-xgain  vdd 0 op on nbias gp gn  centaz_gain
+xgain  vdd 0 op on nbias vrefl phi1 gp gn  centaz_gain
 
 .control
 * The kit's HSPICE compatibility mode restarts every point of a DC sweep with gmin stepping,
