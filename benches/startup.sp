@@ -19,9 +19,9 @@ bfast    vdd_fast  0  v = {vdd} * max(v(held), min(1, time / 10u))
 bslow    vdd_slow  0  v = {vdd} * max(v(held), min(1, time / 1m))
 bstep    vdd_step  0  v = {vdd} * max(v(held), min(1, time / 100n))
 
-xfast    vdd_fast  0  nbias_fast vref_fast centaz_bias
-xslow    vdd_slow  0  nbias_slow vref_slow centaz_bias
-xstep    vdd_step  0  nbias_step vref_step centaz_bias
+xfast    vdd_fast  0  nbias_fast vref_fast vrefl_fast centaz_bias
+xslow    vdd_slow  0  nbias_slow vref_slow vrefl_slow centaz_bias
+xstep    vdd_step  0  nbias_step vref_step vrefl_step centaz_bias
 
 * unit probes, drains held at 0.9 V by their own sources
 vpfast   dfast     0  dc 0.9

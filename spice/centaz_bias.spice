@@ -2,7 +2,7 @@
 * centaz_bias.spice  Constant-gm bias with start-up and vref
 * ==================================================================================================
 
-.subckt centaz_bias vdd vss nbias vref
+.subckt centaz_bias vdd vss nbias vref vrefl
 
 * ---- Beta multiplier core ------------------------------------------------------------------------
 
@@ -42,6 +42,15 @@ xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=15    l=2     a
 * It is kept short because a short triode device holds vref within 30 mV over the corners.
 xmn4  head   vref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.17  as=0.17  pd=1.78   ps=1.78
 
+* ---- Latch common mode -------------------------------------------------------------------------
+
+* 10 uA, 2 units
+xmp4  vrefl  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
+* latch pair's length, 5 uA per um for about 0.2 V of overdrive at tt
+xmn5  vrefl  vrefl  foot   vss    sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
+* clocked tail replica, gate at vdd as in evaluation
+xmn6  foot   vdd    vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58
+
 * ---- Decoupling ----------------------------------------------------------------------------------
 
 * 1 pF mim on nbias
@@ -49,5 +58,8 @@ xcn   nbias  vss                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22
 * nmos gate capacitors on vref, 3.4 pF
 xcra  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcrb  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+* nmos gate capacitors on vrefl, 3.4 pF for the second storage's charge each cycle
+xcla  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xclb  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 .ends centaz_bias
