@@ -36,6 +36,7 @@ xpstep   dstep  nbias_step  0  0  sky130_fd_pr__nfet_01v8  w=8  l=1  ad=2.32  as
 .nodeset v(nbias_step)=0.65 v(xstep.pbias)=1.0
 
 .save v(vdd_fast) v(vdd_slow) v(vdd_step)
+.save v(vrefl_fast) v(vrefl_slow) v(vrefl_step)
 .save vpfast#branch vpslow#branch vpstep#branch
 
 .control
@@ -53,6 +54,7 @@ tran 20n 1.05m 0 50n
 
 * Crossing times come from vector arithmetic, not meas, so a band that is never left fails nothing.
 let settle = 0
+let settle_l = 0
 let failed = 0
 let never = 1
 let v_end = v(vdd_fast)[length(v(vdd_fast)) - 1]
@@ -61,16 +63,19 @@ foreach ramp 1 2 3
   if $ramp = 1
     let i_now = -vpfast#branch
     let v_now = v(vdd_fast)
+    let l_now = v(vrefl_fast)
     let i_on = $i_on_1
   end
   if $ramp = 2
     let i_now = -vpslow#branch
     let v_now = v(vdd_slow)
+    let l_now = v(vrefl_slow)
     let i_on = $i_on_2
   end
   if $ramp = 3
     let i_now = -vpstep#branch
     let v_now = v(vdd_step)
+    let l_now = v(vrefl_step)
     let i_on = $i_on_3
   end
   let i_end = i_now[length(i_now) - 1]
@@ -92,11 +97,22 @@ foreach ramp 1 2 3
   end
   let each_us = (t_out - t_95) * 1e6 * (t_out gt t_95)
   echo "settle_us_$ramp = $&each_us"
+
+  * vrefl, whose band is 2% of its own final level
+  let l_end = l_now[length(l_now) - 1]
+  let t_l = vecmax(time * (abs(l_now - l_end) gt 0.02 * l_end))
+  if t_l - t_95 gt settle_l
+    let settle_l = t_l - t_95
+  end
+  let each_us = (t_l - t_95) * 1e6 * (t_l gt t_95)
+  echo "vrefl_settle_us_$ramp = $&each_us"
 end
 
 if failed = 0
   let settle_us = settle * 1e6
   echo "settle_us = $&settle_us"
+  let vrefl_settle_us = settle_l * 1e6
+  echo "vrefl_settle_us = $&vrefl_settle_us"
 end
 .endc
 

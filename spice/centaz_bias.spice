@@ -44,12 +44,41 @@ xmn4  head   vref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   a
 
 * ---- Latch common mode -------------------------------------------------------------------------
 
-* 10 uA, 2 units
-xmp4  vrefl  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
-* latch pair's length, 5 uA per um for about 0.2 V of overdrive at tt
-xmn5  vrefl  vrefl  foot   vss    sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58  as=0.58  pd=4.58   ps=4.58
-* clocked tail replica, gate at vdd as in evaluation
-xmn6  foot   vdd    vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58
+* 5 uA at tt, one mirror unit
+xmp4  vrefl  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* Vgs multiplier: vrefl = (1 + 6/8) Vgs of the latch-pair replica xmn5. A constant-gm diode's
+* overdrive grows about 2.5 times from -40 C to 125 C; the 0.75 Vgs on top falls as Vth falls and
+* cancels it, so the latch pair sees 0.19 to 0.21 V at every corner. Twelve fingers of the pair's
+* W = 4, L = 1 keep xmn5 near weak inversion, where its own overdrive moves least.
+xmn5a vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5b vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5c vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5d vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5e vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5f vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5g vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5h vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5i vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5j vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5k vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5l vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* ratio arm, matched strips of 26 kohm: six above the gate, eight below
+xrv1  vrefl  ra1    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv2  ra1    ra2    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv3  ra2    ra3    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv4  ra3    ra4    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv5  ra4    ra5    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv6  ra5    gvm    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv7  gvm    rb1    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv8  rb1    rb2    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv9  rb2    rb3    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv10 rb3    rb4    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv11 rb4    rb5    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv12 rb5    rb6    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv13 rb6    rb7    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv14 rb7    vss    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
 
 * ---- Decoupling ----------------------------------------------------------------------------------
 
