@@ -2,7 +2,7 @@
 * centaz_bias.spice  Constant-gm bias with start-up and vref
 * ==================================================================================================
 
-.subckt centaz_bias vdd vss nbias vref
+.subckt centaz_bias vdd vss nbias vref vrefl
 
 * ---- Beta multiplier core ------------------------------------------------------------------------
 
@@ -42,6 +42,44 @@ xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=15    l=2     a
 * It is kept short because a short triode device holds vref within 30 mV over the corners.
 xmn4  head   vref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   ad=0.17  as=0.17  pd=1.78   ps=1.78
 
+* ---- Latch common mode -------------------------------------------------------------------------
+
+* 5 uA at tt, one mirror unit
+xmp4  vrefl  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* Vgs multiplier: vrefl = (1 + 6/8) Vgs of the latch-pair replica xmn5. A constant-gm diode's
+* overdrive grows about 2.5 times from -40 C to 125 C; the 0.75 Vgs on top falls as Vth falls and
+* cancels it, so the latch pair sees 0.19 to 0.21 V at every corner. Twelve fingers of the pair's
+* W = 4, L = 1 keep xmn5 near weak inversion, where its own overdrive moves least.
+xmn5a vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5b vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5c vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5d vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5e vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5f vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5g vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5h vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5i vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5j vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5k vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmn5l vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* ratio arm, matched strips of 26 kohm: six above the gate, eight below
+xrv1  vrefl  ra1    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv2  ra1    ra2    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv3  ra2    ra3    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv4  ra3    ra4    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv5  ra4    ra5    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv6  ra5    gvm    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv7  gvm    rb1    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv8  rb1    rb2    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv9  rb2    rb3    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv10 rb3    rb4    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv11 rb4    rb5    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv12 rb5    rb6    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv13 rb6    rb7    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+xrv14 rb7    vss    vss           sky130_fd_pr__res_high_po    w=0.35  l=25
+
 * ---- Decoupling ----------------------------------------------------------------------------------
 
 * 1 pF mim on nbias
@@ -49,5 +87,8 @@ xcn   nbias  vss                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22
 * nmos gate capacitors on vref, 3.4 pF
 xcra  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcrb  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+* nmos gate capacitors on vrefl, 3.4 pF for the second storage's charge each cycle
+xcla  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xclb  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 .ends centaz_bias
