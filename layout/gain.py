@@ -8,14 +8,21 @@ from devices import (SD_WIDTH, cap_mim_m3_1, gate_bar, label, mos, rect, snap, t
 # Floorplan (um, mirror axis at x = 0)
 # --------------------------------------------------------------------------------------------------
 
-EDGE          = 14.0     # half width, set by the load rows and their dummies
+# The tail, pair and loads stand in a column on the axis between the two storage capacitors, and
+# the storage switches sit in a band above all three.
+
+EDGE          = 32.0     # half width of the cell
+COLUMN        = 14.0     # half width of the column, set by the load rows and their dummies
 RAIL          = 1.0
-VSS_X         = 13.5     # met1 vss risers up both sides to the capacitor plate
+VSS_X         = 13.5     # met1 vss risers to the pair's taps and dummies
+OUTER_VSS_X   = 31.4     # met1 vss risers outside the capacitors, up to the switch band
 
 TAIL_Y        = 1.6
 TAIL_W        = 8.0      # the schematic's unit, one finger each
 TAIL_L        = 1.0
 TAIL_BUS_Y    = 8.8
+NBIAS_X       = 14.3     # nbias drops beside the column and leaves below the capacitor
+NBIAS_Y       = 1.6
 
 OP_Y          = 10.7     # gate lines below the pair
 ON_Y          = 11.4
@@ -25,26 +32,48 @@ LINE_X        = 7.2      # both gate lines span the same width
 PAIR_Y        = 12.4
 PAIR_W        = 10.0     # four fingers a side, W >= 7 keeps the schematic's model bin
 PAIR_L        = 2.0
-PAIR_ORDER    = "ABBA"   # units of two fingers sharing a drain, A is xm1 (op, drain gn)
+PAIR_ORDER    = "ABBA"   # units of two fingers sharing a drain, A is xm1 (op, drain gn0)
 PAIR_TAIL_Y   = 13.4
 PAIR_GP_Y     = 20.8
 PAIR_GN_Y     = 21.5
 PAIR_TAP_X    = 12.505
 
-OUT_X         = 5.0      # gp/gn risers and met4 legs
-LEG           = 1.0
-
-CAP_Y         = 23.3
-CAP_SIDE      = 9.5
-CAP_GAP       = 0.42     # capm to axis, half the 0.84 um capm spacing
+OUT_X         = 5.0      # gp0/gn0 met3 risers
 
 LOAD_W        = 13.0     # two fingers a side, W >= 7 keeps the schematic's model bin
 LOAD_L        = 6.16
-LOWER_Y       = 33.8     # lower load row
+LOWER_Y       = 23.8     # lower load row
 ROW_GAP       = 1.1      # n-tap between the rows
-LOWER_GP_Y    = 34.8
-LOWER_GN_Y    = 35.5
+LOWER_GP_Y    = LOWER_Y + 1.0
+LOWER_GN_Y    = LOWER_Y + 1.7
 UPPER_TRACK   = 6.5      # above the upper row's bottom edge
+COLUMN_TOP    = snap(LOWER_Y + 2 * LOAD_W + ROW_GAP + 1.7)
+STRAP_Y       = (31.0, LOWER_Y + LOAD_W + ROW_GAP + UPPER_TRACK)
+
+CAP_X         = 15.5     # capm to axis
+CAP_W         = 15.0     # 750 um2 a side
+CAP_L         = 50.0
+CAP_Y         = 3.0      # the bottom plate clears the nbias lane
+TAB_X         = 14.8     # bottom plate reaches toward the column, where gp0/gn0 arrive on met3
+
+SW_TAP_Y      = 53.4
+PHI_Y         = SW_TAP_Y + 1.2
+NMOS_Y        = SW_TAP_Y + 1.565
+NMOS_W        = 4.0      # two fingers of the schematic's w = 8
+NVREF_Y       = NMOS_Y + 0.8
+NGP_Y         = NMOS_Y + 3.2
+PMOS_Y        = NMOS_Y + NMOS_W + 1.635
+PMOS_W        = 6.0      # four fingers of the schematic's w = 24
+PVREF_Y       = PMOS_Y + 1.0
+PGP_Y         = PMOS_Y + 5.0
+NTAP_Y        = PMOS_Y + PMOS_W + 0.9
+SWITCH_X      = 10.5
+GP_X          = 8.1      # gp/gn met4 risers, switch drains and pins
+GP_LEG_Y      = 52.0     # met4 from each top plate in to its riser
+INV_JOG_X     = 1.2
+VDD_X         = 4.6      # met2 from the loads' vdd line up to the top rail
+
+TOP           = snap(NTAP_Y + 2.2)
 
 DUMMY_GAP     = 0.27
 STRIP         = 0.26     # met1 on a strip
@@ -55,7 +84,8 @@ def width_of(fingers, length):
 
 
 def centred(cell, kind, xc, y, w, l, fingers, **options):
-    return mos(cell, kind, snap(xc - width_of(fingers, l) / 2), y, w, l, fingers, well=False, **options)
+    options.setdefault("well", False)
+    return mos(cell, kind, snap(xc - width_of(fingers, l) / 2), y, w, l, fingers, **options)
 
 
 def strip_to(cell, device, index, y):
@@ -66,6 +96,10 @@ def strip_to(cell, device, index, y):
 
 def hline(cell, metal, x1, x2, y, width):
     wire(cell, metal, min(x1, x2), y, max(x1, x2), y, width)
+
+
+def vline(cell, metal, x, y1, y2, width):
+    wire(cell, metal, x, min(y1, y2), x, max(y1, y2), width)
 
 
 def dummies(cell, kind, row_edge, y, w, l, side, reach=None):
@@ -102,13 +136,15 @@ def draw_tail(cell):
     via(cell, 0.0, TAIL_BUS_Y, "met2", "met3", vertical=True)
     wire(cell, "met3", 0.0, TAIL_BUS_Y, 0.0, PAIR_TAIL_Y, 0.4)
 
-    # nbias to the right edge
+    # nbias beside the column and out below the capacitor to the right edge
     bar = tail.bars["top"]
-    nbias_y = snap((bar[1] + bar[3]) / 2)
+    bar_y = snap((bar[1] + bar[3]) / 2)
     x = bar[2] - 0.3
-    via(cell, x, nbias_y, "met1", "met2")
-    rect(cell, "met2", x - 0.15, nbias_y - 0.15, EDGE, nbias_y + 0.15)
-    label(cell, "met2", "nbias", EDGE - 0.1, nbias_y)
+    via(cell, x, bar_y, "met1", "met2")
+    hline(cell, "met2", x, NBIAS_X, bar_y, 0.3)
+    vline(cell, "met2", NBIAS_X, bar_y, NBIAS_Y, 0.3)
+    hline(cell, "met2", NBIAS_X, EDGE - 0.15, NBIAS_Y, 0.3)
+    label(cell, "met2", "nbias", EDGE - 0.1, NBIAS_Y)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -158,47 +194,30 @@ def draw_pair(cell):
         label(cell, "met3", name, x, 0.1)
 
     # end dummies on vss, one implant over the row and both dummies
-    dummies(cell, "nfet_01v8", pair.box[2], PAIR_Y, PAIR_W, PAIR_L, "top", VSS_X)
+    placed = dummies(cell, "nfet_01v8", pair.box[2], PAIR_Y, PAIR_W, PAIR_L, "top", VSS_X)
     reach = pair.box[2] + DUMMY_GAP + width_of(1, PAIR_L) + 0.125
     rect(cell, "nsdm", -reach, PAIR_Y - 0.125, reach, PAIR_Y + PAIR_W + 0.125)
+    vss_top = placed[0].pads[0][1] + 0.2
     for sign in (-1, 1):
         x1, x2 = sign * PAIR_TAP_X, sign * (PAIR_TAP_X + 0.41)
         box = tap(cell, "p", min(x1, x2), PAIR_Y, max(x1, x2), PAIR_Y + PAIR_W)
         rect(cell, "met1", min(box[0], sign * VSS_X), box[1], max(box[2], sign * VSS_X), box[3])
+        rect(cell, "met1", sign * VSS_X - 0.3, RAIL / 2, sign * VSS_X + 0.3, vss_top)
 
-    # drains up to the capacitors' met4 legs, both legs from the lower track
-    via(cell, -OUT_X, PAIR_GP_Y, "met2", "met4")
-    via(cell, OUT_X, PAIR_GN_Y, "met2", "met4")
-    for sign in (-1, 1):
-        rect(cell, "met4", sign * OUT_X - LEG / 2, PAIR_GP_Y - 0.4, sign * OUT_X + LEG / 2, CAP_Y + 1.0)
-
-
-# --------------------------------------------------------------------------------------------------
-# Band-limiting capacitors
-# --------------------------------------------------------------------------------------------------
-
-def draw_caps(cell):
-    for sign in (-1, 1):
-        x = -CAP_GAP - CAP_SIDE if sign < 0 else CAP_GAP
-        cap_mim_m3_1(cell, x, CAP_Y, CAP_SIDE, CAP_SIDE)
-
-    # One vss bottom plate under both capacitors, because separate plates need 1.2 um between them.
-    plate_top = CAP_Y + CAP_SIDE + 0.14
-    rect(cell, "met3", -EDGE + 0.2, CAP_Y - 0.14, EDGE - 0.2, plate_top)
-    for sign in (-1, 1):
-        rect(cell, "met1", sign * VSS_X - 0.3, RAIL / 2, sign * VSS_X + 0.3, CAP_Y + 5.0)
-        via(cell, sign * VSS_X, CAP_Y + 4.5, "met1", "met3", nx=2, ny=2)
+    # drains onto the gp0/gn0 risers
+    via(cell, -OUT_X, PAIR_GP_Y, "met2", "met3")
+    via(cell, OUT_X, PAIR_GN_Y, "met2", "met3")
 
 
 # --------------------------------------------------------------------------------------------------
 # Diode loads
 # --------------------------------------------------------------------------------------------------
 
-def draw_loads(cell, top):
+def draw_loads(cell):
     upper_y = snap(LOWER_Y + LOAD_W + ROW_GAP)
     width = width_of(2, LOAD_L)
 
-    # Cross-quad, with gp on the left in the upper row and gn on the left in the lower row. Each
+    # Cross-quad, with gp0 on the left in the upper row and gn0 on the left in the lower row. Each
     # finger's outer strip is its drain and the shared middle strip is vdd.
     rows = {}
     for name, y, side in (("lower", LOWER_Y, "bottom"), ("upper", upper_y, "top")):
@@ -213,22 +232,26 @@ def draw_loads(cell, top):
         rect(cell, "psdm", -reach, y - 0.125, reach, y + LOAD_W + 0.125)
         rect(cell, "lvtn", -reach - 0.055, y - 0.18, reach + 0.055, y + LOAD_W + 0.18)
 
-    lower, upper = rows["lower"], rows["upper"]
+    lower = rows["lower"]
     left, right = lower.strips[0], lower.strips[2]
 
-    # vdd columns up to the rail, joined by the tap between the rows
+    # vdd columns up to the loads' own vdd line, joined by the tap between the rows
     dummy_x = [snap(width / 2 + DUMMY_GAP + SD_WIDTH / 2), snap(width / 2 + DUMMY_GAP + width_of(1, LOAD_L) - SD_WIDTH / 2)]
     for x in [0.0] + dummy_x + [-x for x in dummy_x]:
-        rect(cell, "met1", x - STRIP / 2, lower.pads[0][1], x + STRIP / 2, top - RAIL / 2)
+        rect(cell, "met1", x - STRIP / 2, lower.pads[0][1], x + STRIP / 2, COLUMN_TOP - RAIL / 2)
     tap_y = snap(LOWER_Y + LOAD_W + (ROW_GAP - 0.41) / 2)
     tap(cell, "n", -dummy_x[1], tap_y, dummy_x[1], tap_y + 0.41, well=False)
-    rect(cell, "nwell", -EDGE + 0.2, LOWER_Y - 0.7, EDGE - 0.2, top)
+    tap(cell, "n", -COLUMN + 0.5, COLUMN_TOP - 0.71, COLUMN - 0.5, COLUMN_TOP - 0.3, well=False)
+    rect(cell, "met1", -COLUMN, COLUMN_TOP - RAIL, COLUMN, COLUMN_TOP)
+    rect(cell, "nwell", -COLUMN + 0.2, LOWER_Y - 0.7, COLUMN - 0.2, COLUMN_TOP)
 
     # lower row: each drain crosses to the far riser
     via(cell, right, LOWER_GP_Y, "met1", "met2")
     hline(cell, "met2", right, -OUT_X, LOWER_GP_Y, 0.3)
+    via(cell, -OUT_X, LOWER_GP_Y, "met2", "met3")
     via(cell, left, LOWER_GN_Y, "met1", "met2")
     hline(cell, "met2", left, OUT_X, LOWER_GN_Y, 0.3)
+    via(cell, OUT_X, LOWER_GN_Y, "met2", "met3")
 
     # upper row: each drain to its own riser
     track_y = snap(upper_y + UPPER_TRACK)
@@ -237,16 +260,122 @@ def draw_loads(cell, top):
         hline(cell, "met2", x, sign * OUT_X, track_y, 0.3)
         via(cell, sign * OUT_X, track_y, "met2", "met3", vertical=True)
 
-    # risers from the top edge down to the met4 legs above the capacitors
-    via(cell, -OUT_X, LOWER_GP_Y, "met2", "met4")
-    via(cell, OUT_X, LOWER_GN_Y, "met2", "met3", vertical=True)
-    via(cell, OUT_X, LOWER_GP_Y, "met3", "met4")
-    for sign, name in ((-1, "gp"), (1, "gn")):
-        x = sign * OUT_X
-        rect(cell, "met3", x - 0.2, LOWER_GP_Y - 0.2, x + 0.2, top)
-        rect(cell, "met4", x - LEG / 2, CAP_Y + CAP_SIDE - 1.0, x + LEG / 2, LOWER_GP_Y + 0.4)
-        label(cell, "met3", name, x, top - 0.1)
-    return upper
+    # risers from the pair's drains to the upper track
+    for sign, y in ((-1, PAIR_GP_Y), (1, PAIR_GN_Y)):
+        vline(cell, "met3", sign * OUT_X, y, track_y, 0.4)
+
+
+# --------------------------------------------------------------------------------------------------
+# Storage capacitors
+# --------------------------------------------------------------------------------------------------
+
+def draw_caps(cell):
+    for sign in (-1, 1):
+        x = -CAP_X - CAP_W if sign < 0 else CAP_X
+        cap = cap_mim_m3_1(cell, x, CAP_Y, CAP_W, CAP_L, via2_rows=False)
+
+        # bottom plate widened toward the column, met3 straps in from the gp0/gn0 riser
+        inner = cap.bottom[2] if sign < 0 else cap.bottom[0]
+        rect(cell, "met3", min(inner, sign * TAB_X), cap.bottom[1], max(inner, sign * TAB_X), cap.bottom[3])
+        for y in STRAP_Y:
+            hline(cell, "met3", sign * OUT_X, sign * TAB_X, y, 0.8)
+
+        # top plate in to its riser, which climbs through the switch band to the top edge
+        plate = cap.top
+        near = plate[2] if sign < 0 else plate[0]
+        rect(cell, "met4", sign * (GP_X - 0.5), GP_LEG_Y, near + sign * 1.0, plate[3])
+        rect(cell, "met4", sign * GP_X - 0.5, GP_LEG_Y, sign * GP_X + 0.5, TOP - 1.0)
+        pin_y = snap(TOP - 1.3)
+        via(cell, sign * GP_X, pin_y, "met3", "met4", vertical=True)
+        rect(cell, "met3", sign * GP_X - 0.2, pin_y - 0.3, sign * GP_X + 0.2, TOP)
+        label(cell, "met3", "gp" if sign < 0 else "gn", sign * GP_X, TOP - 0.1)
+
+
+# --------------------------------------------------------------------------------------------------
+# Storage switches and phi1 inverter
+# --------------------------------------------------------------------------------------------------
+
+def draw_switches(cell):
+    tap_box = tap(cell, "p", -EDGE + 1.0, SW_TAP_Y, EDGE - 1.0, SW_TAP_Y + 0.41)
+    vss_y = SW_TAP_Y + 0.205
+
+    # vss up both outer sides to the band's tap
+    for sign in (-1, 1):
+        x = sign * OUTER_VSS_X
+        rect(cell, "met1", x - 0.3, RAIL / 2, x + 0.3, tap_box[3])
+        rect(cell, "met1", min(x, sign * (EDGE - 1.5)), tap_box[1], max(x, sign * (EDGE - 1.5)), tap_box[3])
+
+    # phi1 line, broken on the axis for the inverter's sources
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * EDGE - sign * 0.145, PHI_Y, sign * INV_JOG_X, PHI_Y, 0.29)
+    label(cell, "met1", "phi1", EDGE - 0.1, PHI_Y)
+
+    # vrefl on met3, two lines joined at both ends
+    for y in (NVREF_Y, PVREF_Y):
+        wire(cell, "met3", -EDGE + 0.2, y, EDGE - 0.2, y, 0.4)
+    for sign in (-1, 1):
+        wire(cell, "met3", sign * (EDGE - 0.2), NVREF_Y, sign * (EDGE - 0.2), PVREF_Y, 0.4)
+    label(cell, "met3", "vrefl", EDGE - 0.1, NVREF_Y)
+
+    # n-well over the PMOS row and its tap, and vdd from the tap and the loads to the top rail
+    rect(cell, "nwell", -EDGE + 0.5, PMOS_Y - 0.4, EDGE - 0.5, NTAP_Y + 0.41 + 0.3)
+    tap(cell, "n", -EDGE + 1.0, NTAP_Y, EDGE - 1.0, NTAP_Y + 0.41, well=False)
+    vdd_y = NTAP_Y + 0.205
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * (EDGE - 1.5), vdd_y, sign * (EDGE - 1.5), TOP - RAIL / 2, 0.5)
+        via(cell, sign * VDD_X, COLUMN_TOP - RAIL / 2, "met1", "met2", vertical=True)
+        via(cell, sign * VDD_X, TOP - RAIL / 2, "met1", "met2", vertical=True)
+        wire(cell, "met2", sign * VDD_X, COLUMN_TOP - RAIL / 2, sign * VDD_X, TOP - RAIL / 2, 0.4)
+
+    # switches, mirrored
+    for sign in (-1, 1):
+        xc = sign * SWITCH_X
+        nmos = centred(cell, "nfet_01v8_lvt", xc, NMOS_Y, NMOS_W, 0.15, 2, bar="bottom")
+        pmos = centred(cell, "pfet_01v8_lvt", xc, PMOS_Y, PMOS_W, 0.35, 4, bar="top")
+        for i, x in enumerate(nmos.strips):
+            if i % 2 == 0:
+                via(cell, x, NVREF_Y, "met1", "met3")
+            else:
+                via(cell, x, NGP_Y, "met1", "met2")
+        for i, x in enumerate(pmos.strips):
+            if i % 2 == 0:
+                via(cell, x, PVREF_Y, "met1", "met3")
+            else:
+                via(cell, x, PGP_Y, "met1", "met2")
+        far = sign * GP_X
+        wire(cell, "met2", nmos.strips[1], NGP_Y, far, NGP_Y, 0.3)
+        wire(cell, "met2", pmos.strips[1] if sign < 0 else pmos.strips[3], PGP_Y, far, PGP_Y, 0.3)
+        wire(cell, "met2", far, NGP_Y, far, PGP_Y, 0.3)
+        via(cell, far, (NGP_Y + PMOS_Y) / 2, "met2", "met4")
+
+        # phi1b line to the switch bars
+        bar = pmos.bars["top"]
+        bar_y = (bar[1] + bar[3]) / 2
+        wire(cell, "met1", xc, bar_y, sign * INV_JOG_X, bar_y, 0.29)
+        via(cell, sign * INV_JOG_X, bar_y, "met1", "met2")
+
+    # inverter on the axis
+    inv_n = centred(cell, "nfet_01v8", 0.0, NMOS_Y, 0.5, 0.15, 2, bar="top")
+    inv_p = centred(cell, "pfet_01v8", 0.0, PMOS_Y, 1.5, 0.15, 2, bar="bottom")
+    top_bar, bottom_bar = inv_n.bars["top"], inv_p.bars["bottom"]
+    n_bar_y = (top_bar[1] + top_bar[3]) / 2
+    p_bar_y = (bottom_bar[1] + bottom_bar[3]) / 2
+    wire(cell, "met1", -INV_JOG_X, n_bar_y, INV_JOG_X, n_bar_y, 0.29)
+    wire(cell, "met1", -INV_JOG_X, p_bar_y, INV_JOG_X, p_bar_y, 0.29)
+    for sign in (-1, 1):
+        wire(cell, "met1", sign * INV_JOG_X, PHI_Y, sign * INV_JOG_X, p_bar_y, 0.29)
+
+    for x in (inv_n.strips[0], inv_n.strips[2]):
+        rect(cell, "met1", x - 0.13, vss_y, x + 0.13, inv_n.strip_metal[1])
+    for x in (inv_p.strips[0], inv_p.strips[2]):
+        rect(cell, "met1", x - 0.13, inv_p.strip_metal[0], x + 0.13, vdd_y)
+
+    # phi1b: drains joined on met2 along the axis, bridged over the vdd drops
+    bar_y = PMOS_Y + PMOS_W + 0.365
+    via(cell, 0.0, (inv_n.strip_metal[0] + inv_n.strip_metal[1]) / 2, "met1", "met2", vertical=True)
+    via(cell, 0.0, inv_p.y + 0.5, "met1", "met2", vertical=True)
+    wire(cell, "met2", 0.0, inv_n.y + 0.25, 0.0, bar_y, 0.3)
+    wire(cell, "met2", -INV_JOG_X, bar_y, INV_JOG_X, bar_y, 0.3)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -254,17 +383,28 @@ def draw_loads(cell, top):
 # --------------------------------------------------------------------------------------------------
 
 def draw(cell):
-    upper_top = LOWER_Y + 2 * LOAD_W + ROW_GAP
-    top = snap(upper_top + 0.365 + 0.145 + 0.19 + RAIL)
-
     tap(cell, "p", -EDGE + 0.5, 0.3, EDGE - 0.5, 0.71)
     rect(cell, "met1", -EDGE, 0.0, EDGE, RAIL)
-    tap(cell, "n", -EDGE + 0.5, top - 0.71, EDGE - 0.5, top - 0.3, well=False)
-    rect(cell, "met1", -EDGE, top - RAIL, EDGE, top)
+    rect(cell, "met1", -EDGE, TOP - RAIL, EDGE, TOP)
     label(cell, "met1", "vss", -EDGE + 0.1, RAIL / 2)
-    label(cell, "met1", "vdd", -EDGE + 0.1, top - RAIL / 2)
+    label(cell, "met1", "vdd", -EDGE + 0.1, TOP - RAIL / 2)
 
     draw_tail(cell)
     draw_pair(cell)
+    draw_loads(cell)
     draw_caps(cell)
-    draw_loads(cell, top)
+    draw_switches(cell)
+
+    return {
+        "edge": (-EDGE, EDGE),
+        "rails": {"vss": (0.0, RAIL), "vdd": (snap(TOP - RAIL), TOP)},
+        "pins": {
+            "op": ("met3", -INPUT_X, 0.0),
+            "on": ("met3", INPUT_X, 0.0),
+            "nbias": ("met2", EDGE, NBIAS_Y),
+            "vrefl": ("met3", EDGE, NVREF_Y),
+            "phi1": ("met1", EDGE, PHI_Y),
+            "gp": ("met3", -GP_X, TOP),
+            "gn": ("met3", GP_X, TOP),
+        },
+    }
