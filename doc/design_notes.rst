@@ -745,3 +745,49 @@ change of the sampler.
   (1.7 and 1.9 V at ss and ff).
 - The first ``chop_load`` deck divided by ``{vdd}`` inside ``.control``, where it is read as the
   node voltage vector, and printed a vector. It now divides by the supply found by a measure.
+
+12 Second offset storage
+========================
+
+12.1 Gain stage storage
+-----------------------
+
+The gain stage's outputs became the internal nodes gp0/gn0, each coupled to the latch input
+(gp/gn) through a cap_mim_m3_1 with gp/gn on the top plate. gp/gn are tied to ``vrefl`` through
+the preamplifier's low-threshold gates while phi1 is high. The pair, loads and eight tail units
+are unchanged, and the band-limiting capacitors were removed.
+
+With 2 pF of storage (16 x 62 um) the auto-zero time constant at gp0 read 20.8 ns at
+ss_1v70_m40c and 23.1 ns at ff_1v70_125c_rchi (gain bench, schematic, ``vrefl`` from a bench
+source while the bias had none). The pole is the diode load's 1/gm, about 7.9 kohm at
+ff_1v70_125c_rchi, times the storage capacitor plus about 0.7 pF on gp0 itself, mostly the
+diodes' gates. A tail of ten units brought it to 18.3 and 20.0 ns and eleven units to 17.4 and
+18.8 ns, but at ss_1v70_125c ten units cut the pair's Vds - Vdsat from 142 to 68 mV, and raising
+vref's replica with the tail would take some 15 mV more. The storage was reduced to 1.5 pF (15 x 50 um) instead, and the tail was kept. On the
+schematic with the bias's own ``vrefl`` the time constant is 17.0 ns at ss_1v70_m40c and 18.7 ns at
+ff_1v70_125c_rchi, and on the extracted cell 17.8 and 19.6 ns. Extraction adds about 66 fF of
+fringe between each pair of plates and 35 fF from gp0/gn0 to the rails.
+
+The crossings configuration includes ``signoff/centaz.toml``, which has no gain bench, so the
+crossing runs of the gain bench were made from a scratch configuration with the same corners.
+
+The release of the second storage was checked in a scratch transient with phi1 falling at
+145 ns and 0.2 pF on each of gp and gn in place of the latch, on the extracted cell. gp and gn
+step up by 4.1 mV together at tt_1v80_27c (2.7 mV at ss_1v70_m40c), and gp - gn steps by
+65 uV (1 sigma, 10 samples; 58 uV at ss_1v70_m40c), about 3 uV at the channel's input.
+
+The figures of the gain bench are listed in the table below. Each figure is given on the
+schematic and then on the extracted cell, with the other cells on their schematics.
+
+=================== ============= ============= =========== ===============
+Corner              gain          cm_v (V)      cm_gp_v (V) az_tau_ns
+=================== ============= ============= =========== ===============
+tt_1v80_27c         3.69 / 3.68   0.741 / 0.741 0.900       14.7 / 15.5
+ss_1v70_m40c        3.50 / 3.50   0.608 / 0.608 0.995       17.0 / 17.8
+ff_1v90_125c        3.65 / 3.65   0.841 / 0.841 0.784       12.4 / 13.1
+ff_1v70_125c_rchi   3.67 / 3.66   0.760 / 0.761 0.751       18.7 / 19.6
+ss_1v70_m40c_rclo   3.59 / 3.59   0.539 / 0.539 1.013       11.7 / 12.4
+ss_1v70_125c        3.49 / 3.48   0.590 / 0.589 0.819       15.4 / 16.1
+sf_1v70_m40c        3.56 / 3.56   0.538 / 0.537 0.933       14.3 / 15.1
+fs_1v70_125c        3.67 / 3.66   0.742 / 0.742 0.839       15.6 / 16.4
+=================== ============= ============= =========== ===============
