@@ -37,13 +37,13 @@ xcsn  gn     gn0                  sky130_fd_pr__cap_mim_m3_1   w=15    l=50
 
 * ---- Storage switches ----------------------------------------------------------------------------
 
-* The preamplifier's storage gates, which conduct over vrefl's 0.6 to 1.0 V at every corner
+* The preamplifier's storage gates, which conduct at every corner's vrefl (0.75 to 1.01 V)
 xsnp  gp     phi1   vrefl  vss    sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xspp  gp     phi1b  vrefl  vdd    sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.35  ad=6.96  as=6.96  pd=48.58  ps=48.58
 xsnn  gn     phi1   vrefl  vss    sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  ad=2.32  as=2.32  pd=16.58  ps=16.58
 xspn  gn     phi1b  vrefl  vdd    sky130_fd_pr__pfet_01v8_lvt  w=24    l=0.35  ad=6.96  as=6.96  pd=48.58  ps=48.58
 
-* phi1 complement, in halves either side of the axis
+* phi1 complement, about 1 ns on two PMOS gates, in halves either side of the axis
 xin1  phi1b  phi1   vss    vss    sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58   ps=1.58
 xin2  phi1b  phi1   vss    vss    sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58   ps=1.58
 xip1  phi1b  phi1   vdd    vdd    sky130_fd_pr__pfet_01v8      w=1.5   l=0.15  ad=0.435 as=0.435 pd=3.58   ps=3.58
