@@ -23,16 +23,24 @@ from devices import label, nm, rect, snap, via, wire
 AP_GAP        = 3.0      # sampler to preamplifier, for the ap/an straps
 OP_GAP        = 4.05     # preamplifier to gain stage, for the op/on jogs and the bias lanes
 GP_GAP        = 2.2      # gain stage to the latch's gp/gn edge
-BIAS_GAP      = 4.0      # gain stage to bias
+BIAS_GAP      = 6.0      # gain stage to bias, for the bias lanes, vrefl and phi1
 TOP_MARGIN    = 0.5      # out, outb and clk carried past the latch's edge to a whole micron
 
-LEFT          = -40.0
+LEFT          = -42.0
 
 # Supply trunks on met3, 3 um wide, for a peak supply current of 0.97 mA (decide bench at
 # ff_1v90_125c on the extracted channel); each cell's 1 um met1 rail carries its own share.
-VSS_TRUNK     = -38.0
-VDD_TRUNK     = -34.0
+VSS_TRUNK     = -40.0
+VDD_TRUNK     = -36.0
 TRUNK_W       = 3.0
+
+# phi1 to the gain stage: up on met3 between the vdd trunk and the cells, across the gap above
+# the preamplifier on met2, so that it crosses op and on alike, then up on met4 right of the gain
+# stage to its pin
+PHI1_RISER_X  = -33.0
+PHI1_GAP      = 0.6      # above the preamplifier
+PHI1_UP       = 4.5      # right of the gain stage
+VREFL_UP      = 0.8      # right of the gain stage, vrefl's own lane on met3
 
 # Matched pairs: ap/an on met3, op/on from the preamplifier's met4 risers jogging in to the gain
 # stage's met3 inputs, gp/gn on met3
@@ -47,8 +55,8 @@ NBIAS_LANE    = 3.5
 VREF_GAP      = 1.3      # above the preamplifier
 NBIAS_GAP     = 2.7
 VREF_UP       = 1.6      # right of the gain stage
-NBIAS_UP      = 2.8
-BIAS_VDD_UP   = 2.2      # met3 from the bias's vdd rail to the gain stage's
+NBIAS_UP      = 3.6
+BIAS_VDD_UP   = 2.6      # met3 from the bias's vdd rail to the gain stage's
 LANE_W        = 0.4
 LINE          = 0.3
 
@@ -189,9 +197,16 @@ def draw_pairs(top, cells):
         via(top, entry[0], jog_y, "met3", "met4")
         vline(top, "met3", entry[0], jog_y, entry[1], PAIR_W)
 
-        # gp/gn from the gain stage's top edge to the latch's inputs
+        # gp/gn from the gain stage's top edge to the latch's inputs, with one jog of equal
+        # length on each side halfway across the gap where the two cells' pins differ
         start, end = cells["gain"].pin(net_gp), cells["latch"].pin(net_gp)
-        vline(top, "met3", straight(start, end), start[1], end[1], PAIR_W)
+        if abs(start[0] - end[0]) < 1e-6:
+            vline(top, "met3", start[0], start[1], end[1], PAIR_W)
+        else:
+            jog_y = snap((start[1] + end[1]) / 2)
+            vline(top, "met3", start[0], start[1], jog_y, PAIR_W)
+            hline(top, "met3", start[0], end[0], jog_y, PAIR_W)
+            vline(top, "met3", end[0], jog_y, end[1], PAIR_W)
 
 
 def draw_bias_lanes(top, cells):
@@ -221,6 +236,32 @@ def draw_bias_lanes(top, cells):
     via(top, nbias_up, tap_pin[1], "met2", "met3")
     via(top, nbias_up, sink[1], "met2", "met3")
     hline(top, "met2", nbias_up, sink[0], sink[1], LINE)
+
+
+def draw_second_storage(top, cells):
+    amp, bias_cell, pre = cells["gain"], cells["bias"], cells["preamp"]
+
+    # vrefl: out of the bias's left edge on met2, up its own met3 lane beside the gain stage
+    source, sink = bias_cell.pin("vrefl"), amp.pin("vrefl")
+    lane = amp.right + VREFL_UP
+    hline(top, "met2", source[0], lane, source[1], LINE)
+    via(top, lane, source[1], "met2", "met3")
+    vline(top, "met3", lane, source[1], sink[1], LANE_W)
+    hline(top, "met3", lane, sink[0], sink[1], LANE_W)
+
+    # phi1 from the channel's phi1 line to the gain stage's pin
+    start = cells["sampler"].pin("phi1")
+    gap_y = pre.top + PHI1_GAP
+    up_x = amp.right + PHI1_UP
+    sink = amp.pin("phi1")
+    via(top, PHI1_RISER_X, start[1], "met2", "met3")
+    vline(top, "met3", PHI1_RISER_X, start[1], gap_y, LANE_W)
+    via(top, PHI1_RISER_X, gap_y, "met2", "met3")
+    hline(top, "met2", PHI1_RISER_X, up_x, gap_y, LINE)
+    via(top, up_x, gap_y, "met2", "met4")
+    vline(top, "met4", up_x, gap_y, sink[1], LANE_W)
+    via(top, up_x, sink[1], "met1", "met4")
+    hline(top, "met1", up_x, sink[0], sink[1], 0.29)
 
 
 def draw_controls(top, cells, height):
@@ -257,4 +298,5 @@ def draw(top):
     draw_supplies(top, cells, height)
     draw_pairs(top, cells)
     draw_bias_lanes(top, cells)
+    draw_second_storage(top, cells)
     draw_controls(top, cells, height)
