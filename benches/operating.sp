@@ -76,6 +76,16 @@ foreach level 0.8 1.2
   echo "gain_tail_margin_mv_$tag = $&gtail"
   echo "gain_load_margin_mv_$tag = $&gload"
   echo "preamp_gm_id_$tag = $&gmid"
+
+  * second storage and the latch's common mode
+  let vrefl = v(xdut.vrefl)
+  let g0cm = (v(xdut.xgain.gp0) + v(xdut.xgain.gn0)) / 2
+  let lmirror = (abs(@m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xbias.xmp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])) * 1e3
+  let lreplica = (@m.xdut.xbias.xmn5a.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xbias.xmn5a.msky130_fd_pr__nfet_01v8[vth]) * 1e3
+  echo "vrefl_$tag = $&vrefl"
+  echo "gp0_gn0_cm_$tag = $&g0cm"
+  echo "vrefl_mirror_margin_mv_$tag = $&lmirror"
+  echo "vrefl_replica_overdrive_mv_$tag = $&lreplica"
 end
 .endc
 
