@@ -4,14 +4,16 @@
 
 import klayout.db as db
 
-from devices import (RES_WIDTH, SD_WIDTH, cap_mim_m3_1, label, mos, nm, rect, res_high_po,
-                     res_implants, snap, tap, tie_gate, via, wire)
+from devices import (CONTACT, LI_END, MCON_SPACE, RES_HEAD, RES_SLOT, RES_WIDTH, SD_WIDTH, Resistor,
+                     cap_mim_m3_1, cuts, grow, label, mos, nm, rect, res_high_po, res_implants, snap, tap,
+                     tie_gate, via, wire)
 
 # --------------------------------------------------------------------------------------------------
 # Floorplan (um, axis at x = 0)
 # --------------------------------------------------------------------------------------------------
 
-LEFT          = -16.8
+LEFT          = -50.0    # the vrefl column, left of the original core
+CORE_LEFT     = -16.8
 RIGHT         = 17.8
 TOP           = 41.0
 RAIL          = 1.0
@@ -63,14 +65,39 @@ PULLUP_TAP_X  = 16.15
 VDD_RISER_Y   = 20.0
 
 PMOS_Y        = 35.3
-MIRROR_W      = 4.0      # xmp1, xmp2 and xmp3 in units of 4 um: 2 + 2 + 3
+MIRROR_W      = 4.0      # xmp1 to xmp4 in units of 4 um: 2 + 2 + 3 + 1
 MIRROR_L      = 2.0
 MIRROR_PITCH  = 3.0
-MIRROR_ORDER  = "DCABCBACD"
+MIRROR_ORDER  = "DECABCBACD"  # xmp4 (E) at the end nearest the vrefl column
+MIRROR_FIRST  = -5       # index of the first unit, pitch 3 from the axis
 PREF_Y        = 36.3     # vref over the mirror
 PNBIAS_Y      = 37.8     # nbias over the mirror
 NBIAS_X       = 2.0      # nbias riser
 PBIAS_X       = -2.0     # pbias riser
+
+ARM_X         = -49.0    # left edge of the ratio arm's left dummy strip
+ARM_Y         = RES_Y
+ARM_WIDTH     = 0.35
+ARM_LENGTH    = 25.0
+ARM_PITCH     = 0.9      # 0.55 um between strips
+ARM_STRIPS    = 14       # six above the gate, eight below
+ARM_UPPER     = 6
+
+LDECAP_X      = -33.2    # vrefl gate capacitors, two fingers
+LDECAP_Y      = 2.4
+LDECAP_W      = 28.0
+LDECAP_L      = 7.2
+
+REPLICA_Y     = 32.4     # twelve units of the latch pair's finger, a dummy at each end
+REPLICA_X     = -48.0    # centre of the left dummy
+REPLICA_W     = 4.0
+REPLICA_L     = 1.0
+REPLICA_UNITS = 12
+REPLICA_PITCH = 2.0
+REPLICA_TAP_Y = 31.5
+
+VREFL_BUS_Y   = 35.5     # met2 over the replica drains and the mirror's vrefl unit
+VREFL_Y       = 25.3     # vrefl pin line, below vref
 
 LINE          = 0.3      # met2 buses
 RISER         = 0.4      # met3
@@ -153,7 +180,7 @@ def draw_resistor(cell):
 # --------------------------------------------------------------------------------------------------
 
 def draw_nmos(cell, degen_x):
-    tap(cell, "p", LEFT + 0.5, TAP_Y, TAP_END, TAP_Y + 0.41)
+    tap(cell, "p", CORE_LEFT + 0.5, TAP_Y, TAP_END, TAP_Y + 0.41)
     vss_y = TAP_Y + 0.205
     hline(cell, "met1", TAP_END - 0.5, SENSE_X + 0.145, vss_y, 0.41)
 
@@ -266,20 +293,22 @@ def draw_pullup(cell):
 
 
 # --------------------------------------------------------------------------------------------------
-# PMOS mirror D C A B C B A C D
+# PMOS mirror D E C A B C B A C D
 # --------------------------------------------------------------------------------------------------
 
 def draw_mirror(cell):
     vdd_y = TOP - RAIL / 2
-    reach = 4 * MIRROR_PITCH + (MIRROR_L + 2 * SD_WIDTH) / 2
-    rect(cell, "psdm", -reach - 0.125, PMOS_Y - 0.125, reach + 0.125, PMOS_Y + MIRROR_W + 0.125)
-    rect(cell, "lvtn", -reach - 0.18, PMOS_Y - 0.18, reach + 0.18, PMOS_Y + MIRROR_W + 0.18)
-    rect(cell, "nwell", -reach - 0.18, PMOS_Y - 0.6, reach + 0.18, TOP)
-    tap(cell, "n", -reach, TOP - 0.71, reach, TOP - 0.3, well=False)
+    half = (MIRROR_L + 2 * SD_WIDTH) / 2
+    left = MIRROR_FIRST * MIRROR_PITCH - half
+    right = (MIRROR_FIRST + len(MIRROR_ORDER) - 1) * MIRROR_PITCH + half
+    rect(cell, "psdm", left - 0.125, PMOS_Y - 0.125, right + 0.125, PMOS_Y + MIRROR_W + 0.125)
+    rect(cell, "lvtn", left - 0.18, PMOS_Y - 0.18, right + 0.18, PMOS_Y + MIRROR_W + 0.18)
+    rect(cell, "nwell", left - 0.18, PMOS_Y - 0.6, right + 0.18, TOP)
+    tap(cell, "n", left, TOP - 0.71, right, TOP - 0.3, well=False)
 
     pads = []
     for position, role in enumerate(MIRROR_ORDER):
-        index = position - 4
+        index = position + MIRROR_FIRST
         xc = index * MIRROR_PITCH
         if role == "D":
             dummy = unit(cell, "pfet_01v8_lvt", xc, PMOS_Y, MIRROR_W, MIRROR_L, well=False)
@@ -296,8 +325,11 @@ def draw_mirror(cell):
             via(cell, x, PNBIAS_Y, "met1", "met2")
         elif role == "B":
             strip_to(cell, device, drain, device.pads[0][1])
-        else:
+        elif role == "C":
             via(cell, x, PREF_Y, "met1", "met2")
+        else:
+            via(cell, x, VREFL_BUS_Y, "met1", "met2")
+            vrefl_x = x
     gate_y = pads[0][1]
     hline(cell, "met1", pads[0][0] - 0.145, pads[-1][0] + 0.145, gate_y, 0.29)
 
@@ -314,6 +346,131 @@ def draw_mirror(cell):
     vline(cell, "met3", VREF_X, VREF_Y, PREF_Y, RISER)
     via(cell, VREF_X, VREF_Y, "met2", "met3")
     via(cell, VREF_X, PREF_Y, "met2", "met3")
+    return vrefl_x
+
+
+# --------------------------------------------------------------------------------------------------
+# vrefl column: ratio arm, gate capacitors and the latch-pair replica
+# --------------------------------------------------------------------------------------------------
+
+def arm_strip(cell, x, y):
+    """res_high_po of w = 0.35 with one contact slot in each head; poly's lower left at (x, y)."""
+    strip = Resistor(x, y, ARM_LENGTH)
+    top = y + ARM_LENGTH + 2 * RES_HEAD
+    rect(cell, "poly", x, y, x + ARM_WIDTH, top)
+    rect(cell, "polyres", x, y + RES_HEAD, x + ARM_WIDTH, y + RES_HEAD + ARM_LENGTH)
+    slot_x = x + (ARM_WIDTH - RES_SLOT[0]) / 2
+    for side, base in (("bottom", y), ("top", top - RES_HEAD)):
+        rect(cell, "licon", slot_x, base + 0.08, slot_x + RES_SLOT[0], base + 0.08 + RES_SLOT[1])
+        li = rect(cell, "li", slot_x - LI_END, base, slot_x + RES_SLOT[0] + LI_END, base + RES_HEAD)
+        array = cuts(cell, "mcon", li, CONTACT, MCON_SPACE)
+        strip.heads[side] = rect(cell, "met1", *grow(array, 0.06))
+    return strip
+
+
+def head_x(strip, side):
+    head = strip.heads[side]
+    return snap((head[0] + head[2]) / 2)
+
+
+def head_y(strip, side):
+    head = strip.heads[side]
+    return snap((head[1] + head[3]) / 2)
+
+
+def draw_arm(cell):
+    strips = [arm_strip(cell, snap(ARM_X + k * ARM_PITCH), ARM_Y) for k in range(ARM_STRIPS + 2)]
+    res_implants(cell, (ARM_X, ARM_Y, snap(ARM_X + (ARM_STRIPS + 1) * ARM_PITCH + ARM_WIDTH), snap(ARM_Y + ARM_LENGTH + 2 * RES_HEAD)))
+
+    # dummies on vss end to end
+    for strip in (strips[0], strips[-1]):
+        bottom, top = strip.heads["bottom"], strip.heads["top"]
+        rect(cell, "met1", bottom[0], RAIL / 2, bottom[2], top[3])
+
+    # serpentine: odd strips join the next at the top, even strips at the bottom
+    for k in range(1, ARM_STRIPS):
+        side = "top" if k % 2 else "bottom"
+        a, b = strips[k].heads[side], strips[k + 1].heads[side]
+        rect(cell, "met1", a[0], max(a[1], b[1]), b[2], min(a[3], b[3]))
+
+    # the last strip's free end on the rail
+    bottom = strips[ARM_STRIPS].heads["bottom"]
+    rect(cell, "met1", bottom[0], RAIL / 2, bottom[2], bottom[3])
+
+    # vrefl at the first strip's free end, the replica gate between the two parts
+    first = strips[1]
+    gate_left, gate_right = strips[ARM_UPPER], strips[ARM_UPPER + 1]
+    gate_x = snap((head_x(gate_left, "bottom") + head_x(gate_right, "bottom")) / 2)
+    return (head_x(first, "bottom"), head_y(first, "bottom")), (gate_x, head_y(gate_left, "bottom"))
+
+
+def draw_vrefl_decap(cell):
+    width = 2 * LDECAP_L + 3 * SD_WIDTH
+    decap = mos(cell, "nfet_01v8", LDECAP_X, LDECAP_Y, LDECAP_W, LDECAP_L, 2, bar="top")
+    for index in range(3):
+        strip_to(cell, decap, index, RAIL / 2)
+    for x in (LDECAP_X - 0.68, LDECAP_X + width + 0.27):
+        edge = tap(cell, "p", x, LDECAP_Y, x + 0.41, LDECAP_Y + LDECAP_W)
+        rect(cell, "met1", edge[0], RAIL / 2, edge[2], edge[3])
+    bar = decap.bars["top"]
+    bar_x = snap((bar[0] + bar[2]) / 2)
+    bar_y = snap((bar[1] + bar[3]) / 2)
+    via(cell, bar_x, bar_y, "met1", "met2")
+    vline(cell, "met2", bar_x, bar_y, VREFL_BUS_Y)
+
+
+def draw_replica(cell):
+    # substrate tap row under the units, joined to the rail down the column's left edge
+    count = REPLICA_UNITS + 2
+    reach = (REPLICA_L + 2 * SD_WIDTH) / 2 + 0.125
+    x_last = REPLICA_X + (count - 1) * REPLICA_PITCH
+    tap(cell, "p", REPLICA_X - reach, REPLICA_TAP_Y, x_last + reach, REPLICA_TAP_Y + 0.41)
+    vss_y = REPLICA_TAP_Y + 0.205
+    rect(cell, "met1", LEFT + 0.1, RAIL / 2, LEFT + 0.5, vss_y + 0.205)
+    hline(cell, "met1", LEFT + 0.3, x_last, vss_y, 0.41)
+
+    rect(cell, "nsdm", REPLICA_X - reach, REPLICA_Y - 0.125, x_last + reach, REPLICA_Y + REPLICA_W + 0.125)
+    pads = []
+    middle = (count - 1) / 2
+    for index in range(count):
+        xc = REPLICA_X + index * REPLICA_PITCH
+        if index in (0, count - 1):
+            dummy = unit(cell, "nfet_01v8", xc, REPLICA_Y, REPLICA_W, REPLICA_L)
+            tie_gate(cell, dummy, 0, 0 if index == 0 else 1)
+            strip_to(cell, dummy, 0, vss_y)
+            strip_to(cell, dummy, 1, vss_y)
+            continue
+        device = unit(cell, "nfet_01v8", xc, REPLICA_Y, REPLICA_W, REPLICA_L, pads={0: "top"})
+        pads.append(device.pads[0])
+        # drains on the outer strips, mirrored about the row's middle
+        drain, source = (0, 1) if index < middle else (1, 0)
+        via(cell, device.strips[drain], VREFL_BUS_Y, "met1", "met2")
+        strip_to(cell, device, source, vss_y)
+    gate_y = pads[0][1]
+    hline(cell, "met1", pads[0][0] - 0.145, pads[-1][0] + 0.145, gate_y, 0.29)
+    return gate_y
+
+
+def draw_column(cell, mirror_x):
+    vrefl_end, gate_end = draw_arm(cell)
+    draw_vrefl_decap(cell)
+    gate_y = draw_replica(cell)
+
+    # vrefl: the arm's free end up on met3 to the bus, which runs on to the mirror's unit
+    x, y = vrefl_end
+    via(cell, x, y, "met1", "met3")
+    vline(cell, "met3", x, y, VREFL_BUS_Y, RISER)
+    via(cell, x, VREFL_BUS_Y, "met2", "met3")
+    via(cell, x, VREFL_Y, "met2", "met3")
+    hline(cell, "met2", x, mirror_x, VREFL_BUS_Y)
+    hline(cell, "met2", LEFT + 0.15, x, VREFL_Y)
+    label(cell, "met2", "vrefl", LEFT + 0.1, VREFL_Y)
+
+    # replica gate from the arm's tap on met3
+    x, y = gate_end
+    via(cell, x, y, "met1", "met3")
+    vline(cell, "met3", x, y, gate_y, RISER)
+    via(cell, x, gate_y, "met1", "met3")
 
 
 # --------------------------------------------------------------------------------------------------
@@ -331,8 +488,21 @@ def draw(cell):
     degen_x = draw_resistor(cell)
     draw_nmos(cell, degen_x)
     draw_pullup(cell)
-    draw_mirror(cell)
+    mirror_x = draw_mirror(cell)
+    draw_column(cell, mirror_x)
 
     # nbias from the top plate, met4 kept to the MIM's own strap
     rect(cell, "met4", TOP_PLATE_X - 0.5, cap.capm[3] - 0.5, TOP_PLATE_X + 0.5, NBIAS_Y + 0.3)
     via(cell, TOP_PLATE_X, NBIAS_Y, "met2", "met4")
+
+    return {
+        "edge":  (LEFT, RIGHT),
+        "rails": {"vss": (0.0, RAIL), "vdd": (TOP - RAIL, TOP)},
+        "pins":  {
+            "vss":   ("met1", LEFT, RAIL / 2),
+            "vdd":   ("met1", LEFT, TOP - RAIL / 2),
+            "vrefl": ("met2", LEFT, VREFL_Y),
+            "vref":  ("met2", LEFT, VREF_Y),
+            "nbias": ("met2", LEFT, NBIAS_Y),
+        },
+    }

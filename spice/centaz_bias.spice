@@ -88,7 +88,7 @@ xcn   nbias  vss                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22
 xcra  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 xcrb  vss    vref   vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
 * nmos gate capacitors on vrefl, 3.4 pF for the second storage's charge each cycle
-xcla  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
-xclb  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=20    l=10    ad=5.8   as=5.8   pd=40.58  ps=40.58
+xcla  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=28    l=7.2   ad=8.12  as=8.12  pd=56.58  ps=56.58
+xclb  vss    vrefl  vss    vss    sky130_fd_pr__nfet_01v8      w=28    l=7.2   ad=8.12  as=8.12  pd=56.58  ps=56.58
 
 .ends centaz_bias
