@@ -1,14 +1,17 @@
 * ==================================================================================================
-* centaz_bias.spice  Constant-gm bias with start-up and vref
+* centaz_bias.spice  Constant-gm bias with start-up, vref and vrefl
 * ==================================================================================================
 
 .subckt centaz_bias vdd vss nbias vref vrefl
 
 * ---- Beta multiplier core ------------------------------------------------------------------------
 
-* pmos mirror, long for output resistance
-xmp1  nbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
-xmp2  pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58
+* pmos mirror, long for output resistance, in the drawn 4 um units because the vrefl branch
+* follows the mirror's ratio closely and a W = 8 device falls in another model bin
+xmp1a nbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp1b nbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp2a pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp2b pbias  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
 
 * unit reference, 10 uA at tt
 xmn1  nbias  nbias  vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=1     ad=2.32  as=2.32  pd=16.58  ps=16.58
@@ -34,7 +37,9 @@ xms1  pbias  wake   nbias  vss    sky130_fd_pr__nfet_01v8      w=1     l=1     a
 * ---- Reference for the gain stage ----------------------------------------------------------------
 
 * 15 uA, 1.5 units, for a lower vref impedance
-xmp3  vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=12    l=2     ad=3.48  as=3.48  pd=24.58  ps=24.58
+xmp3a vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp3b vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
+xmp3c vref   pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
 * gain pair's length and current density, 1 uA per um at L = 2
 xmn3  vref   vref   head   vss    sky130_fd_pr__nfet_01v8      w=15    l=2     ad=4.35  as=4.35  pd=30.58  ps=30.58
 
@@ -47,10 +52,11 @@ xmn4  head   vref   vss    vss    sky130_fd_pr__nfet_01v8      w=0.6   l=0.3   a
 * 5 uA at tt, one mirror unit
 xmp4  vrefl  pbias  vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=2     ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Vgs multiplier: vrefl = (1 + 6/8) Vgs of the latch-pair replica xmn5. A constant-gm diode's
-* overdrive grows about 2.5 times from -40 C to 125 C; the 0.75 Vgs on top falls as Vth falls and
-* cancels it, so the latch pair sees 0.19 to 0.21 V at every corner. Twelve fingers of the pair's
-* W = 4, L = 1 keep xmn5 near weak inversion, where its own overdrive moves least.
+* Vgs multiplier: vrefl = (1 + 6/8) Vgs of the replica xmn5. At a fixed share of the constant-gm
+* current a diode keeps its gm, and its overdrive grows about 2.5 times from -40 C to 125 C; the
+* 0.75 Vgs on top falls with the threshold and cancels that, so the latch pair sees 0.18 to 0.22 V
+* at every corner and crossing. Twelve fingers of the pair's W = 4, L = 1 hold xmn5 near weak
+* inversion, where its own overdrive moves least.
 xmn5a vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmn5b vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
 xmn5c vrefl  gvm    vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=1     ad=1.16  as=1.16  pd=8.58   ps=8.58
