@@ -745,3 +745,83 @@ change of the sampler.
   (1.7 and 1.9 V at ss and ff).
 - The first ``chop_load`` deck divided by ``{vdd}`` inside ``.control``, where it is read as the
   node voltage vector, and printed a vector. It now divides by the supply found by a measure.
+
+12 Second offset storage
+========================
+
+12.1 Bias: vrefl
+----------------
+
+vrefl is made by a Vgs multiplier on a replica of the latch pair. Twelve nfet_01v8 fingers of the
+pair's W = 4, L = 1 (xmn5) and a ratio arm of 14 matched res_high_po strips (w = 0.35, l = 25, six
+above the replica's gate and eight below) share 5.1 uA at tt from one 4 um unit of the pbias
+mirror (xmp4), and vrefl is 1.75 times the replica's Vgs. The arm takes about two thirds of the
+current cold, which keeps the replica near weak inversion. vrefl has 3.4 pF of gate capacitance of
+its own (two fingers of W = 28, L = 7.2). The bias bench reads the overdrive on a probe outside the
+cell: half the latch pair (16 fingers of W = 4, L = 1, drain at vdd, gate at vrefl) over half of
+its clocked tail (two fingers of W = 2, L = 0.15, gate at vdd), which are the latch's draft sizes.
+
+The figures of the bias bench on the drawn cell (``signoff sim signoff/centaz_core.toml bias``) are
+listed below. The schematic gives the same values to four digits now that the mirror is typed in
+its drawn units. The crossings were run from a scratch configuration (see below).
+
+=====================  ==========  =============  ===========
+Corner                 vrefl (V)   overdrive (V)  unit (uA)
+=====================  ==========  =============  ===========
+tt_1v80_27c            0.895       0.200          10.24
+ss_1v70_m40c           0.973       0.184          7.38
+ff_1v90_125c           0.791       0.218          15.01
+ff_1v70_125c_rchi      0.755       0.193          10.57
+ss_1v70_m40c_rclo      0.996       0.195          10.30
+ss_1v70_125c           0.821       0.205          12.07
+sf_1v70_m40c           0.914       0.184          8.51
+fs_1v70_125c           0.847       0.214          12.42
+=====================  ==========  =============  ===========
+
+With 30 mismatch samples the overdrive's sigma is 3.4 mV at tt_1v80_27c, 5.3 mV at ss_1v70_m40c
+and 2.7 mV at ff_1v90_125c, and its lowest sample is 0.171 V at ss_1v70_m40c. On the drawn cell
+vrefl settles to 2% in 0.58, 1.12 and 0.32 us after vdd reaches 95% at tt_1v80_27c, ss_1v70_m40c
+and ff_1v90_125c (startup bench, worst of the three ramps, where settle_us reads 0.048, 0.144 and
+0.054 us). The cell grew from 34.6 x 41 um to 67.8 x 41 um, all of it to the left, and passes the
+kit's KLayout deck and Magic's full rules with no error and matches its schematic in LVS.
+
+- A constant-gm diode holds its gm, not its overdrive. The first cut was the replica that the
+  plan described, a diode of W = 2, L = 1 at a fixed 10 uA share above a tail replica. Its vrefl
+  stayed at 0.81 to 0.84 V over the three corners while the pair's threshold falls from 0.67 V at
+  ss_1v70_m40c to 0.49 V at ff_1v90_125c, so vrefl less the threshold would have run from 0.14
+  to 0.35 V. In a scratch run, diodes of W = 4, L = 1 at fixed shares of the core's current read
+  Vgs - Vth 2.4 to 3.2 times higher at ff_1v90_125c than at ss_1v70_m40c over 5 to 20 uA, because
+  the core fixes gm and the overdrive then scales with 1/mobility. The fix stacks a part of Vgs on
+  the replica, which falls with the threshold while the replica's own overdrive rises. A scratch
+  sweep of mirror current, arm resistance, ratio and replica width gave the smallest spread over
+  the eight corners (22 to 25 mV) for a wide replica at low current with a ratio near 0.75.
+- No tail replica in the cell. At the start of evaluation the latch's source sits where the pair's
+  current meets the tail's, 30 to 60 mV over the corners with the draft tail, and it follows the
+  pair's overdrive. A tail replica fed from the constant-gm mirror would drop that current times
+  its on-resistance, and both grow from cold to hot. The ratio was chosen with the latch's tail in
+  the bench's probe, which reads the overdrive from the probe's own source. If the latch's tail or
+  pair changes, the probe in ``benches/bias.sp`` must follow it and the window must be read again.
+- Schematic and drawn cell disagreed by 10 mV. At ss_1v70_m40c the schematic read 0.194 V of
+  overdrive and the drawn cell 0.184 V. The mirror was typed as W = 8 and W = 12 devices but is
+  drawn in 4 um units, which fall in another model bin, and the replica carries only about a third
+  of its branch's current cold, so a small error in the mirror's ratio moves vrefl. The mirror is
+  now typed in its drawn units (xmp1a to xmp3c), and the two views agree.
+- vrefl under the second storage's load. In a scratch deck two 2.5 pF capacitors were tied to
+  vrefl through low-threshold gates while phi1 was high, and their far plates were stepped by
+  50 mV of common mode at 175 ns and back 30 ns later in each period. vrefl dipped by 22 mV (tt),
+  9 mV (ss) and 26 mV (ff) when phi1 rose and was within 0.9 mV of its quiet value when phi1
+  fell. The error is common mode and the same in every period.
+- The crossings configuration has no bias bench. ``crossings/centaz_crossings.toml`` includes
+  ``signoff/centaz.toml``, which does not list the bias bench, so ``signoff sim`` refused it. The
+  five crossings were run from a scratch configuration under ``build/`` that includes
+  ``signoff/centaz_core.toml`` and repeats the five corners. It is not committed.
+- A copied worktree shares its index. A scratch copy of the worktree made with ``cp -r`` kept the
+  worktree's ``.git`` file, and a scratch commit in the copy landed on the branch. It held only the
+  intended schematic change and was reworded. Scratch copies are made with ``git clone``.
+- Faults. With ``startup_kick_gate`` the startup bench on the drawn cell printed no settle_us at
+  tt_1v80_27c or ss_1v70_m40c: on the 1 ms ramp the current never crossed half of the started
+  core's, and the other ramps left the 2% band only after about 800 and 1000 us. With
+  ``bias_resistor_length`` a tail unit carried 140 uA at tt_1v80_27c and 165 uA at ff_1v90_125c,
+  and a run of the noise bench at ff_1v90_125c on the schematics, in a scratch clone where the
+  channel's bias instance was given its fifth port, read 0.26 V of input-referred noise. Both
+  patches apply to the branch, draw, and leave the patched cell matching its schematic in LVS.
