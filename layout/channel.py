@@ -23,7 +23,7 @@ from devices import label, nm, rect, snap, via, wire
 AP_GAP        = 3.0      # sampler to preamplifier, for the ap/an straps
 OP_GAP        = 4.05     # preamplifier to gain stage, for the op/on jogs and the bias lanes
 GP_GAP        = 2.2      # gain stage to the latch's gp/gn edge
-BIAS_GAP      = 6.0      # gain stage to bias, for the bias lanes, vrefl and phi1
+BIAS_GAP      = 6.5      # gain stage to bias, for the bias lanes, vrefl and phi1
 TOP_MARGIN    = 0.5      # out, outb and clk carried past the latch's edge to a whole micron
 
 LEFT          = -42.0
@@ -39,8 +39,8 @@ TRUNK_W       = 3.0
 # stage to its pin
 PHI1_RISER_X  = -33.0
 PHI1_GAP      = 0.6      # above the preamplifier
-PHI1_UP       = 4.5      # right of the gain stage
-VREFL_UP      = 0.8      # right of the gain stage, vrefl's own lane on met3
+PHI1_UP       = 5.0      # right of the gain stage
+VREFL_UP      = 0.7      # right of the gain stage, vrefl's own lane on met3
 
 # Matched pairs: ap/an on met3, op/on from the preamplifier's met4 risers jogging in to the gain
 # stage's met3 inputs, gp/gn on met3
@@ -54,9 +54,9 @@ VREF_LANE     = 1.5      # right of the preamplifier
 NBIAS_LANE    = 3.5
 VREF_GAP      = 1.3      # above the preamplifier
 NBIAS_GAP     = 2.7
-VREF_UP       = 1.6      # right of the gain stage
-NBIAS_UP      = 3.6
-BIAS_VDD_UP   = 2.6      # met3 from the bias's vdd rail to the gain stage's
+VREF_UP       = 1.8      # right of the gain stage
+NBIAS_UP      = 3.8
+BIAS_VDD_UP   = 2.8      # met3 from the bias's vdd rail to the gain stage's
 LANE_W        = 0.4
 LINE          = 0.3
 
