@@ -2,10 +2,12 @@
 
 Centaz is an auto-zeroed precision comparator channel in SKY130 for the limit detectors of an
 industrial sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s, and its main figure
-is a residual input offset of at most 1.5 mV after auto-zero. The preamplifier's offset is removed
-by output offset storage: during auto-zero both inputs are tied to the channel's own common mode
-`vcm`, and the amplified offset is stored on two MIM capacitors whose far plates sit at the gain
-stage's reference `vref`.
+is a residual input offset of at most 1.5 mV after auto-zero. The offset is removed by output
+offset storage in two stages. During auto-zero both inputs are tied to the channel's own common
+mode `vcm`, the preamplifier's amplified offset is stored on two MIM capacitors whose far plates
+sit at the gain stage's reference `vref`, and the gain stage's amplified offset is stored on two
+more whose far plates sit at the latch's input common mode `vrefl`. The latch is a StrongARM on
+an nfet_01v8 input pair, whose common mode `vrefl` comes from a replica of that pair in the bias.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and every block is drawn by
 a klayout.db script: the sampler, the preamplifier (with its storage capacitors and switches), the
@@ -27,16 +29,15 @@ carries the gain stage's and latch's flicker. The datasheet is `doc/datasheet.rs
 The signal path is shown below. The clock and its phases come from the testbench.
 
 ```
-        phi1  phi2                phi1e                                 clk
-          |    |                    |                                    |
- inp ---------[TG]--+              [S]-- vref      gain stage       StrongARM       NAND SR
- vcm ---[TG]--------+-- ap -+-----+ |              nfet_01v8 pair,  pfet_lvt input, latch,
- vcm ---[TG]--------+-- an -| lvt |-dp--||--op-->  pfet_lvt diode -gp-> resets low -> holds in --> out, outb
- inn ---------[TG]--+       | pair|-dn--||--on-->  loads          -gn-> inverters     reset
-                            +-----+      Cs  |
-        sampler             preamp, res_high_po [S]-- vref
-                            loads, MIM storage
-                  bias: constant-gm beta multiplier with start-up --> nbias, vref
+        phi1  phi2           phi1e                         phi1                        clk
+          |    |               |                            |                           |
+ inp ---------[TG]--+         [S]- vref                    [S]- vrefl        StrongARM, nfet_01v8
+ vcm ---[TG]--------+- ap -+-----+ |      gain stage         |                pair, precharged high,
+ vcm ---[TG]--------+- an -| lvt |-dp--||--op--> nfet pair, -gp0--||--gp -->  buffered outputs  --> out, outb
+ inn ---------[TG]--+      | pair|-dn--||--on--> lvt pfet  -gn0--||--gn -->  NAND SR latch
+                           +-----+      Cs  |    diodes          Cs2  |
+        sampler            preamp, res_high_po [S]- vref             [S]- vrefl
+                  bias: constant-gm beta multiplier with start-up --> nbias, vref, vrefl
 ```
 
 The cells and their ports are listed in the table below.
@@ -45,9 +46,9 @@ The cells and their ports are listed in the table below.
 |---|---|---|---|
 | centaz_sampler | vdd vss inp inn vcm phi1 phi2 chop ap an | straight and crossed lvt input gates on phi2 gated by `chop`, lvt common-mode gates on phi1, local inverters and NAND gates | extracted (C) |
 | centaz_preamp | vdd vss ap an nbias vref phi1e dp dn op on | nfet_01v8_lvt pair, res_high_po loads, 1.94 pF cap_mim_m3_1 storage, lvt storage gates | extracted (C) |
-| centaz_gain | vdd vss op on nbias gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, MIM band-limiting capacitors | extracted (C) |
-| centaz_latch | vdd vss gp gn clk out outb | PMOS-input StrongARM (pair of 16 fingers W=5.75 L=0.7 a side), output inverters, NAND SR latch, drivers | extracted (C) |
-| centaz_bias | vdd vss nbias vref | constant-gm beta multiplier, start-up, vref branch | extracted (C) |
+| centaz_gain | vdd vss op on nbias vrefl phi1 gp gn | nfet_01v8 pair (W=40 L=2), pfet_01v8_lvt diode loads, 1.5 pF cap_mim_m3_1 second storage from gp0/gn0 to gp/gn, lvt storage gates to vrefl on phi1 | extracted (C) |
+| centaz_latch | vdd vss gp gn clk out outb | nfet_01v8-input StrongARM (16 fingers W=4 L=1 a side), precharged high, two matched inverters a side, NAND SR latch, drivers | extracted (C) |
+| centaz_bias | vdd vss nbias vref vrefl | constant-gm beta multiplier, start-up, vref branch, vrefl from a Vgs multiplier on a replica of the latch pair | extracted (C) |
 | centaz_channel | vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb | top level: the five cells and the straps between them | five extracted cells and the straps' typed capacitance; extracted (C) as a whole in `signoff/centaz_channel.toml` |
 
 The phases of one 200 ns period are given in the table below. The testbenches drive them through
@@ -55,7 +56,7 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 
 | Phase | High | Purpose |
 |---|---|---|
-| phi1 | 0 to 145 ns | auto-zero, ap and an tied to vcm |
+| phi1 | 0 to 145 ns | auto-zero, ap and an tied to vcm, gp and gn tied to vrefl |
 | phi1e | 0 to 140 ns | storage switches closed |
 | phi2 | 150 to 195 ns | comparison, inputs on ap and an (crossed while `chop` is high) |
 | clk | 175 to 198 ns | latch evaluates, then resets low |
