@@ -45,13 +45,14 @@ budget:
 	signoff sim $(CONFIG) offset --corner tt_1v80_27c,ss_1v70_m40c --samples 30 -j $(JOBS) --out build/sim/budget
 	python3 benches/budget.py build/sim/budget tt_1v80_27c ss_1v70_m40c
 
-# Every block once at the crossings of the ranges, decisions and offset with 10 samples, and
-# the history and chop benches on nominal devices
+# Every block once at the crossings of the ranges, decisions and offset with 10 samples, the
+# history, chop and power-up benches on nominal devices, and the second storage's pole and vrefl
 crossings:
 	signoff sim crossings/centaz_crossings.toml switches preamp latch startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings_blocks
 	signoff sim crossings/centaz_crossings.toml operating --schematic --corner $(CROSSINGS) -j $(JOBS) --out build/sim/crossings_operating
 	signoff sim crossings/centaz_crossings.toml decide offset --corner $(CROSSINGS) --samples 10 -j $(JOBS) --out build/sim/crossings_channel
-	signoff sim crossings/centaz_crossings.toml history chop --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings_history
+	signoff sim crossings/centaz_crossings.toml history chop powerup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings_history
+	signoff sim $(RUNS) gain bias --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/sim/crossings_storage
 
 # Start-up with mismatch at the three corners
 startup-samples:
