@@ -36,6 +36,11 @@ xdut    vdd vss inp inn vcm phi1 phi1e phi2 clk chop out outb  centaz_channel
 xloadp  out  vss vss vdd vdd loadp  sky130_fd_sc_hd__inv_1
 xloadn  outb vss vss vdd vdd loadn  sky130_fd_sc_hd__inv_1
 
+* Half the latch's input stage as clk rises, outside the cell as the bias bench holds it: 16
+* fingers of the pair with the gate on vrefl, over half the clocked tail.
+xpair   vdd     xdut.vrefl  pfoot  vss  sky130_fd_pr__nfet_01v8  w=64  nf=16  l=1     ad=9.28  as=9.28  pd=68.64  ps=68.64
+xtail   pfoot   vdd         vss    vss  sky130_fd_pr__nfet_01v8  w=4   nf=2   l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58
+
 .control
 
 * --------------------------------------------------------------------------------------------------
@@ -86,6 +91,8 @@ foreach level 0.8 1.2
   echo "gp0_gn0_cm_$tag = $&g0cm"
   echo "vrefl_mirror_margin_mv_$tag = $&lmirror"
   echo "vrefl_replica_overdrive_mv_$tag = $&lreplica"
+  let lpair = (v(xdut.vrefl) - v(pfoot) - @m.xpair.msky130_fd_pr__nfet_01v8[vth]) * 1e3
+  echo "latch_pair_overdrive_mv_$tag = $&lpair"
 end
 .endc
 
