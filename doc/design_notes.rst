@@ -779,7 +779,8 @@ step up by 4.1 mV together at tt_1v80_27c (2.7 mV at ss_1v70_m40c), and gp - gn 
 The figures of the gain bench are listed in the table below. Each figure is given on the
 schematic and then on the extracted cell, with the other cells on their schematics.
 
-=================== ============= ============= =========== ===============
+=================== ============= ============= =========== ========
+
 Corner              gain          cm_v (V)      cm_gp_v (V) az_tau_ns
 =================== ============= ============= =========== ===============
 tt_1v80_27c         3.69 / 3.68   0.741 / 0.741 0.900       14.7 / 15.5
