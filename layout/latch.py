@@ -1,37 +1,73 @@
 # ==================================================================================================
-# latch.py  StrongARM latch with SR latch and drivers
+# latch.py  Layout of the StrongARM latch centaz_latch
 # ==================================================================================================
 
 from devices import (CONTACT, GATE_CONTACT, SD_WIDTH, gate_bar, label, mos, path, rect, snap, tap,
                      via, wire)
 
 # --------------------------------------------------------------------------------------------------
-# Floorplan (um, the cell's axis at x = 0, y falls from the top rail)
+# Floorplan (um). The axis x = 0 carries the clock; the gp half lies left, the gn half right, and y
+# falls from the gp/gn edge at the top to the edge where out, outb and clk leave.
 # --------------------------------------------------------------------------------------------------
 
-HALF_WIDTH     = 10.6     # rails and vdd straps
-STRAP_X        = 10.3
+HALF_WIDTH     = 13.3     # rails
+STRAP_X        = 12.9     # vss straps from the top rail to the bottom one
 STRAP_WIDTH    = 0.6
+SIDE_TAP_X     = 12.9     # substrate taps down both sides of the NMOS core
 RAIL_HEIGHT    = 0.9
 
-PAIR_W         = 5.75     # 16 fingers a side make 92 um
-PAIR_L         = 0.7
+# input pair and its dummies
+PAIR_W         = 4.0
+PAIR_L         = 1.0
 PAIR_FINGERS   = 16       # a row, 8 units of two fingers sharing a drain
 ROW_TOP        = "ABBABAAB"
 ROW_BOTTOM     = "BAABABBA"
 DUMMY_GAP      = 0.27
+ROW_TOP_Y      = -8.8
+ROW_BOTTOM_Y   = -15.13
 
-TAIL_X         = 0.79     # tail strips, met3 down to both rows
-MID_X          = 1.55     # mid_p / mid_n met3
-LATCH_X        = 3.4      # latch_n / latch_p met3
-INPUT_X        = 5.0      # gp / gn met3
-CROSS_X        = 2.4      # cross-coupled columns
-CLOCK_PIN_X    = 1.0      # clk leaves on met4 left of the axis
-VSS_TOP        = -25.28   # top edge of the middle rail
+TAIL_Y         = -3.3     # four fingers of W = 2, L = 0.15
+TAIL_W         = 2.0
+CROSS_N_Y      = -21.75   # four fingers of W = 5.75, L = 0.7 a side
+CROSS_N_W      = 5.75
+CROSS_N_L      = 0.7
+CROSS_P_Y      = -26.265  # two fingers of W = 2, L = 1 a side
+CROSS_P_W      = 2.0
+CROSS_P_L      = 1.0
+RESET_Y        = -26.265  # mid and latch resets, one vdd strip between them
+RESET_W        = 1.0
+TWIST_A        = -22.75   # the cross-coupling's two tracks
+TWIST_B        = -23.25
+TWIST          = 0.5
+NWELL_TOP      = -24.0
+VDD_TOP        = -26.9    # top edge of the middle rail
+
+# met3 columns, mirrored about the axis
+TAIL_X         = 0.8
+MID_X          = 1.56     # on the mid reset's strip
+LATCH_X        = 2.44     # on the latch reset's strip
+RESET_X        = 2.0
+CROSS_X        = 4.6
+INPUT_X        = 8.1      # gp / gn, in line with the gain stage's
+
+# logic: P row under the middle rail, five met2 levels, N row over the bottom rail
+LOGIC_P_Y      = -30.2
+LEVEL_PITCH    = 0.6
+CLOCK_PIN_X    = 0.735    # clk on met4, between the axis and the first stage's drains
 
 TRACK          = 0.4      # met2 over the pair and the cross-coupled rows
 LINE           = 0.3      # met2 in channels
 VERTICAL       = 0.4      # met3
+
+# logic columns from the axis outward: centre, N kind, N width, N length, P width, P length
+LOGIC = (
+    ("clock",  1.25, "nfet_01v8",     0.5,  0.15, 1.0,  0.15),
+    ("nand_b", 3.0,  "nfet_01v8",     1.0,  0.15, 1.0,  0.15),
+    ("nand_a", 4.05, "nfet_01v8",     1.0,  0.15, 1.0,  0.15),
+    ("buf2",   5.3,  "nfet_01v8",     0.42, 0.15, 0.42, 0.15),
+    ("buf1",   6.85, "nfet_01v8_lvt", 0.42, 0.5,  0.42, 1.0),
+    ("drive",  8.4,  "nfet_01v8",     1.0,  0.15, 2.0,  0.15),
+)
 
 
 def pair_strip_x(k):
@@ -70,45 +106,49 @@ def vline(cell, metal, x, y1, y2, width):
 
 
 def rail(cell, polarity, y_top, x_half):
-    """Horizontal supply rail, met1 over a tap row."""
+    """Horizontal supply rail, met1 over a tap row; returns its centre."""
     rect(cell, "met1", -HALF_WIDTH, y_top - RAIL_HEIGHT, HALF_WIDTH, y_top)
-    centre = y_top - RAIL_HEIGHT / 2
+    centre = snap(y_top - RAIL_HEIGHT / 2)
     tap(cell, polarity, -x_half, centre - 0.205, x_half, centre + 0.205, well=False)
     return centre
 
 
 # --------------------------------------------------------------------------------------------------
-# Cell
+# Tail
 # --------------------------------------------------------------------------------------------------
 
-def draw(cell):
-    top_rail = rail(cell, "n", 0.0, 9.4)
-
-    # ---- tail and clock bar --------------------------------------------------------------------
-    tail_y = -2.3
-    tail = centred(cell, "pfet_01v8", 0.0, tail_y, 1.0, 0.5, fingers=4, bar="bottom")
+def draw_tail(cell):
+    """Four fingers under the top rail; returns the y of the tail risers and of the clock bar."""
+    tail = centred(cell, "nfet_01v8", 0.0, TAIL_Y, TAIL_W, 0.15, fingers=4, bar="bottom")
     for k in (0, 2, 4):
         strip_to(cell, tail, k, -RAIL_HEIGHT)
-    tail_mid = snap(tail_y + 0.5)
-    for sign in (-1, 1):
-        riser(cell, sign * TAIL_X, tail_mid, "met1")
-    tail_bar = snap(tail.contact_y("bottom"))
-    riser(cell, 0.0, tail_bar, "met1")
+    middle = snap(TAIL_Y + TAIL_W / 2)
+    for sign, k in ((-1, 1), (1, 3)):
+        via(cell, tail.strips[k], middle, "met1", "met2")
+        hline(cell, "met2", tail.strips[k], sign * TAIL_X, middle, TRACK)
+        riser(cell, sign * TAIL_X, middle)
+    bar = snap(tail.contact_y("bottom"))
+    riser(cell, 0.0, bar, "met1")
+    return middle, bar
 
-    # ---- input pair rows -----------------------------------------------------------------------
-    row_top_y = -9.15
-    row_bottom_y = -17.23
-    bar_top = snap(row_top_y - GATE_CONTACT - CONTACT / 2)
+
+# --------------------------------------------------------------------------------------------------
+# Input pair
+# --------------------------------------------------------------------------------------------------
+
+def draw_pair(cell):
+    """Two common-centroid rows with gp/gn lines between them; returns the rows' track levels."""
+    bar_top = snap(ROW_TOP_Y - GATE_CONTACT - CONTACT / 2)
     gp_line = snap(bar_top - 0.5)
     gn_line = snap(gp_line - 0.6)
     bar_bottom = snap(gn_line - 0.5)
 
     width = PAIR_FINGERS * PAIR_L + (PAIR_FINGERS + 1) * SD_WIDTH
     tracks = {}
-    for name, y, pattern, side in (("top", row_top_y, ROW_TOP, "bottom"),
-                                   ("bottom", row_bottom_y, ROW_BOTTOM, "top")):
-        row = mos(cell, "pfet_01v8_lvt", snap(-width / 2), y, PAIR_W, PAIR_L, PAIR_FINGERS, well=False)
-        levels = {"mid_n": snap(y + 4.9), "tail": snap(y + PAIR_W / 2), "mid_p": snap(y + 0.85)}
+    for name, y, pattern, side in (("top", ROW_TOP_Y, ROW_TOP, "bottom"),
+                                   ("bottom", ROW_BOTTOM_Y, ROW_BOTTOM, "top")):
+        row = mos(cell, "nfet_01v8", snap(-width / 2), y, PAIR_W, PAIR_L, PAIR_FINGERS, well=False)
+        levels = {"mid_n": snap(y + 3.3), "tail": snap(y + PAIR_W / 2), "mid_p": snap(y + 0.7)}
         tracks[name] = levels
         for level in levels.values():
             hline(cell, "met2", row.strips[0], row.strips[-1], level, TRACK)
@@ -143,17 +183,20 @@ def draw(cell):
             vline(cell, "met1", x, start, end, 0.26)
             via(cell, x, end, "met1", "met2")
 
-        # dummies at both ends, every terminal on vdd
+        # dummies at both ends, every terminal on vss
         outer = "top" if name == "top" else "bottom"
         for sign in (-1, 1):
             x0 = width / 2 + DUMMY_GAP if sign > 0 else -width / 2 - DUMMY_GAP - (PAIR_L + 2 * SD_WIDTH)
-            dummy = mos(cell, "pfet_01v8_lvt", snap(x0), y, PAIR_W, PAIR_L, 1, pads={0: outer}, well=False)
+            dummy = mos(cell, "nfet_01v8", snap(x0), y, PAIR_W, PAIR_L, 1, pads={0: outer}, well=False)
             pad_y = dummy.pads[0][1]
             for k in (0, 1):
                 strip_to(cell, dummy, k, pad_y)
             inner = min(dummy.strips) if sign > 0 else max(dummy.strips)
             rect(cell, "met1", inner - sign * 0.13, pad_y - 0.145, sign * (STRAP_X + STRAP_WIDTH / 2), pad_y + 0.145)
-            via(cell, sign * STRAP_X, pad_y, "met1", "met2")
+
+        # one implant a row, because the per-device ones leave gaps under the spacing rule
+        edge = width / 2 + DUMMY_GAP + PAIR_L + 2 * SD_WIDTH + 0.125
+        rect(cell, "nsdm", -edge, y - 0.125, edge, y + PAIR_W + 0.125)
 
     hline(cell, "met2", pair_strip_x(0), pair_strip_x(PAIR_FINGERS), gp_line, LINE)
     hline(cell, "met2", pair_strip_x(0), pair_strip_x(PAIR_FINGERS), gn_line, LINE)
@@ -163,136 +206,125 @@ def draw(cell):
     riser(cell, -INPUT_X, gp_line)
     vline(cell, "met3", INPUT_X, 0.0, gn_line, VERTICAL)
     riser(cell, INPUT_X, gn_line)
+    return tracks
 
-    # tail down to both rows
-    for sign in (-1, 1):
-        # run past the lower row's last track, so that mid_p and mid_n are crossed alike
-        vline(cell, "met3", sign * TAIL_X, tail_mid, tracks["bottom"]["mid_p"] - 0.5, VERTICAL)
-        for row in ("top", "bottom"):
-            riser(cell, sign * TAIL_X, tracks[row]["tail"])
 
-    # ---- cross-coupled PMOS --------------------------------------------------------------------
-    cross_p_y = -20.23
-    cross_n_y = -23.43
-    reset_y = -24.88
-    columns = {}
+# --------------------------------------------------------------------------------------------------
+# Cross-coupled pairs and resets
+# --------------------------------------------------------------------------------------------------
+
+def draw_cross(cell):
+    """Cross-coupled NMOS over PMOS in a column a side; returns the y of the mid and drain rows."""
+    mid = snap(CROSS_N_Y + 4.9)
+    drain = snap(CROSS_N_Y + 0.85)
+    p_drain = snap(RESET_Y + RESET_W / 2)
     for sign in (-1, 1):
-        p = centred(cell, "pfet_01v8_lvt", sign * CROSS_X, cross_p_y, 2.0, 0.35, fingers=4, bar="bottom")
-        n = centred(cell, "nfet_01v8", sign * CROSS_X, cross_n_y, 1.0, 1.0, fingers=2, bar="top")
-        columns[sign] = (p, n)
-        mid = snap(cross_p_y + 1.5)
-        drain = snap(cross_p_y + 0.5)
-        hline(cell, "met2", p.strips[0], p.strips[-1], mid, TRACK)
-        hline(cell, "met2", sign * LATCH_X, p.strips[1] if sign > 0 else p.strips[3], drain, TRACK)
+        n = centred(cell, "nfet_01v8", sign * CROSS_X, CROSS_N_Y, CROSS_N_W, CROSS_N_L, fingers=4, bar="bottom")
+        p = centred(cell, "pfet_01v8_lvt", sign * CROSS_X, CROSS_P_Y, CROSS_P_W, CROSS_P_L, fingers=2, bar="top")
+
+        # NMOS sources onto mid, drains onto the latch node
+        hline(cell, "met2", sign * MID_X, n.strips[4] if sign > 0 else n.strips[0], mid, TRACK)
+        hline(cell, "met2", sign * LATCH_X, n.strips[3] if sign > 0 else n.strips[1], drain, TRACK)
         for k in (0, 2, 4):
-            via(cell, p.strips[k], mid, "met1", "met2")
+            via(cell, n.strips[k], mid, "met1", "met2")
         for k in (1, 3):
-            via(cell, p.strips[k], drain, "met1", "met2")
+            via(cell, n.strips[k], drain, "met1", "met2")
         riser(cell, sign * MID_X, mid)
         riser(cell, sign * LATCH_X, drain)
 
-        # gate joiner between the two bars
-        p_bar = p.contact_y("bottom")
-        n_bar = n.contact_y("top")
-        vline(cell, "met1", sign * CROSS_X, p_bar, n_bar, 0.3)
-
-        # cross-coupled NMOS drain and sources
-        n_drain = snap(cross_n_y + 0.5)
-        hline(cell, "met2", sign * LATCH_X, n.strips[1], n_drain, TRACK)
-        via(cell, n.strips[1], n_drain, "met1", "met2")
-        riser(cell, sign * LATCH_X, n_drain)
+        # PMOS sources to the middle rail, drain to the latch reset's strip
         for k in (0, 2):
-            strip_to(cell, n, k, VSS_TOP)
-        tap_x = sign * 4.2
-        tap(cell, "p", min(tap_x, tap_x + sign * 0.41), cross_n_y, max(tap_x, tap_x + sign * 0.41), cross_n_y + 1.0)
-        outer = n.strips[2] if sign > 0 else n.strips[0]
-        rect(cell, "met1", min(outer, sign * 4.4), cross_n_y + 0.35, max(outer, sign * 4.4), cross_n_y + 0.65)
+            strip_to(cell, p, k, VDD_TOP - RAIL_HEIGHT / 2)
+        via(cell, p.strips[1], p_drain, "met1", "met2")
+        hline(cell, "met2", p.strips[1], sign * LATCH_X, p_drain, LINE)
 
-    # Cross-coupling as a twisted pair: each net runs the upper track on its own half and the
-    # lower one on the far half, so both see the same neighbours. latch_p crosses under on met1.
-    cross_a = snap(cross_p_y - 0.85)
-    cross_b = snap(cross_p_y - 1.35)
-    twist = 0.5
-    hline(cell, "met2", -LATCH_X, -twist, cross_a, LINE)
-    vline(cell, "met2", -twist, cross_a, cross_b, LINE)
-    hline(cell, "met2", -twist, CROSS_X, cross_b, LINE)
-    riser(cell, -LATCH_X, cross_a)
-    via(cell, CROSS_X, cross_b, "met1", "met2")
-    hline(cell, "met2", LATCH_X, twist, cross_a, LINE)
-    via(cell, twist, cross_a, "met1", "met2")
-    path(cell, "met1", [(twist, cross_a), (twist, cross_b), (-2 * twist, cross_b)], 0.26)
-    via(cell, -2 * twist, cross_b, "met1", "met2")
-    hline(cell, "met2", -2 * twist, -CROSS_X, cross_b, LINE)
-    riser(cell, LATCH_X, cross_a)
-    via(cell, -CROSS_X, cross_b, "met1", "met2")
+        # gate joiner between the two bars
+        vline(cell, "met1", sign * CROSS_X, n.contact_y("bottom"), p.contact_y("top"), 0.3)
 
-    # ---- reset devices -------------------------------------------------------------------------
-    reset_mid = snap(reset_y + 0.25)
+    # Cross-coupling as a twisted pair: each latch node runs the upper track on its own half and the
+    # lower one on the far half, so both see the same neighbours. latch_n crosses under on met1.
+    hline(cell, "met2", -LATCH_X, -TWIST, TWIST_A, LINE)
+    vline(cell, "met2", -TWIST, TWIST_A, TWIST_B, LINE)
+    hline(cell, "met2", -TWIST, CROSS_X, TWIST_B, LINE)
+    riser(cell, -LATCH_X, TWIST_A)
+    via(cell, CROSS_X, TWIST_B, "met1", "met2")
+    hline(cell, "met2", LATCH_X, TWIST, TWIST_A, LINE)
+    via(cell, TWIST, TWIST_A, "met1", "met2")
+    path(cell, "met1", [(TWIST, TWIST_A), (TWIST, TWIST_B), (-2 * TWIST, TWIST_B)], 0.26)
+    via(cell, -2 * TWIST, TWIST_B, "met1", "met2")
+    hline(cell, "met2", -2 * TWIST, -CROSS_X, TWIST_B, LINE)
+    riser(cell, LATCH_X, TWIST_A)
+    via(cell, -CROSS_X, TWIST_B, "met1", "met2")
+    return mid, drain
+
+
+def draw_resets(cell):
+    """Mid and latch resets a side, gates on one clock line; returns the mid riser's y."""
+    middle = snap(RESET_Y + RESET_W / 2)
     for sign in (-1, 1):
-        reset = centred(cell, "nfet_01v8", sign * 1.99, reset_y, 0.5, 0.15, fingers=2, bar="top")
+        reset = centred(cell, "pfet_01v8", sign * RESET_X, RESET_Y, RESET_W, 0.15, fingers=2, bar="top")
         clock_line = reset.contact_y("top")
-        latch_strip = reset.strips[0] if sign < 0 else reset.strips[2]
-        mid_strip = reset.strips[2] if sign < 0 else reset.strips[0]
-        riser(cell, mid_strip, reset_mid, "met1")
-        via(cell, latch_strip, reset_mid, "met1", "met2")
-        hline(cell, "met2", latch_strip, sign * LATCH_X, reset_mid, LINE)
-        riser(cell, sign * LATCH_X, reset_mid)
-        strip_to(cell, reset, 1, VSS_TOP)
-        via(cell, sign * 1.99, clock_line, "met1", "met2")
-    hline(cell, "met2", -1.99, 1.99, clock_line, LINE)
+        mid_strip = reset.strips[0] if sign > 0 else reset.strips[2]
+        latch_strip = reset.strips[2] if sign > 0 else reset.strips[0]
+        riser(cell, mid_strip, middle, "met1")
+        riser(cell, latch_strip, middle, "met1")
+        strip_to(cell, reset, 1, VDD_TOP - RAIL_HEIGHT / 2)
+        via(cell, sign * RESET_X, clock_line, "met1", "met2")
+        # one implant over the reset and the cross-coupled PMOS beside it
+        inner = reset.box[0] if sign > 0 else reset.box[2]
+        outer = sign * (CROSS_X + (2 * CROSS_P_L + 3 * SD_WIDTH) / 2)
+        rect(cell, "psdm", inner - sign * 0.125, RESET_Y - 0.125, outer + sign * 0.125, CROSS_P_Y + CROSS_P_W + 0.125)
+    hline(cell, "met2", -RESET_X, RESET_X, clock_line, LINE)
     riser(cell, 0.0, clock_line)
+    return middle
 
-    # mid verticals span the same height on both sides
-    for sign in (-1, 1):
-        vline(cell, "met3", sign * MID_X, tracks["top"]["mid_n"], reset_mid, VERTICAL)
-    for row in ("top", "bottom"):
-        riser(cell, -MID_X, tracks[row]["mid_p"])
-        riser(cell, MID_X, tracks[row]["mid_n"])
 
-    # ---- vss rail ------------------------------------------------------------------------------
-    vss_rail = rail(cell, "p", VSS_TOP, 9.4)
+# --------------------------------------------------------------------------------------------------
+# Logic: clock buffer, output buffers, NAND SR latch, drivers
+# --------------------------------------------------------------------------------------------------
 
-    # ---- logic ---------------------------------------------------------------------------------
-    logic_n_y = -27.78
-    level = [snap(logic_n_y - 0.8 - 0.6 * i) for i in range(4)]
-    logic_p_top = snap(level[3] - 0.815)
-    vdd_rail_top = snap(logic_p_top - 2.0 - 0.4)
+def draw_logic(cell, bottom_rail_top):
+    """P row under the middle rail, N row over the bottom rail; returns the pins and the levels."""
+    p_bar = snap(LOGIC_P_Y - GATE_CONTACT - CONTACT / 2)
+    level = [snap(p_bar - 0.65 - LEVEL_PITCH * i) for i in range(5)]
+    n_bar = snap(level[4] - 0.6)
+    n_top = snap(n_bar - GATE_CONTACT - CONTACT / 2)
+    vdd_rail = VDD_TOP - RAIL_HEIGHT / 2
+    vss_rail = bottom_rail_top - RAIL_HEIGHT / 2
 
-    # clock inverter on the axis
-    clock_n = centred(cell, "nfet_01v8", 0.0, logic_n_y, 0.5, 0.15, fingers=2, bar="bottom")
-    clock_p = centred(cell, "pfet_01v8", 0.0, logic_p_top - 1.0, 1.0, 0.15, fingers=2, bar="top")
+    # second clock stage on the axis, drains on the centre strip
+    clock_n = centred(cell, "nfet_01v8", 0.0, snap(n_top - 1.0), 1.0, 0.15, fingers=2, bar="top")
+    clock_p = centred(cell, "pfet_01v8", 0.0, LOGIC_P_Y, 2.0, 0.15, fingers=2, bar="bottom")
     for k in (0, 2):
         strip_to(cell, clock_n, k, vss_rail)
-        strip_to(cell, clock_p, k, vdd_rail_top)
-    clock_n_mid = snap(logic_n_y + 0.25)
-    clock_p_mid = snap(logic_p_top - 0.5)
+        strip_to(cell, clock_p, k, vdd_rail)
+    clock_n_mid = snap(n_top - 0.5)
+    clock_p_mid = snap(LOGIC_P_Y + 1.0)
     riser(cell, 0.0, clock_n_mid, "met1")
     riser(cell, 0.0, clock_p_mid, "met1")
-    vline(cell, "met3", 0.0, clock_p_mid, tail_bar, VERTICAL)
-    vline(cell, "met1", 0.0, clock_n.contact_y("bottom"), clock_p.contact_y("top"), 0.3)
+    vline(cell, "met3", 0.0, clock_n_mid, clock_p_mid, VERTICAL)
+    vline(cell, "met1", 0.0, clock_n.contact_y("top"), clock_p.contact_y("bottom"), 0.3)
 
-    # logic columns from the axis outward: centre, N and P widths
-    logic = (
-        ("nand_b", 1.4,  1.0,  1.0),
-        ("nand_a", 2.45, 1.0,  1.0),
-        ("inv",    4.3,  0.42, 1.0),
-        ("drive",  5.5,  1.0,  2.0),
-    )
-    pins = {}
+    columns = {}
     for sign in (-1, 1):
         side = {}
-        for name, x, wn, wp in logic:
-            xc = sign * x
-            n = centred(cell, "nfet_01v8", xc, logic_n_y, wn, 0.15, bar="bottom")
-            p = centred(cell, "pfet_01v8", xc, logic_p_top - wp, wp, 0.15, bar="top")
+        for name, x, n_kind, wn, ln, wp, lp in LOGIC:
+            xp = sign * x
+            p = centred(cell, "pfet_01v8", xp, LOGIC_P_Y, wp, lp, bar="bottom")
+            # a shorter N gate sits off the P gate so that both drains share one met3 column
+            xn = snap(xp + sign * (lp - ln) / 2)
+            n = centred(cell, n_kind, xn, snap(n_top - wn), wn, ln, bar="top")
             inner, outer = (0, 1) if sign > 0 else (1, 0)
-            vline(cell, "met1", xc, n.contact_y("bottom"), p.contact_y("top"), 0.3)
-            drain_x = n.strips[outer]
-            n_pin = snap(logic_n_y + wn / 2)
-            p_pin = snap(logic_p_top - wp / 2)
-            strip_to(cell, p, inner, vdd_rail_top)
+            drain_x = p.strips[outer]
+            n_pin = snap(n_top - wn / 2)
+            p_pin = snap(LOGIC_P_Y + wp / 2)
+            vline(cell, "met1", xp, p.contact_y("bottom"), n.contact_y("top"), 0.3)
+            if xn != xp:
+                rect(cell, "met1", min(xp, xn) - 0.15, n.contact_y("top") - 0.145,
+                     max(xp, xn) + 0.15, n.contact_y("top") + 0.145)
+            strip_to(cell, p, inner, vdd_rail)
             if name == "nand_b":
-                # series stack joined to the next column's inner strip above the diffusion
+                # series stack joined to the next column's inner strip below the diffusion
                 strip_to(cell, n, inner, vss_rail)
                 riser(cell, drain_x, p_pin, "met1")
             else:
@@ -301,77 +333,132 @@ def draw(cell):
                 riser(cell, drain_x, n_pin, "met1")
                 riser(cell, drain_x, p_pin, "met1")
                 vline(cell, "met3", drain_x, n_pin, p_pin, VERTICAL)
-            side[name] = {"n": n, "gate": xc, "drain": drain_x, "p_pin": p_pin}
-        strap_y = snap(logic_n_y + 1.3)
+            side[name] = {"n": n, "p": p, "gate": xp, "drain": drain_x, "p_pin": p_pin}
+        strap_y = snap(n_top - 1.0 - 0.35)
         low_n = side["nand_b"]["n"]
         high_n = side["nand_a"]["n"]
         a = low_n.strips[1] if sign > 0 else low_n.strips[0]
         b = high_n.strips[0] if sign > 0 else high_n.strips[1]
         for device, index in ((low_n, 1 if sign > 0 else 0), (high_n, 0 if sign > 0 else 1)):
-            strip_to(cell, device, index, strap_y + 0.13)
+            strip_to(cell, device, index, strap_y - 0.13)
         rect(cell, "met1", min(a, b) - 0.13, strap_y - 0.13, max(a, b) + 0.13, strap_y + 0.13)
-        pins[sign] = side
+        columns[sign] = side
 
-    # logic tracks
+    # tracks between the rows
     for sign in (-1, 1):
-        side = pins[sign]
-        other = pins[-sign]
-        # latch node from the core to the inverter gate
-        vline(cell, "met3", sign * LATCH_X, cross_p_y + 0.5, level[0], VERTICAL)
-        hline(cell, "met2", sign * LATCH_X, side["inv"]["gate"], level[0], LINE)
+        side = columns[sign]
+        other = columns[-sign]
+        # latch node from the core to the first buffer
+        hline(cell, "met2", sign * LATCH_X, side["buf1"]["gate"], level[0], LINE)
         riser(cell, sign * LATCH_X, level[0])
-        via(cell, side["inv"]["gate"], level[0], "met1", "met2")
-        # inverter output to the NAND
-        hline(cell, "met2", side["inv"]["drain"], side["nand_a"]["gate"], level[1], LINE)
-        riser(cell, side["inv"]["drain"], level[1])
-        via(cell, side["nand_a"]["gate"], level[1], "met1", "met2")
+        via(cell, side["buf1"]["gate"], level[0], "met1", "met2")
+        # first buffer to the second, and the second to the NAND
+        hline(cell, "met2", side["buf1"]["drain"], side["buf2"]["gate"], level[1], LINE)
+        riser(cell, side["buf1"]["drain"], level[1])
+        via(cell, side["buf2"]["gate"], level[1], "met1", "met2")
+        hline(cell, "met2", side["buf2"]["drain"], side["nand_a"]["gate"], level[2], LINE)
+        riser(cell, side["buf2"]["drain"], level[2])
+        via(cell, side["nand_a"]["gate"], level[2], "met1", "met2")
         # NAND output to the far NAND and the near driver
-        y = level[2] if sign > 0 else level[3]
+        y = level[3] if sign < 0 else level[4]
         vline(cell, "met3", side["nand_b"]["drain"], side["nand_b"]["p_pin"], y, VERTICAL)
         hline(cell, "met2", other["nand_b"]["gate"], side["drive"]["gate"], y, LINE)
         via(cell, other["nand_b"]["gate"], y, "met1", "met2")
         riser(cell, side["nand_b"]["drain"], y)
         riser(cell, side["nand_a"]["drain"], y)
         via(cell, side["drive"]["gate"], y, "met1", "met2")
+        # first clock stage: its drain to the axis stage's gate, clk to its own gate
+        riser(cell, side["clock"]["drain"], level[1])
+        via(cell, side["clock"]["gate"], level[2], "met1", "met2")
+    hline(cell, "met2", -columns[1]["clock"]["drain"], columns[1]["clock"]["drain"], level[1], LINE)
+    via(cell, 0.0, level[1], "met1", "met2")
+    hline(cell, "met2", -columns[1]["clock"]["gate"], columns[1]["clock"]["gate"], level[2], LINE)
 
-    vdd_rail = rail(cell, "n", vdd_rail_top, 6.0)
+    # one implant a row, because the per-device ones leave gaps under the spacing rule
+    reach = columns[1]["drive"]["p"].box[2] + 0.125
+    rect(cell, "psdm", -reach, LOGIC_P_Y - 0.125, reach, LOGIC_P_Y + 2.0 + 0.125)
+    rect(cell, "nsdm", -reach, n_top - 1.0 - 0.125, reach, n_top + 0.125)
+    return columns, level
 
-    # ---- wells, threshold implant, vdd straps --------------------------------------------------
-    rect(cell, "nwell", -HALF_WIDTH, cross_p_y - 0.3, HALF_WIDTH, 0.0)
-    rect(cell, "nwell", -6.5, vdd_rail_top - RAIL_HEIGHT - 0.1, 6.5, logic_p_top + 0.18)
-    rect(cell, "lvtn", -9.8, cross_p_y - 0.18, 9.8, row_top_y + PAIR_W + 0.18)
 
-    # One implant a row, because the per-device ones leave gaps under the 0.38 um spacing rule.
-    edge = width / 2 + DUMMY_GAP + PAIR_L + 2 * SD_WIDTH + 0.125
-    for y in (row_top_y, row_bottom_y):
-        rect(cell, "psdm", -edge, y - 0.125, edge, y + PAIR_W + 0.125)
-    rect(cell, "nsdm", -5.99, logic_n_y - 0.125, 5.99, logic_n_y + 1.125)
-    rect(cell, "psdm", -5.99, logic_p_top - 2.125, 5.99, logic_p_top + 0.125)
+# --------------------------------------------------------------------------------------------------
+# Cell
+# --------------------------------------------------------------------------------------------------
 
-    # well taps down both sides, so that no pdiff is 15 um from a tap
+def draw(cell):
+    top_rail = rail(cell, "p", 0.0, HALF_WIDTH - 0.4)
+    tail_middle, tail_bar = draw_tail(cell)
+    tracks = draw_pair(cell)
+    cross_mid, cross_drain = draw_cross(cell)
+    reset_middle = draw_resets(cell)
+
+    # tail down to both rows, past the lower row's last track, so that mid_p and mid_n are crossed alike
     for sign in (-1, 1):
-        x = sign * 10.2
-        tap(cell, "n", x - 0.205, cross_p_y, x + 0.205, -1.2, well=False)
-        rect(cell, "met1", x - 0.2, cross_p_y, x + 0.2, -RAIL_HEIGHT)
+        vline(cell, "met3", sign * TAIL_X, tail_middle, tracks["bottom"]["mid_p"] - 0.5, VERTICAL)
+        for row in ("top", "bottom"):
+            riser(cell, sign * TAIL_X, tracks[row]["tail"])
+
+    # mid verticals span the same height on both sides
+    for sign in (-1, 1):
+        vline(cell, "met3", sign * MID_X, tracks["top"]["mid_n"], reset_middle, VERTICAL)
+    for row in ("top", "bottom"):
+        riser(cell, -MID_X, tracks[row]["mid_p"])
+        riser(cell, MID_X, tracks[row]["mid_n"])
+
+    # ---- middle rail and logic -----------------------------------------------------------------
+    vdd_rail = rail(cell, "n", VDD_TOP, HALF_WIDTH - 0.4)
+    bottom_top = -36.3
+    columns, level = draw_logic(cell, bottom_top)
+    vss_rail = rail(cell, "p", bottom_top, 9.2)
+    bottom = snap(bottom_top - RAIL_HEIGHT)
+
+    # latch nodes from the core down to the first buffers, clkd down the axis to the second stage
+    for sign in (-1, 1):
+        vline(cell, "met3", sign * LATCH_X, cross_drain, level[0], VERTICAL)
+    vline(cell, "met3", 0.0, tail_bar, snap(LOGIC_P_Y + 1.0), VERTICAL)
+
+    # ---- wells, vss straps, side taps ----------------------------------------------------------
+    rect(cell, "nwell", -HALF_WIDTH, snap(LOGIC_P_Y - 0.7), HALF_WIDTH, NWELL_TOP)
+    for sign in (-1, 1):
+        x = sign * SIDE_TAP_X
+        tap(cell, "p", x - 0.205, CROSS_N_Y, x + 0.205, -1.3, well=False)
+        rect(cell, "met1", x - 0.2, CROSS_N_Y, x + 0.2, -RAIL_HEIGHT)
     for sign in (-1, 1):
         x = sign * STRAP_X
-        vline(cell, "met2", x, top_rail, vdd_rail, STRAP_WIDTH)
-        for y in (top_rail, vdd_rail):
+        vline(cell, "met2", x, top_rail, vss_rail, STRAP_WIDTH)
+        for y in (top_rail, vss_rail):
             via(cell, x, y, "met1", "met2", nx=2, ny=2)
+        for row in ("top", "bottom"):
+            pad_y = snap((ROW_TOP_Y + PAIR_W + GATE_CONTACT + CONTACT / 2) if row == "top"
+                         else (ROW_BOTTOM_Y - GATE_CONTACT - CONTACT / 2))
+            via(cell, x, pad_y, "met1", "met2")
 
     # ---- ports ---------------------------------------------------------------------------------
-    label(cell, "met1", "vdd", 0.0, top_rail)
+    label(cell, "met1", "vss", 0.0, top_rail)
     label(cell, "met1", "vss", -8.0, vss_rail)
+    label(cell, "met1", "vdd", -8.0, vdd_rail)
     label(cell, "met3", "gp", -INPUT_X, -0.3)
     label(cell, "met3", "gn", INPUT_X, -0.3)
-    # out and outb run on met3 down to the bottom edge, where the channel takes them. clk leaves
-    # its gate line on met2 and drops on met4, because the axis holds the inverted clock on met3.
-    bottom = snap(vdd_rail - RAIL_HEIGHT / 2)
-    for name, x in (("out", pins[-1]["drive"]["drain"]), ("outb", pins[1]["drive"]["drain"])):
-        vline(cell, "met3", x, level[1], bottom + VERTICAL / 2, VERTICAL)
+    # out and outb run on met3 down to the bottom edge, where the channel takes them; clk comes up
+    # on met4 because the axis holds clkd on met3
+    pins = {}
+    for name, sign in (("outb", -1), ("out", 1)):
+        x = columns[sign]["drive"]["drain"]
+        n_pin = snap(columns[sign]["drive"]["n"].y + 0.5)
+        vline(cell, "met3", x, n_pin, bottom + VERTICAL / 2, VERTICAL)
         label(cell, "met3", name, x, bottom + 0.1)
-    via(cell, 0.0, level[1], "met1", "met2")
-    hline(cell, "met2", 0.0, -CLOCK_PIN_X, level[1], LINE)
-    via(cell, -CLOCK_PIN_X, level[1], "met2", "met4")
-    vline(cell, "met4", -CLOCK_PIN_X, level[1], bottom + VERTICAL / 2, VERTICAL)
+        pins[name] = ("met3", x, bottom)
+    via(cell, -CLOCK_PIN_X, level[2], "met2", "met4", vertical=True)
+    vline(cell, "met4", -CLOCK_PIN_X, level[2], bottom + VERTICAL / 2, VERTICAL)
     label(cell, "met4", "clk", -CLOCK_PIN_X, bottom + 0.1)
+    pins["clk"] = ("met4", -CLOCK_PIN_X, bottom)
+    pins["gp"] = ("met3", -INPUT_X, 0.0)
+    pins["gn"] = ("met3", INPUT_X, 0.0)
+
+    return {
+        "edge": (-HALF_WIDTH, HALF_WIDTH),
+        "rails": {"vss": (snap(-RAIL_HEIGHT), 0.0),
+                  "vdd": (snap(VDD_TOP - RAIL_HEIGHT), VDD_TOP),
+                  "vss_logic": (bottom, bottom_top)},
+        "pins": pins,
+    }

@@ -9,9 +9,12 @@
 
 * ---- Clock buffer ----------------------------------------------------------------------------------
 
-* Two stages, so that the tail and the resets switch on a local edge whatever drives clk
+* Two stages, so that the tail and the resets switch on a local edge whatever drives clk. The first
+* stage is split in halves either side of the second, which sits on the axis.
 xclk_n0     clkb     clk      vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+xclk_n1     clkb     clk      vss      vss      sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 xclk_p0     clkb     clk      vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xclk_p1     clkb     clk      vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 xclkd_n0    clkd     clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58  $ tail and four resets, about 20 fF
 xclkd_n1    clkd     clkb     vss      vss      sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.145  as=0.29   pd=1.29  ps=2.58
 xclkd_p0    clkd     clkb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58  $ twice the NMOS for equal edges
