@@ -153,7 +153,7 @@ def draw_supplies(top, cells, height):
     for role in ("sampler", "preamp", "gain", "latch"):
         placed = cells[role]
         for name, (y1, y2) in placed.rails():
-            trunk = VSS_TRUNK if name == "vss" else VDD_TRUNK
+            trunk = VSS_TRUNK if name.split("_")[0] == "vss" else VDD_TRUNK
             rect(top, "met1", trunk - TRUNK_W / 2, y1, placed.left, y2)
             via(top, trunk, (y1 + y2) / 2, "met1", "met3", nx=8, ny=2)
 
