@@ -98,9 +98,10 @@ let level_index = 0
 let sign_index = 0
 let drawn = 0
 
-* warm-up period, not judged
+* warm-up period, not judged. The time step is bounded at 1 ns: a bound of 0.05 ns took five
+* times the CPU and moved no figure by more than 1%.
 stop when time > 201e-9
-tran 0.05n 100001n
+tran 0.1n 100001n 0 1n
 let cycle = 1
 
 * --------------------------------------------------------------------------------------------------
@@ -267,8 +268,8 @@ while stage lt 6
           let estimate = (low + high) / 2
         end
         let stage = stage + 1
-        let probe = estimate - 0.05e-3 / gain
-        let step = 0.1e-3 / gain
+        let probe = estimate - 0.5 * bracket_limit / gain
+        let step = bracket_limit / gain
         let haslow = 0
         let hashigh = 0
         let count = 0
