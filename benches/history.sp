@@ -51,9 +51,12 @@ save v(out) v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.xgain.gp0) v(xdut.xgain.gn0)
 * --------------------------------------------------------------------------------------------------
 
 * Every probe cycle follows a history cycle at +300 or -300 mV. Each search reads gp - gn 1 ns
-* before clk at two probes 1 mV apart, takes the zero of the line through them, and confirms it
-* with a decision 5 uV either side. A decision that disagrees hands over to a bracket of
-* decisions closed at 10 uV. The first two searches are repeated under the same history.
+* before clk at two probes 1 mV apart, takes the input where the line through them reaches the
+* latch's own trip level, and confirms it with a decision 5 uV either side. A decision that
+* disagrees hands over to a bracket of decisions closed at 10 uV. The trip level starts at zero
+* and is taken from each search's line at the trip it found, because the drawn latch trips
+* about 0.16 mV from zero at gp - gn, twice the confirming step. The first two searches are
+* repeated under the same history.
 compose histories values 0.3 (-0.3) 0.3 (-0.3)
 let searches = 4
 let trips = vector(searches) * 0
@@ -76,6 +79,7 @@ let cycle = 1
 let failed = 0
 let estimate = 0
 let confirmed = 0
+let target = 0
 
 * --------------------------------------------------------------------------------------------------
 * Searches
@@ -94,6 +98,7 @@ while (search lt searches) and (failed eq 0)
   let closed = 0
   let sum = 0
   let probe = estimate - span / 2
+  let first_probe = probe
   while closed eq 0
 
     * history cycle, then the probe cycle
@@ -147,11 +152,11 @@ while (search lt searches) and (failed eq 0)
       else
         if count eq 2
           let slope = (level - first) / span
-          let zero = probe - level / slope
+          let zero = probe - (level - target) / slope
           let probe = zero - confirm
         else
           if count le 4
-            let sum = sum + probe - level / slope
+            let sum = sum + probe - (level - target) / slope
           end
           if (count eq 3) and (decision eq 0)
             let probe = zero + confirm
@@ -187,6 +192,9 @@ while (search lt searches) and (failed eq 0)
     end
   end
   let estimate = trips[search]
+  if failed eq 0
+    let target = first + slope * (estimate - first_probe)
+  end
   let search = search + 1
 end
 
