@@ -29,8 +29,9 @@ rchop   chops   chop   200
 * Inputs through 1 kohm
 * --------------------------------------------------------------------------------------------------
 
-* The logic's code sets inp - inn = code * 0.1 mV, half on each side of vcm.
-bdiff   diff    0      v = 1e-4 * v(code)
+* The logic's code sets inp - inn = code * 25 uV, half on each side of vcm. The step is a quarter
+* of the residual's sigma, so that the two chop states' readings resolve the residual itself.
+bdiff   diff    0      v = 25e-6 * v(code)
 vcm     vcms    0      dc 0.8
 epos    inps    vcms   diff 0  0.5
 eneg    vcms    inns   diff 0  0.5
@@ -112,8 +113,8 @@ let cycles = 0
 * --------------------------------------------------------------------------------------------------
 
 * The first search runs unchopped and the second in chop mode, on the same sample and with the
-* same code steps. Each starts at the first edge of phi1 that sees start high. A trip of 0.9 mV
-* takes both searches to about 17.5 us, well inside the length.
+* same code steps. Each starts at the first edge of phi1 that sees start high. A trip of 0.3 mV
+* takes both searches to about 16 us, well inside the length.
 stop when time > 290e-9
 tran 1n 25u
 
@@ -214,7 +215,7 @@ while k lt 3
     let rise = 1
   end
   let share = (levels[k] - below_count) / rise
-  let trips[k] = floor((below_code + share * (above_code - below_code)) * 1e3 + 0.5) / 1e4
+  let trips[k] = floor((below_code + share * (above_code - below_code)) * 1e3 + 0.5) / 4e4
   let k = k + 1
 end
 

@@ -31,12 +31,12 @@ module centaz_testmode_cosim_chop (
     // Logic
     // ---------------------------------------------------------------------------------------------
 
-    // Four decisions a code, two a chop state, from 0.9 mV below zero in coarse steps of 0.3 mV
-    // and fine steps of 0.1 mV
+    // Four decisions a code, two a chop state, from 0.3 mV below zero (about 5 sigma of the
+    // residual) in coarse steps of 75 uV and fine steps of 25 uV
     centaz_testmode #(
         .CODE_BITS   (12),
         .WINDOW      (4),
-        .START_CODE  (-9),
+        .START_CODE  (-12),
         .COARSE_STEP (3),
         .FINE_STEP   (1)
     ) testmode (
