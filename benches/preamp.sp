@@ -35,8 +35,9 @@ xgain  vdd 0 op on nbias vrefl phi1 gp gn  centaz_gain
 
 .control
 * The kit's HSPICE compatibility mode restarts every point of a DC sweep with gmin stepping,
-* so the sweep is kept to 201 points over +/-40 mV, above 20 sigma of the preamp offset.
-dc vdiff -40m 40m 0.4m
+* so the sweep is kept to 41 points over +/-40 mV, above 20 sigma of the preamp offset. Against
+* 201 points, 2 mV steps moved the offset by under 0.1 uV and the gain by under 0.02%.
+dc vdiff -40m 40m 2m
 let vin  = v(ap) - v(an)
 let vout = v(dp) - v(dn)
 let slope = deriv(vout) / deriv(vin)
