@@ -36,9 +36,8 @@ CROSS_P_W      = 2.0
 CROSS_P_L      = 1.0
 RESET_Y        = -26.265  # mid and latch resets, one vdd strip between them
 RESET_W        = 1.0
-TWIST_A        = -22.75   # the cross-coupling's two tracks
+TWIST_A        = -22.75   # the cross-coupling's two lines
 TWIST_B        = -23.25
-TWIST          = 0.5
 NWELL_TOP      = -24.0
 VDD_TOP        = -26.9    # top edge of the middle rail
 
@@ -65,7 +64,7 @@ LOGIC = (
     ("nand_b", 3.0,  "nfet_01v8",     1.0,  0.15, 1.0,  0.15),
     ("nand_a", 4.05, "nfet_01v8",     1.0,  0.15, 1.0,  0.15),
     ("buf2",   5.3,  "nfet_01v8",     0.42, 0.15, 0.42, 0.15),
-    ("buf1",   6.85, "nfet_01v8_lvt", 0.42, 0.5,  0.42, 1.0),
+    ("buf1",   6.85, "nfet_01v8_lvt", 0.84, 0.5,  0.84, 1.0),
     ("drive",  8.4,  "nfet_01v8",     1.0,  0.15, 2.0,  0.15),
 )
 
@@ -241,19 +240,13 @@ def draw_cross(cell):
         # gate joiner between the two bars
         vline(cell, "met1", sign * CROSS_X, n.contact_y("bottom"), p.contact_y("top"), 0.3)
 
-    # Cross-coupling as a twisted pair: each latch node runs the upper track on its own half and the
-    # lower one on the far half, so both see the same neighbours. latch_n crosses under on met1.
-    hline(cell, "met2", -LATCH_X, -TWIST, TWIST_A, LINE)
-    vline(cell, "met2", -TWIST, TWIST_A, TWIST_B, LINE)
-    hline(cell, "met2", -TWIST, CROSS_X, TWIST_B, LINE)
+    # Cross-coupling: each latch node crosses the axis once on met2, to the far column's joiner, so
+    # that both couple alike to clkd on the axis.
+    hline(cell, "met2", -LATCH_X, CROSS_X, TWIST_A, LINE)
     riser(cell, -LATCH_X, TWIST_A)
-    via(cell, CROSS_X, TWIST_B, "met1", "met2")
-    hline(cell, "met2", LATCH_X, TWIST, TWIST_A, LINE)
-    via(cell, TWIST, TWIST_A, "met1", "met2")
-    path(cell, "met1", [(TWIST, TWIST_A), (TWIST, TWIST_B), (-2 * TWIST, TWIST_B)], 0.26)
-    via(cell, -2 * TWIST, TWIST_B, "met1", "met2")
-    hline(cell, "met2", -2 * TWIST, -CROSS_X, TWIST_B, LINE)
-    riser(cell, LATCH_X, TWIST_A)
+    via(cell, CROSS_X, TWIST_A, "met1", "met2")
+    hline(cell, "met2", LATCH_X, -CROSS_X, TWIST_B, LINE)
+    riser(cell, LATCH_X, TWIST_B)
     via(cell, -CROSS_X, TWIST_B, "met1", "met2")
     return mid, drain
 
@@ -269,13 +262,12 @@ def draw_resets(cell):
         riser(cell, mid_strip, middle, "met1")
         riser(cell, latch_strip, middle, "met1")
         strip_to(cell, reset, 1, VDD_TOP - RAIL_HEIGHT / 2)
-        via(cell, sign * RESET_X, clock_line, "met1", "met2")
         # one implant over the reset and the cross-coupled PMOS beside it
         inner = reset.box[0] if sign > 0 else reset.box[2]
         outer = sign * (CROSS_X + (2 * CROSS_P_L + 3 * SD_WIDTH) / 2)
         rect(cell, "psdm", inner - sign * 0.125, RESET_Y - 0.125, outer + sign * 0.125, CROSS_P_Y + CROSS_P_W + 0.125)
-    hline(cell, "met2", -RESET_X, RESET_X, clock_line, LINE)
-    riser(cell, 0.0, clock_line)
+    hline(cell, "met1", -RESET_X, RESET_X, clock_line, LINE)
+    riser(cell, 0.0, clock_line, "met1")
     return middle
 
 
@@ -432,6 +424,12 @@ def draw(cell):
             pad_y = snap((ROW_TOP_Y + PAIR_W + GATE_CONTACT + CONTACT / 2) if row == "top"
                          else (ROW_BOTTOM_Y - GATE_CONTACT - CONTACT / 2))
             via(cell, x, pad_y, "met1", "met2")
+
+    # A vss line on met2 along the outer edge of each row, so that the top row's mid_n track and the
+    # bottom row's mid_p track see the same neighbour. Without them mid_n read 0.24 fF more to vss.
+    for y in (snap(ROW_TOP_Y + PAIR_W + GATE_CONTACT + CONTACT / 2),
+              snap(ROW_BOTTOM_Y - GATE_CONTACT - CONTACT / 2)):
+        hline(cell, "met2", -STRAP_X, STRAP_X, y, LINE)
 
     # ---- ports ---------------------------------------------------------------------------------
     label(cell, "met1", "vss", 0.0, top_rail)

@@ -115,12 +115,12 @@ xreset_ln   latch_n  clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1 
 * the level where both outputs rest when the latch is balanced, by a low-threshold NMOS and a
 * long, weak PMOS. With a minimum inverter both buffers fired on small decisions, and the SR
 * latch saw both inputs low.
-xbuf1_np    buf_p    latch_p  vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ low threshold
-xbuf1_pp    buf_p    latch_p  vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak
+xbuf1_np    buf_p    latch_p  vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ low threshold
+xbuf1_pp    buf_p    latch_p  vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ weak; 0.84 wide for a quicker edge
 xbuf2_np    setb     buf_p    vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
 xbuf2_pp    setb     buf_p    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
-xbuf1_nn    buf_n    latch_n  vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ low threshold
-xbuf1_pn    buf_n    latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ weak
+xbuf1_nn    buf_n    latch_n  vss      vss      sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5  ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ low threshold
+xbuf1_pn    buf_n    latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.84 l=1    ad=0.2436 as=0.2436 pd=2.26  ps=2.26  $ weak; 0.84 wide for a quicker edge
 xbuf2_nn    resetb   buf_n    vss      vss      sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
 xbuf2_pn    resetb   buf_n    vdd      vdd      sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum
 
