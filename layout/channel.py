@@ -23,10 +23,10 @@ from devices import label, nm, rect, snap, via, wire
 AP_GAP        = 3.0      # sampler to preamplifier, for the ap/an straps
 OP_GAP        = 4.05     # preamplifier to gain stage, for the op/on jogs and the bias lanes
 GP_GAP        = 2.2      # gain stage to the latch's gp/gn edge
-BIAS_GAP      = 6.5      # gain stage to bias, for the bias lanes, vrefl and phi1
+BIAS_GAP      = 7.0      # gain stage to bias, for the bias lanes, vrefl and phi1
 TOP_MARGIN    = 0.5      # out, outb and clk carried past the latch's edge to a whole micron
 
-LEFT          = -42.0
+LEFT          = -44.0
 
 # Supply trunks on met3, 3 um wide, for a peak supply current of 0.97 mA (decide bench at
 # ff_1v90_125c on the extracted channel); each cell's 1 um met1 rail carries its own share.
@@ -34,12 +34,15 @@ VSS_TRUNK     = -40.0
 VDD_TRUNK     = -36.0
 TRUNK_W       = 3.0
 
-# phi1 to the gain stage: up on met3 between the vdd trunk and the cells, across the gap above
-# the preamplifier on met2, so that it crosses op and on alike, then up on met4 right of the gain
-# stage to its pin
-PHI1_RISER_X  = -33.0
+# phi1 to the gain stage: up on met3 outside the supply trunks, across the gap above the
+# preamplifier on met2, so that it crosses op and on alike, then up on met3 right of the gain
+# stage to its pin. The trunks shield the riser from the preamplifier's op storage plate (inside
+# them it added 0.11 fF to op and none to on), and a vss shield on met4 stands between the lane
+# and the gain stage's gn storage plate (without it the lane added 0.69 fF to gn and none to gp).
+PHI1_RISER_X  = -43.0
 PHI1_GAP      = 0.6      # above the preamplifier
-PHI1_UP       = 5.0      # right of the gain stage
+PHI1_UP       = 5.9      # right of the gain stage
+SHIELD_X      = 5.0      # right of the gain stage, met4, 1 um wide
 VREFL_UP      = 0.7      # right of the gain stage, vrefl's own lane on met3
 
 # Matched pairs: ap/an on met3, op/on from the preamplifier's met4 risers jogging in to the gain
@@ -258,10 +261,16 @@ def draw_second_storage(top, cells):
     vline(top, "met3", PHI1_RISER_X, start[1], gap_y, LANE_W)
     via(top, PHI1_RISER_X, gap_y, "met2", "met3")
     hline(top, "met2", PHI1_RISER_X, up_x, gap_y, LINE)
-    via(top, up_x, gap_y, "met2", "met4")
-    vline(top, "met4", up_x, gap_y, sink[1], LANE_W)
-    via(top, up_x, sink[1], "met1", "met4")
+    via(top, up_x, gap_y, "met2", "met3")
+    vline(top, "met3", up_x, gap_y, sink[1], LANE_W)
+    via(top, up_x, sink[1], "met1", "met3")
     hline(top, "met1", up_x, sink[0], sink[1], 0.29)
+
+    # shield from the shared vss rail up past the lane's end
+    shield_x = amp.right + SHIELD_X
+    rail_y = sum(amp.rail("vss")) / 2
+    vline(top, "met4", shield_x, rail_y, sink[1] + 1.0, 1.0)
+    via(top, shield_x, rail_y, "met1", "met4")
 
 
 def draw_controls(top, cells, height):

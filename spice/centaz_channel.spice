@@ -43,13 +43,16 @@ xbias     vdd vss nbias vref vrefl                            centaz_bias
 * ---- begin: written by layout/strap_caps.py from make strap-caps ----
 cs1   xdut.ap    vss  {0.130f * straps}  $ ap to vss
 cs2   xdut.an    vss  {0.061f * straps}  $ an to vss
-cs3   xdut.op    vss  {0.097f * straps}  $ op to vss
-cs4   xdut.on    vss  {0.612f * straps}  $ on to vss
-cs5   xdut.gp    vss  {0.097f * straps}  $ gp to vss
-cs6   xdut.gn    vss  {0.093f * straps}  $ gn to vss
-cs7   xdut.nbias vss  {7.677f * straps}  $ nbias to vss
-cs8   xdut.vref  vss  {2.919f * straps}  $ vref to vss
-cs9   xdut.an    xdut.nbias {0.055f * straps}  $ an to nbias
-cs10  xdut.on    vdd        {0.106f * straps}  $ on to vdd
-cs11  xdut.op    vdd        {0.621f * straps}  $ op to vdd
+cs3   xdut.op    vss  {0.235f * straps}  $ op to vss
+cs4   xdut.on    vss  {0.547f * straps}  $ on to vss
+cs5   xdut.nbias vss  {6.435f * straps}  $ nbias to vss
+cs6   xdut.vref  vss  {1.805f * straps}  $ vref to vss
+cs7   xdut.an    xdut.nbias {0.055f * straps}  $ an to nbias
+cs8   xdut.gn    vdd        {0.050f * straps}  $ gn to vdd
+cs9   xdut.gn    xdut.vrefl {0.061f * straps}  $ gn to vrefl
+cs10  xdut.gp    vdd        {0.170f * straps}  $ gp to vdd
+cs11  xdut.on    phi1       {0.124f * straps}  $ on to phi1
+cs12  xdut.on    vdd        {0.105f * straps}  $ on to vdd
+cs13  xdut.op    phi1       {0.124f * straps}  $ op to phi1
+cs14  xdut.op    vdd        {0.288f * straps}  $ op to vdd
 * ---- end ----
