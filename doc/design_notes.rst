@@ -869,3 +869,89 @@ kit's KLayout deck and Magic's full rules with no error and matches its schemati
   and a run of the noise bench at ff_1v90_125c on the schematics, in a scratch clone where the
   channel's bias instance was given its fifth port, read 0.26 V of input-referred noise. Both
   patches apply to the branch, draw, and leave the patched cell matching its schematic in LVS.
+
+12.4 Budget in the offset run's own samples
+-------------------------------------------
+
+The earlier budget took the gain stage's and latch's sigmas from the latch bench's own draw and
+the rest as the root of the difference of squares between the channel's spread and the terms'.
+Each 30-sample sigma is known to about 13%, so that rest (0.26 mV at tt_1v80_27c, 0.30 mV at
+ss_1v70_m40c) could have been anything from about 0 to 0.3 mV. The offset bench now runs one
+cycle at the trip that it found at vcm 1.0 V and reads, 1 ns before clk, the latch's own trip
+level at gp - gn and op - on, with the plates' steps as each storage opens. Each is referred to
+the input by the gains of the same sample's +/-5 mV cycles. On the channel before the second
+storage the rest came out at 0.043 mV (tt_1v80_27c) and 0.040 mV (ss_1v70_m40c), so the gain
+stage's and the latch's offsets made nearly the whole residual, and the old rest was sampling
+error. The table is in the README's section 3.
+
+With the second storage the gain stage's part is what op - on adds beyond the level that the
+second storage held when it opened, less the latch's trip level and the second storage's own
+step referred back through the gain stage.
+
+12.5 Assembly from the leaves' outlines
+---------------------------------------
+
+Each leaf's draw function returns its edges, rails and pins, and ``layout/channel.py`` places the
+cells and draws every strap from them. Before any cell changed, the assembled channel came out
+polygon for polygon and label for label the same as the one with typed positions. The redrawn
+latch names its logic rail ``vss_logic``, and the assembly first sent every rail not named
+``vss`` to the vdd trunk, which shorted the supplies in LVS. Each rail now goes to the trunk of
+the net that starts its name.
+
+The first phi1 route ran up on met4 right of the gain stage, 6 um from the gn storage plate,
+and inside the supply trunks beside the preamplifier's op storage plate. The assembled channel's
+extraction gave gn 0.93 fF to phi1 against 0.24 fF for gp, and op 0.23 fF against 0.12 fF for on.
+phi1 falls as the second storage opens, so the unmatched 0.69 fF would have left a step of a few
+tenths of a millivolt on gn alone in every cycle. The riser now runs outside the trunks, the lane
+beside the gain stage is on met3 with a met4 vss shield between it and the cell, and every pair
+sees phi1 alike (ap/an 0.137 fF, op/on 0.124 fF, gp/gn 0.244 fF, assembled extraction).
+
+12.6 Benches of the second storage
+----------------------------------
+
+- Noise. The auto-zero state integrates both storages' held voltages in one .noise, each weighted
+  by the inverse of its gain from the input, which the comparison state measures first and sets
+  with ``alter`` on two controlled sources, so that what the two storages have in common is kept.
+  The comparison state holds gp/gn to vrefl through a noiseless 10 Mohm and prints their drift,
+  and the post script fails a latch capacitance outside 20 to 500 fF.
+- Power-up. The startup bench ramps the bias alone over 1 ms, far too long for a channel copy in
+  the same deck, so the first correct decision after vdd reaches 95% is the deck
+  ``benches/powerup.sp`` with its own row: a 100 ns supply step and 16 cycles at +/-3 mV.
+- Model delay deck. Its operating point left both storages' plates floating, and the first
+  auto-zero pulled vrefl away. At ff_1v90_125c the first timed 1 mV decision then took 9.0 ns and
+  the next ones 3.35, 2.60, 2.44 and 2.47 ns, so model_delay_agreement read -47%. phi1 and phi1e
+  now start high, and the deck reads -0.9% there.
+- Latch bench time. The redrawn latch bench first took 165 s of CPU a corner at a 0.05 ns bound on
+  the time step. A 1 ns bound moved no figure by more than 1%, and the two history searches now
+  start beside the trip without history, which brought it to about 21 s.
+- History bench. The drawn latch trips about 0.16 mV from zero at gp - gn, twice the line fit's
+  confirming step referred there, so every search fell back to a bracket and the bench ran 82
+  cycles. The line is now aimed at the trip level that each search finds, and it runs 52.
+- Preamplifier bench. A sweep of 41 points read the 201-point offset within 0.1 uV and the gain
+  within 0.02% at a third of the CPU.
+
+12.7 Chop co-simulation on the smaller residual
+-----------------------------------------------
+
+The first whole run of ``signoff/centaz.toml`` on the redesigned channel did not catch the
+planted fault ``testmode_never_chops``: no sample went from pass to fail in
+``testmode_cosim_chop_states``. The co-simulation read trips on a 0.1 mV code, and a logic that
+never chops reads the crossed state at the unchopped trip, so the row sees twice the sample's
+residual. With residuals of about +/-0.06 mV no sample left the 0.15 mV band. The code is now
+25 uV from -0.3 mV in coarse steps of 75 uV, and the row holds two steps, 0.05 mV. In three
+samples at each corner the correct logic reads 0 in every sample and the never-chopping logic
+0.075 to 0.175 mV, and the searches take 64 to 72 cycles, about what the 0.1 mV code took
+before.
+
+12.8 Planted fault in the second storage
+----------------------------------------
+
+The first candidate took the gain stage's phi1 from the channel's phi2 line, in the assembly and
+the schematic alike, so that the second storage closes during comparison. The power-up bench at
+tt_1v80_27c read 16 of 16 decisions right: with the switches closed, Cs2 and the switches'
+resistance pass the gain stage's still-slewing output as a derivative, which carries the input's
+sign at clk. It was withdrawn before it was entered as a fault. The second candidate typed and
+drew Cs2 5 um long instead of 50 um, and it broke the bottom plate's straps, so LVS and not a row
+would have caught it. The fault kept, ``second_storage_width``, draws and types Cs2 1.5 um wide
+instead of 15 um. The patched cell passes DRC and LVS, and the latch bench's gain at clk falls
+from 3.23 to 1.71 at tt_1v80_27c (schematic), below the new core row ``latch_gain_at_clk``'s 2.1.
