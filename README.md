@@ -280,10 +280,10 @@ listed in the table below, with the areas that LVS reports in the CI run.
 |---|---|---|---|
 | centaz_sampler | 27.6 x 29.8 um | 822 um2 | gate columns mirrored onto ap and an, phase logic on the axis, gated phase tracks spanning both sides alike, ap/an risers on the outer strips, a vss shield under the phase band |
 | centaz_preamp | 63.0 x 63.95 um | 4,029 um2 | ABBA pair with dummies and A B B A loads in one column between the mirrored 22 x 43.7 um storage capacitors, op/on on the met4 top plates with only dp/dn beneath; storage switches and phi1e wires mirrored |
-| centaz_gain | 28.0 x 62.6 um | 1,753 um2 | ABBA pair with dummies, interdigitated diode loads, mirrored band-limiting capacitors on one vss bottom plate |
-| centaz_latch | 21.2 x 34.8 um | 739 um2 | halves mirrored about the axis with clk, clkb and the tail on it; input pair in two rows of 16 fingers of 5.75 um, A B B A B A A B over B A A B A B B A, with a dummy at each end of each row; cross-coupled drains crossed as a twisted pair |
-| centaz_bias | 34.6 x 41.0 um | 1,419 um2 | core units D B B A B B D and mirror units D C A B C B A C D, common-centroid with dummies; the resistor as one strip between dummy strips |
-| centaz_channel | 92.6 x 201.0 um | 18,613 um2 | the signal path on one axis, ap/an, op/on and gp/gn as mirrored straps of equal length, supply trunks of 3 um met3 on the left, the bias right of the gain stage |
+| centaz_gain | 64.0 x 69.7 um | 4,461 um2 | ABBA pair with dummies and interdigitated diode loads in one column between the mirrored 15 x 50 um second-storage capacitors, gp/gn on the met4 top plates with only gp0/gn0 beneath them; storage switches, the phi1 inverter and the phi1 wires mirrored about the axis |
+| centaz_latch | 26.6 x 37.4 um | 995 um2 | nfet_01v8 pair in two rows of 16 fingers of W=4 L=1 with a dummy at each end of each row, common-centroid; halves and their buffers mirrored about clk on the axis |
+| centaz_bias | 67.8 x 41.0 um | 2,780 um2 | core units and mirror units common-centroid with dummies, the resistor as one strip between dummy strips, the vrefl replica and its matched ratio strips in a column of their own on the left |
+| centaz_channel | 150.8 x 211.0 um | 31,819 um2 | the signal path on one axis, ap/an, op/on and gp/gn as mirrored straps of equal length, supply trunks of 3 um met3 on the left, the bias right of the gain stage; phi1 reaches the gain stage across the gap above the preamplifier, crossing op and on alike, with a vss shield between its lane and the gain stage |
 
 The channel's pins and their positions are in the datasheet's layout section.
 
