@@ -888,6 +888,15 @@ With the second storage the gain stage's part is what op - on adds beyond the le
 second storage held when it opened, less the latch's trip level and the second storage's own
 step referred back through the gain stage.
 
+On the redesigned channel the rest came out at 0.114 mV (tt_1v80_27c) and 0.109 mV
+(ss_1v70_m40c), near the latch's term and above the trip itself. In the same run (30 samples at
+each corner, the ss samples being the first 30 of ``make offset-population``) the rest follows
+the first injection term with a correlation of -0.995 and a slope of -1.56, and the two together
+come to 0.044 and 0.041 mV. The first storage's release step is counted twice: the injection
+term reads the whole step of op - on while phi1e opens, and the part of it that reaches gp0 only
+after phi1 has opened the second storage is read again as the gain stage's. The terms were left
+as the bench defines them, and the README gives the two together.
+
 12.5 Assembly from the leaves' outlines
 ---------------------------------------
 

@@ -175,7 +175,27 @@ wall time with 3 jobs), is listed in the table below. All figures are in mV exce
 | tt_1v80_27c | 30 | 5.63 | 19.16 | 0.308 | 0.404 | 0.069 | 0.043 | 0.471 |
 | ss_1v70_m40c | 30 | 5.38 | 16.95 | 0.345 | 0.453 | 0.067 | 0.040 | 0.524 |
 
-The rest is 0.04 mV, so the gain stage's and the latch's offsets make nearly the whole residual.
+The budget of the channel with the second storage and the nfet_01v8 latch, in the same samples
+(the same seeds, dealt to the new cells' devices), is listed in the table below. The tt_1v80_27c
+samples are one run of the offset bench with 30 samples (6 min 4 s of wall time with 2 jobs),
+and the ss_1v70_m40c samples are the first 30 of the 100 of `make offset-population` (section
+4 of the datasheet), read by `benches/budget.py`. The second injection is the step of gp - gn
+while phi1 opens the second storage.
+
+| Corner | Samples | A1k at clk | Gain to gp - gn at clk | Latch | Gain stage | Injection | Second injection | Rest | Trip at vcm 1.0 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | 30 | 5.58 | 16.93 | 0.121 | 0.054 | 0.070 | 0.068 | 0.114 | 0.099 |
+| ss_1v70_m40c | 30 | 5.31 | 15.19 | 0.135 | 0.077 | 0.068 | 0.051 | 0.109 | 0.113 |
+
+The gain stage's term fell from 0.453 to 0.077 mV at ss_1v70_m40c and the latch's from 0.345 to
+0.135 mV. The rest is the first storage's release step counted twice: the injection term reads
+the whole step, and the part of it that reaches gp0 only after the second storage has opened
+appears again in the gain stage's term. Over the 30 samples the rest follows the injection term
+with a correlation of -0.995 (slope -1.56 at both corners), and the two together come to
+0.044 mV at tt_1v80_27c and 0.041 mV at ss_1v70_m40c.
+
+Before the change the rest was 0.04 mV, so the gain stage's and the latch's offsets made nearly
+the whole residual.
 The earlier budget took each term's sigma from the latch bench's own draw and the rest as the root
 of the difference of squares between spreads, and read a rest of 0.26 to 0.30 mV. That rest was
 the sampling error of two separate 30-sample draws, not a physical source. The gain stage's term
