@@ -14,7 +14,7 @@ BENCHES   = decide offset preamp latch noise startup model
 OWN_RUNS  = operating switches
 CROSSINGS = ff_1v70_125c_rchi,ss_1v70_m40c_rclo,ss_1v70_125c,sf_1v70_m40c,fs_1v70_125c
 
-.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim cosim_chop corners budget crossings startup-samples datasheet-runs chop-curve offset-population isolation-paths chop-drop layout strap-caps plots test signoff clean
+.PHONY: all rtl $(BENCHES) $(OWN_RUNS) cosim cosim_chop corners budget crossings startup-samples datasheet-runs chop-curve offset-population isolation-paths chop-drop latch-sensitivity layout strap-caps plots test signoff clean
 
 all: decide
 
@@ -92,6 +92,11 @@ isolation-paths:
 
 chop-drop:
 	signoff sim $(RUNS) chop_drop --corner ss_1v70_m40c,ff_1v90_125c -j $(JOBS) --out build/sim/chop_drop
+
+# The latch's trip shift for 1 mV on each device group's threshold, at the three corners and the
+# crossing of its 30-sample runs. Devices are altered by instance name, which only the schematic keeps.
+latch-sensitivity:
+	signoff sim $(RUNS) latch_sensitivity --schematic --corner tt_1v80_27c,ss_1v70_m40c,ff_1v90_125c,fs_1v70_125c -j $(JOBS) --out build/sim/latch_sensitivity
 
 # --------------------------------------------------------------------------------------------------
 # Test-mode logic for the cosim benches

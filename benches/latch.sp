@@ -34,9 +34,9 @@ eref    opcm    0      vref  0  1
 vpos    oplevel opcm   dc 0
 vneg    opcm    onlevel dc 0
 vphase  phase   0      pulse(0 1 150n 1n 1n 47n 200n)
-vstep   step    0      dc 0
-bpos    ops     oplevel v = v(phase) * v(step) / 2
-bneg    onlevel ons     v = v(phase) * v(step) / 2
+vstep   amplitude 0    dc 0
+bpos    ops     oplevel v = v(phase) * v(amplitude) / 2
+bneg    onlevel ons     v = v(phase) * v(amplitude) / 2
 rop     ops     op     1k
 ron     ons     on     1k
 
