@@ -23,7 +23,7 @@ xclkd_p1    clkd     clkb     vdd      vdd      sky130_fd_pr__pfet_01v8     w=2 
 * ---- Tail ----------------------------------------------------------------------------------------
 
 * A switch, not a current source: the pair's current is set by its overdrive from vrefl, and the
-* tail node stays 30 to 80 mV above vss. The bias's overdrive probe holds half of this tail.
+* tail node stays within about 60 mV of vss. The bias's overdrive probe holds half of this tail.
 xtail0      tail     clkd     vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29   as=0.58   pd=2.29  ps=4.58  $ 8 um in all for the pair's 0.4 to 1.1 mA
 xtail1      tail     clkd     vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29   as=0.29   pd=2.29  ps=2.29
 xtail2      tail     clkd     vss      vss      sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.29   as=0.29   pd=2.29  ps=2.29
@@ -78,8 +78,8 @@ xdummy3     vss      vss      vss      vss      sky130_fd_pr__nfet_01v8     w=4 
 
 * ---- Cross-coupled NMOS --------------------------------------------------------------------------
 
-* 16 um2 a side. Their mismatch reaches gp/gn scaled by 0.10 to 0.13 at the corners. L = 0.7
-* decides 13 to 15% sooner than L = 1 at the same area, and L = 0.5 raised their share by half.
+* 16 um2 a side. Their mismatch reaches gp/gn scaled by 0.08 to 0.13 at the corners. L = 0.7
+* decides 13 to 15% sooner than L = 1 at the same area; L = 0.5 raised their share by 70% at fs.
 xcross_np0  latch_p  latch_n  mid_p    vss      sky130_fd_pr__nfet_01v8     w=5.75 l=0.7  ad=0.83375 as=1.6675 pd=6.04 ps=12.08
 xcross_np1  latch_p  latch_n  mid_p    vss      sky130_fd_pr__nfet_01v8     w=5.75 l=0.7  ad=0.83375 as=0.83375 pd=6.04 ps=6.04
 xcross_np2  latch_p  latch_n  mid_p    vss      sky130_fd_pr__nfet_01v8     w=5.75 l=0.7  ad=0.83375 as=0.83375 pd=6.04 ps=6.04
@@ -94,7 +94,7 @@ xcross_nn3  latch_n  latch_p  mid_n    vss      sky130_fd_pr__nfet_01v8     w=5.
 * Low threshold and long. Both outputs fall together until these turn on, and the level where
 * they hold them with both sides balanced (0.66 to 0.74 V) must stay above the first buffer's
 * threshold; pfet_01v8 held it at 0.56 to 0.70 V. At L = 1 they come in late enough that their
-* mismatch reaches gp/gn scaled by under 0.01.
+* mismatch reaches gp/gn scaled by 0.02 or less (hot) and near zero cold.
 xcross_pp0  latch_p  latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.29   as=0.58   pd=2.29  ps=4.58
 xcross_pp1  latch_p  latch_n  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.29   as=0.58   pd=2.29  ps=4.58
 xcross_pn0  latch_n  latch_p  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=2    l=1    ad=0.29   as=0.58   pd=2.29  ps=4.58
@@ -111,7 +111,7 @@ xreset_ln   latch_n  clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1 
 * ---- Output buffers ------------------------------------------------------------------------------
 
 * Two inverters a side, so that the SR latch's state-dependent input load sits two stages away
-* from the StrongARM. The first one's threshold (0.51 to 0.64 V) is held at least 90 mV below
+* from the StrongARM. The first one's threshold (0.52 to 0.63 V) is held at least 85 mV below
 * the level where both outputs rest when the latch is balanced, by a low-threshold NMOS and a
 * long, weak PMOS. With a minimum inverter both buffers fired on small decisions, and the SR
 * latch saw both inputs low.
