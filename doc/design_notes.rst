@@ -869,3 +869,145 @@ kit's KLayout deck and Magic's full rules with no error and matches its schemati
   and a run of the noise bench at ff_1v90_125c on the schematics, in a scratch clone where the
   channel's bias instance was given its fifth port, read 0.26 V of input-referred noise. Both
   patches apply to the branch, draw, and leave the patched cell matching its schematic in LVS.
+
+12.3 Latch on an nfet_01v8 pair
+-------------------------------
+
+The StrongARM now senses on an nfet_01v8 pair of 16 fingers of W = 4, L = 1 a side, drawn in two
+common-centroid rows (A B B A B A A B over B A A B A B B A) with a dummy at each row end. A tail of
+four fingers of W = 2, L = 0.15 is switched by a local two-stage clock buffer (``clkd``), four
+pfet_01v8 resets precharge the mid and latch nodes high while ``clk`` is low, and the latch nodes
+are held by cross-coupled nfet_01v8 and pfet_01v8_lvt. ``latch_p``, on the gp side, falls first
+when gp > gn. Each latch node drives two inverters in series into the NAND SR latch, which holds
+while both its inputs are high, so ``out`` keeps its value through reset and is high when
+gp > gn. The ports are unchanged. The device groups are listed in the table below.
+
+=====================  ===============================================  ========================================
+Group                  Size                                             Reason
+=====================  ===============================================  ========================================
+input pair             nfet_01v8, 16 x W = 4, L = 1 a side              64 um2 a side for the offset target
+tail                   nfet_01v8, 4 x W = 2, L = 0.15                   a switch, the bias's probe holds half
+cross-coupled NMOS     nfet_01v8, 4 x W = 5.75, L = 0.7 a side          16 um2 a side, decides sooner than L = 1
+cross-coupled PMOS     pfet_01v8_lvt, 2 x W = 2, L = 1 a side           balanced level above the buffer threshold
+resets                 pfet_01v8, W = 1, L = 0.15, four                 within 0.1 V of vdd 3 ns after clk falls
+first inverter         nfet_01v8_lvt 0.84/0.5, pfet_01v8 0.84/1         threshold 0.52 to 0.63 V
+second inverter        nfet_01v8 and pfet_01v8, 0.42/0.15               minimum load on the first
+clock buffer           0.5/1 in two halves, then 2 x 1/2 on the axis    local edge for the tail and resets
+=====================  ===============================================  ========================================
+
+The latch bench (``benches/latch.sp``) drives the latch from the gain stage and bias with their
+new ports, phi1 and ``clk`` through 200 ohm with 1 ns edges. A level of op - on held through the
+whole period is taken up by the second storage, so the search input is a step applied from 150 ns
+until ``clk`` ends, by two B sources that multiply the step source by a phase source, through
+1 kohm. ``gain`` is gp - gn 1 ns before ``clk`` per volt of that step, from steps of +2 and
+-2 mV. ``known_answer_mv`` is the move of gp - gn 1 ns before ``clk`` under a 10 mV level held
+through phi1, and when it reaches 0.5 mV the bench prints a failure line and no figure. The trip
+searches close on 10 uV at gp - gn. ``hysteresis_mv`` is the trip found with a period at +50 mV at
+gp - gn before each probe less the trip found after -50 mV. ``share`` is gp - gn 0.6 ns after
+``clk`` crosses half the supply against 1 ns before it, from the 10 mV delay periods of both
+signs. ``supply_ua`` is the latch's own mean current over the last two periods. The bench no
+longer prints ``gain_offset_mv``: the gain stage's offset is stored by the second storage and
+does not reach gp/gn, and no DC gain crosses Cs2.
+
+The nominal figures are listed in the table below, on the schematic (sch) and on the drawn
+latch, gain stage and bias extracted (ext).
+
+================  ========  ========  ========  ========  ========  ========
+Figure            tt sch    ss sch    ff sch    tt ext    ss ext    ff ext
+================  ========  ========  ========  ========  ========  ========
+gain              3.23      3.09      3.17      3.16      3.02      3.10
+known_answer_mv   0.009     0.019     0.006     0.016     0.022     0.009
+offset_mv         -0.004    -0.003    0.001     -0.075    -0.075    -0.069
+hysteresis_mv     -0.002    0.004     -0.000    -0.004    -0.000    -0.001
+delay_1mv_ns      2.52      2.97      3.00      3.27      3.87      3.87
+delay_3mv_ns      2.27      2.56      2.76      3.00      3.43      3.60
+delay_10mv_ns     2.01      2.16      2.51      2.72      3.00      3.31
+delay_100mv_ns    1.60      1.74      1.92      2.24      2.52      2.58
+share             0.61      0.61      0.63      0.66      0.68      0.68
+supply_ua         4.7       4.8       6.4       5.5       5.5       7.2
+================  ========  ========  ========  ========  ========  ========
+
+With 30 mismatch samples on the schematic the offset at gp/gn is listed in the table below
+(ss_1v70_m40c and ff_1v90_125c from ``signoff/centaz.toml``, fs_1v70_125c from
+``crossings/centaz_crossings.toml``).
+
+================  =========  ==========  ===========  ================  ================
+Corner            mean       3 sigma     hysteresis   delay at 1 mV     known answer
+================  =========  ==========  ===========  ================  ================
+ss_1v70_m40c      0.025 mV   2.197 mV    0.006 mV     2.94 to 3.10 ns   0.029 mV
+ff_1v90_125c      0.003 mV   2.188 mV    0.006 mV     2.94 to 3.23 ns   0.008 mV
+fs_1v70_125c      0.015 mV   2.225 mV    0.004 mV     3.33 to 3.53 ns   0.018 mV
+================  =========  ==========  ===========  ================  ================
+
+The hysteresis and known-answer columns give the largest magnitude over the samples.
+
+The sensitivity run (``make latch-sensitivity``, ``benches/latch_sensitivity.sp`` on the
+schematic) moves each group's threshold by 1 mV in magnitude on one side and reads the trip at
+gp/gn. Each group's 3 sigma share follows from its shift, its mismatch coefficient and its area a
+side; for nfet_01v8 the kit scales the mismatch by the size factor in its delvto (1.10 for a pair
+finger, 1.11 for a cross-coupled finger). The shifts (mV per mV) and shares are listed in the table
+below; the tail is common to both sides and has a shift but no share.
+
+======================  ===============  ===============  ===============  ===============
+Group                   tt_1v80_27c      ss_1v70_m40c     ff_1v90_125c     fs_1v70_125c
+======================  ===============  ===============  ===============  ===============
+input pair              1.014 / 1.98     1.018 / 1.99     1.026 / 2.01     1.033 / 2.02
+cross-coupled NMOS      0.107 / 0.42     0.125 / 0.49     0.079 / 0.31     0.104 / 0.41
+cross-coupled PMOS      0.000 / 0.00     -0.002 / 0.04    -0.020 / 0.46    -0.013 / 0.31
+mid resets              0.001 / 0.04     -0.000 / 0.02    0.003 / 0.18     0.003 / 0.18
+latch resets            -0.001 / 0.04    -0.001 / 0.06    -0.001 / 0.04    -0.001 / 0.04
+first inverter NMOS     -0.000 / 0.01    -0.000 / 0.01    -0.000 / 0.00    -0.000 / 0.01
+first inverter PMOS     -0.001 / 0.02    0.002 / 0.04     -0.002 / 0.05    -0.002 / 0.04
+second inverter         0.000 / 0.00     0.000 / 0.00     0.000 / 0.00     0.000 / 0.00
+tail                    0.000            -0.000           0.000            0.000
+total of the shares     2.03             2.05             2.09             2.09
+======================  ===============  ===============  ===============  ===============
+
+The 30-sample 3 sigma runs 5 to 7% above the shares' total, within the 13% that 30 samples allow.
+The pair alone takes 1.98 to 2.02 mV, not 1.78, because of the kit's size factor and the pair's
+own shift of 1.01 to 1.03, so about 0.3 mV is left under 2.3 mV for every other group.
+
+The drawn cell is 26.6 x 37.2 um. The vss rail runs along the gp/gn edge, the vdd rail between
+the core and the logic and a second vss rail (``vss_logic`` in the returned rails) along the far
+edge; two met2 straps join the vss rails. gp and gn enter on met3 at x = -8.1 and +8.1, in line with
+the gain stage's pins, and ``out`` (right), ``outb`` (left) and ``clk`` (met4, x = -0.735) leave
+at the far edge. The cell passes the kit's KLayout deck and Magic's full rules with no error and
+matches its schematic in LVS.
+
+- Both SR latch inputs low. The first cut had pfet_01v8 cross-coupled PMOS of W = 2, L = 0.5 and a
+  minimum first inverter. With both sides balanced the latch nodes rested at 0.56 to 0.70 V over
+  the corners, below that inverter's threshold of 0.65 to 0.94 V, so on small inputs both buffers
+  fired, the SR latch saw both inputs low and ``out`` dropped for about 1 ns in a period whose
+  decision did not change (seen at 1 mV and at every input down to 1 uV at tt_1v80_27c). The fix
+  raised the balanced level with pfet_01v8_lvt at L = 1 (0.66 to 0.74 V) and lowered the first
+  inverter's threshold with a low-threshold NMOS and a long PMOS (0.52 to 0.63 V). A scan of
+  repeated decisions from 10 mV down to 1 uV then showed no glitch at tt_1v80_27c, ss_1v70_m40c,
+  ff_1v90_125c, sf_1v70_m40c, fs_1v70_125c, ss_1v70_125c and ff_1v70_125c_rchi, with gp/gn driven
+  directly. Shorter or
+  standard-threshold cross-coupled PMOS that lift the level further carry their mismatch into the
+  trip: pfet_01v8 at L = 0.15 scaled it by 0.10 at the gate at tt_1v80_27c. The final widths were
+  scanned again at ss_1v70_125c, where the margin is smallest (85 mV).
+- Offset of the drawn cell. The first drawn cell read -0.161 mV at tt_1v80_27c. mid_n had
+  0.24 fF more to vss than mid_p, because the top row's mid_n track and the bottom row's mid_p
+  track face different neighbours outside the rows, and the crossing of the latch nodes near the
+  axis gave them 0.09 fF different coupling to ``clkd``; a schematic run put 3.7 mV of trip at the
+  gate per fF from ``latch_p`` to ``clkd``, against 1.1 to 1.2 mV per fF to vss. A vss line on
+  met2 now runs along the outer edge of each row, each latch node crosses the axis once on met2,
+  and the resets' clock line runs on met1. The mid loads agree within 0.03 fF, the ``clkd``
+  couplings within 0.025 fF, and the offset reads -0.075 mV.
+- Delay on the drawn cell. At 1 mV the extracted latch takes 3.27 ns at tt_1v80_27c and 3.87 ns
+  at ss_1v70_m40c and ff_1v90_125c, against 2.5 and 3.4 ns for the former latch. Of 1 mV read
+  before ``clk`` the pair sees 0.61 to 0.68 once its turn-on charge has been shared with Cs2, the pair's
+  gate falls by about 0.14 V at turn-on (so it decides at about 0.06 V less overdrive than the
+  bias's probe reads), and the first inverter waits for the latch node to fall below its low
+  threshold. Extraction adds 24 fF to each mid node and 15 fF to each latch node. A larger second
+  clock stage gained nothing. Cross-coupled PMOS at L = 0.7 or L = 0.5 took 5 to 17% off the delay
+  in a scratch deck that drives gp/gn directly, but at fs_1v70_125c they scaled their mismatch by
+  0.017 and 0.032 at the gate, which would lift the shares' total to about 2.2 and 2.5 mV before
+  the margin by which the sampled 3 sigma has run above it, so L = 1 was kept.
+- Bench slips. A VCVS whose gain was changed by ``alter`` between periods of a resumed transient
+  kept its first gain, so the gated step is made by B sources. A changed ``delvto`` likewise takes
+  effect only when an analysis starts, so each case of the sensitivity run is a transient of its
+  own, with what carries over held in variables. In that deck a vector named ``step`` was read as
+  the step source's node after the new analysis and turned the probe into a waveform (``alter:
+  too many args``); the node is now named ``amplitude`` in both decks.

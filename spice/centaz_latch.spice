@@ -103,7 +103,7 @@ xcross_pn1  latch_n  latch_p  vdd      vdd      sky130_fd_pr__pfet_01v8_lvt w=2 
 * ---- Reset high ----------------------------------------------------------------------------------
 
 * Each side's mid and latch resets share one vdd strip.
-xreset_mp   mid_p    clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29  $ resets within 1 ns of clk falling
+xreset_mp   mid_p    clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29  $ within 0.1 V of vdd 3 ns after clk falls
 xreset_lp   latch_p  clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29
 xreset_mn   mid_n    clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29
 xreset_ln   latch_n  clkd     vdd      vdd      sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29   as=0.145  pd=2.58  ps=1.29
