@@ -13,8 +13,11 @@
 vdd     vdd     0  {vdd}
 vss     vss     0  0
 
-vphi1   phi1s   0  pulse(0 {vdd} 0    1n 1n 144n 200n)
-vphi1e  phi1es  0  pulse(0 {vdd} 0    1n 1n 139n 200n)
+* phi1 and phi1e start high, so that the operating point is the auto-zero state with both
+* storages' plates tied to their references. From a start with the plates floating, their first
+* auto-zero pulls vrefl away, and at the hot crossings the first decisions took up to 400 ns.
+vphi1   phi1s   0  pulse({vdd} 0 145n 1n 1n 54n 200n)
+vphi1e  phi1es  0  pulse({vdd} 0 140n 1n 1n 59n 200n)
 vphi2   phi2s   0  pulse(0 {vdd} 150n 1n 1n 44n 200n)
 vclk    clks    0  pulse(0 {vdd} 175n 1n 1n 22n 200n)
 vchop   chops   0  dc 0
