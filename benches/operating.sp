@@ -12,11 +12,12 @@
 * Held phases
 * --------------------------------------------------------------------------------------------------
 
-* Inputs and storage switches both closed, latch in reset: the chain sits at its balance point
-* with ap = an = vcm and op = on = vref.
+* Inputs and both storages' switches closed, latch in reset: the chain sits at its balance point
+* with ap = an = vcm, op = on = vref and gp = gn = vrefl. phi1 also closes the sampler's vcm
+* gates, which is harmless here because the inputs sit at vcm too.
 vdd     vdd     0  {vdd}
 vss     vss     0  0
-vphi1   phi1s   0  dc 0
+vphi1   phi1s   0  dc {vdd}
 vphi1e  phi1es  0  dc {vdd}
 vphi2   phi2s   0  dc {vdd}
 vclk    clks    0  dc 0
