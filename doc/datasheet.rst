@@ -6,30 +6,33 @@ Centaz auto-zeroed comparator channel
 =============
 
 Centaz is a precision comparator channel in SKY130 for the limit detectors of an industrial
-sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its preamplifier's offset is
-removed by output offset storage, which leaves a residual input offset of 0.587 mV or less
-(mean and 3 sigma) at every corner. A built-in test mode lets a production tester read back the
-channel's offset and input-referred noise from counts of decisions.
+sensor chip. It runs from 1.7 to 1.9 V over -40 to 125 C at 5 MS/s. Its offset is removed by
+output offset storage in two stages, the preamplifier's and the gain stage's, which leaves a
+residual input offset of 0.188 mV or less (mean and 3 sigma, 30 samples) at every corner for a single
+decision. A built-in test mode lets a production tester read back the channel's offset and
+input-referred noise from counts of decisions.
 
 The signal path is shown below. During auto-zero (phi1) both preamplifier inputs are tied to the
-channel's common mode ``vcm``, and the amplified offset is stored on two 1.94 pF MIM capacitors
-whose far plates sit at the gain stage's reference ``vref``. In the comparison phase (phi2) the
-inputs reach the preamplifier, its output step passes the storage capacitors to the gain stage,
-and the StrongARM latch decides at the rising edge of ``clk``. A NAND SR latch holds the decision
-through the latch's reset.
+channel's common mode ``vcm``, and the preamplifier's amplified offset is stored on two 1.94 pF
+MIM capacitors whose far plates sit at the gain stage's reference ``vref``. The gain stage's
+amplified offset is stored on two 1.5 pF MIM capacitors whose far plates, the latch's inputs,
+sit at ``vrefl``. phi1e opens the first storage at 140 ns and phi1 the second at 145 ns. In the
+comparison phase (phi2) the inputs reach the preamplifier, the step passes both storages, and the
+StrongARM latch, on an nfet_01v8 input pair whose common mode ``vrefl`` comes from a replica of
+that pair in the bias, decides at the rising edge of ``clk``. A NAND SR latch, behind two
+matched inverters on each side, holds the decision through the latch's reset.
 
 ::
 
-          phi1  phi2                phi1e                                 clk
-            |    |                    |                                    |
-   inp ---------[TG]--+              [S]-- vref      gain stage       StrongARM       NAND SR
-   vcm ---[TG]--------+-- ap -+-----+ |              nfet_01v8 pair,  pfet_lvt input, latch,
-   vcm ---[TG]--------+-- an -| lvt |-dp--||--op-->  pfet_lvt diode -gp-> resets low -> holds in --> out, outb
-   inn ---------[TG]--+       | pair|-dn--||--on-->  loads          -gn-> inverters     reset
-                              +-----+      Cs  |
-          sampler             preamp, res_high_po [S]-- vref
-                              loads, MIM storage
-                    bias: constant-gm beta multiplier with start-up --> nbias, vref
+          phi1  phi2           phi1e                       phi1                       clk
+            |    |               |                          |                          |
+   inp ---------[TG]--+         [S]- vref                  [S]- vrefl       StrongARM, nfet_01v8
+   vcm ---[TG]--------+- ap -+-----+ |      gain stage       |               pair, precharged high,
+   vcm ---[TG]--------+- an -| lvt |-dp--||--op--> nfet pair, -gp0--||--gp --> buffered outputs --> out, outb
+   inn ---------[TG]--+      | pair|-dn--||--on--> lvt pfet  -gn0--||--gn --> NAND SR latch
+                             +-----+      Cs  |    diodes          Cs2  |
+          sampler            preamp, res_high_po [S]- vref             [S]- vrefl
+                    bias: constant-gm beta multiplier with start-up --> nbias, vref, vrefl
 
           test-mode logic: phi1, out --> code (to the tester's source), done, flags, registers
 
@@ -51,13 +54,16 @@ The blocks of the channel are listed in the table below.
        storage switches
      - extracted layout (capacitance)
    * - Gain stage
-     - nfet_01v8 pair W=40 L=2, pfet_01v8_lvt diode loads (gain about 3.6), MIM band limit
+     - nfet_01v8 pair W=40 L=2, pfet_01v8_lvt diode loads (gain about 3.6), 1.5 pF cap_mim_m3_1
+       second storage, lvt storage switches to ``vrefl`` on phi1
      - extracted layout (capacitance)
    * - Latch
-     - PMOS-input StrongARM resetting low, inverters, NAND SR latch, output drivers
+     - StrongARM on an nfet_01v8 pair (16 fingers of W=4 L=1 a side) precharged high, two matched
+       inverters a side, NAND SR latch, output drivers
      - extracted layout (capacitance)
    * - Bias
-     - Constant-gm beta multiplier with start-up, vref branch
+     - Constant-gm beta multiplier with start-up, vref branch, ``vrefl`` from a Vgs multiplier on
+       a replica of the latch pair
      - extracted layout (capacitance)
    * - Test-mode logic
      - Synthesisable SystemVerilog (``rtl/centaz_testmode.sv``), 135 flip-flops on sky130hd
@@ -189,16 +195,17 @@ drive them through 200 ohm with 1 ns edges, and the inputs and ``vcm`` through 1
      - Purpose
    * - phi1
      - 0 to 145 ns
-     - Auto-zero, ap and an tied to vcm
+     - Auto-zero, ap and an tied to vcm and gp and gn to vrefl; its fall opens the second
+       storage
    * - phi1e
      - 0 to 140 ns
-     - Storage switches closed, opened before phi1 falls
+     - First storage's switches closed, opened before phi1 falls
    * - phi2
      - 150 to 195 ns
      - Comparison, inputs on ap and an, straight or crossed as ``chop`` selects
    * - clk
      - 175 to 198 ns
-     - Latch evaluates, then resets low while the SR latch holds ``out``
+     - Latch evaluates, then resets high while the SR latch holds ``out``
    * - chop
      - moves only while phi1 is high
      - Selects the straight or crossed input gates for the next phi2
@@ -212,11 +219,11 @@ of phi1 is applied during that period's phi2, and its decision is read at the fo
 
 The characteristics at the three corners of the specification are listed in the table below.
 The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C with resistors and capacitors high,
-and ff at 1.9 V and 125 C with them low. Unless the run column says otherwise, each figure comes
-from one run of ``make datasheet-runs`` (``signoff sim`` of the decide, latch, model, noise,
-offset and preamp benches), and the source is the five extracted cells: every cell of the
-channel as extracted layout (capacitance only), with the capacitance that the assembly's straps
-add typed in at the top level. Mismatch samples use the sign-off's fixed seeds.
+and ff at 1.9 V and 125 C with them low. Each figure comes from one CI run of
+``signoff/centaz.toml`` on the channel with the second storage, unless the run column says
+otherwise, and the source is the five extracted cells: every cell of the channel as extracted
+layout (capacitance only), with the capacitance that the assembly's straps add typed in at the
+top level. Mismatch samples use the sign-off's fixed seeds.
 
 .. list-table::
    :header-rows: 1
@@ -231,118 +238,134 @@ add typed in at the top level. Mismatch samples use the sign-off's fixed seeds.
      - Run, source
    * - Residual offset after auto-zero, \|mean\| + 3 sigma
      - 30 samples, worst vcm
-     - 0.524 mV
-     - 0.587 mV
-     - 0.487 mV
+     - 0.173 mV
+     - 0.170 mV
+     - 0.188 mV
      - 1.5 mV
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Offset before auto-zero, 3 sigma
      - 30 samples
-     - 3.79 mV
+     - 4.90 mV
      -
      -
      - reported
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Offset shift over vcm 0.8 to 1.2 V
      - worst of 30 samples
      - 0.072 mV
-     - 0.084 mV
-     - 0.072 mV
+     - 0.103 mV
+     - 0.078 mV
      - 0.5 mV
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Chopped offset, \|mean\| + 3 sigma of the two states' mean
      - 30 samples, vcm 1.0 V
+     - 0.007 mV
      - 0.008 mV
-     - 0.011 mV
-     - 0.010 mV
+     - 0.006 mV
      - 0.1 mV
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Input-referred noise at 125 C
      - estimate
-     - 66.4 uV
-     - 66.3 uV
-     - 67.1 uV
+     - 68.9 uV
+     - 69.2 uV
+     - 69.4 uV
      - 250 uVrms
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Input-referred noise at the corner's temperature
      - estimate
-     - 55.7 uV
-     - 49.1 uV
-     - 67.1 uV
+     - 57.8 uV
+     - 51.5 uV
+     - 69.4 uV
      -
-     - model bench (datasheet runs), five extracted cells
+     - model bench (CI), five extracted cells
    * - Wrong decisions at +/-3 mV, 5 MS/s, vcm 0.8 to 1.2 V
      - nominal and 10 samples
      - 0
      - 0
      - 0
      - 0
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Supply current
      - 5 MS/s
-     - 215 uA
-     - 153 uA
-     - 321 uA
+     - 222.1 uA
+     - 159.4 uA
+     - 330.3 uA
      - 600 uA at tt
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
+   * - Energy a decision, supply current times vdd times 200 ns
+     - 5 MS/s
+     - 80 pJ
+     - 54 pJ
+     - 126 pJ
+     -
+     - CI, five extracted cells
    * - Delay, clk to out, at 1 mV overdrive
      - channel
-     - 2.10 ns
-     - 2.92 ns
-     - 1.77 ns
+     - 2.62 ns
+     - 2.85 ns
+     - 3.17 ns
      -
-     - model bench (datasheet runs), five extracted cells
+     - model bench (CI), five extracted cells
    * - Slowest delay in the 3 mV sequence
      - after 100 mV of either sign
-     - 2.06 ns
-     - 2.79 ns
-     - 1.75 ns
+     - 2.55 ns
+     - 2.75 ns
+     - 3.07 ns
      -
-     - datasheet runs, five extracted cells
+     - CI, five extracted cells
    * - Bias start-up, settling after vdd reaches 95%
      - 10 us and 1 ms ramps, 100 ns step
-     - 0.047 us
-     - 0.151 us
      - 0.048 us
+     - 0.144 us
+     - 0.054 us
      - 5 us
      - CI, extracted bias
+   * - First correct decision after a 100 ns supply step
+     - +/-3 mV in turn
+     - 0.28 us
+     - 0.68 us
+     - 0.08 us
+     - 5 us (own row)
+     - CI, five extracted cells
    * - Test-mode noise recovery error
      - model, 1024 decisions a step
-     - +3.8%
-     - -6.8%
-     - +4.2%
+     - +3.5%
+     - +3.1%
+     - +3.7%
      - +/-20%
-     - model bench (datasheet runs), model
+     - model bench (CI), model
    * - Chopped search, half difference minus the injected residual
      - model, +/-0.6 mV injected, worse of two
-     - -0.005 mV
-     - -0.004 mV
-     - -0.012 mV
+     - +0.006 mV
+     - +0.006 mV
+     - +0.003 mV
      - +/-0.06 mV
-     - model bench (datasheet runs), model
+     - model bench (CI), model
    * - Chopped search, mean of the two states
      - model, +/-0.6 mV injected, worse of two
-     - +0.002 mV
-     - +0.001 mV
      - +0.003 mV
+     - +0.001 mV
+     - -0.002 mV
      - +/-0.02 mV
-     - model bench (datasheet runs), model
+     - model bench (CI), model
    * - Model delay error at 1 mV
      - model against channel
-     - -0.4%
-     - -1.5%
-     - +0.4%
+     - -0.8%
+     - +1.3%
+     - -1.4%
      - +/-20%
-     - model bench (datasheet runs), model against the five extracted cells
+     - model bench (CI), model against the five extracted cells
 
 5 Offset
 ========
 
-The preamplifier's own offset, 3.79 mV at 3 sigma before auto-zero, is stored on the MIM
-capacitors in every auto-zero phase. What remains is the gain stage's offset divided by the gain
-ahead of it (A1k, about 5.7), the latch's offset divided by the gain to the latch input at clk
-(about 20), the charge that the opening storage switches inject, and the stored charge's own
-error. The residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is
+The preamplifier's own offset, 4.90 mV at 3 sigma before auto-zero, is stored on the first
+storage's capacitors and the gain stage's on the second's, in every auto-zero phase. What remains
+is the latch's offset divided by the gain to the latch input 1 ns before clk (15.8 to 17.5), the
+charge that the two storages' switches inject as they open, and the part of the first storage's
+release that reaches gp0 only after the second storage has opened. The budget of each term in
+the channel's own samples is in the README's section 3. A single decision carries the whole
+residual; chopping removes it only from an even count. The residual offset of every sample, at the common mode (0.8, 1.0 or 1.2 V) where it is
 largest, is plotted below with its mean and 3 sigma band. The offset bench finds each sample's
 trip point by a decision search that closes a bracket of 0.1 mV or less and takes its middle, and
 0.01 mV or less at vcm 1.0 V.
@@ -365,19 +388,20 @@ fixed seed, so it carries the error of the mean as well as that of sigma. Sample
      - \|mean\| + 3 sigma
      - 90% interval
    * - CI, 30 samples
-     - 0.054 mV, 0.178 mV
-     - 0.587 mV
-     - 0.472 to 0.679 mV
+     - -0.006 mV, 0.055 mV
+     - 0.170 mV
+     - 0.161 to 0.182 mV
    * - ``make offset-population``, 100 samples
-     - 0.013 mV, 0.168 mV
-     - 0.517 mV
-     - 0.465 to 0.572 mV
+     - -0.014 mV, 0.059 mV
+     - 0.191 mV
+     - 0.179 to 0.204 mV
 
-Auto-zero runs for 140 ns before the storage switches open, so the storage loop forgets even a
-fully driven previous cycle. The trip point after a cycle at +300 mV and after one at -300 mV,
-each found to 0.01 mV on nominal devices at vcm 1.0 V, is listed in the table below (history
-bench, datasheet runs, five extracted cells). The repeat is the largest difference between two
-searches under the same history.
+Auto-zero runs for 140 ns before the first storage opens and 145 ns before the second, so both
+storage loops forget even a fully driven previous cycle. The trip point after a cycle at +300 mV
+and after one at -300 mV, each found to 0.01 mV on nominal devices at vcm 1.0 V, is listed in the
+table below (history bench, CI run, five extracted cells), with what gp0 - gn0 keeps of such a
+cycle, less its settled value, 1 ns before phi1 opens the second storage. The repeat is the
+largest difference between two searches under the same history.
 
 .. list-table::
    :header-rows: 1
@@ -389,24 +413,29 @@ searches under the same history.
      - ff
      - Limit
    * - Trip point after +300 mV
-     - +0.0044 mV
-     - +0.0216 mV
-     - -0.0006 mV
+     - -0.0058 mV
+     - +0.0054 mV
+     - -0.0012 mV
      -
    * - Trip point after -300 mV
-     - -0.0019 mV
-     - -0.0170 mV
-     - -0.0016 mV
+     - -0.0134 mV
+     - -0.0222 mV
+     - -0.0092 mV
      -
    * - History shift
-     - 0.0064 mV
-     - 0.039 mV
-     - 0.0010 mV
+     - 0.0076 mV
+     - 0.028 mV
+     - 0.0080 mV
      - 0.1 mV
+   * - gp0 - gn0 kept after +300 / -300 mV
+     - +0.019 / -0.022 mV
+     - -0.074 / +0.075 mV
+     - +0.008 / -0.007 mV
+     -
    * - Repeat
-     - 0.000005 mV
-     - 0.000014 mV
-     - 0.000013 mV
+     - 0.00002 mV
+     - 0.0002 mV
+     - 0.0064 mV
      - 0.02 mV
 
 5.1 Chopped input
@@ -419,7 +448,7 @@ in one state and near plus it in the other, and their mean holds only what lies 
 crossing. The chop state may change only while phi1 is high, and each set of input gates takes
 phi2 through its own NAND with ``chop`` or its complement, so the two sets never conduct together.
 The chopping figures are listed in the table below (offset bench with 30 samples, and the chop
-and switches benches on nominal devices, datasheet runs), all on the extracted cells. The chopped decide
+and switches benches on nominal devices, CI run), all on the extracted cells. The chopped decide
 sequence runs every 3 mV input in both states, and its smallest gap is the demodulated gp - gn
 1 ns before clk.
 
@@ -433,14 +462,14 @@ sequence runs every 3 mV input in both states, and its smallest gap is the demod
      - ff
      - Limit
    * - Chopped offset, \|mean\| + 3 sigma, vcm 1.0 V
+     - 0.007 mV
      - 0.008 mV
-     - 0.011 mV
-     - 0.010 mV
+     - 0.006 mV
      - 0.1 mV
    * - Half the difference of the two trip points, \|mean\| + 3 sigma
-     - 0.469 mV
-     - 0.524 mV
-     - 0.437 mV
+     - 0.100 mV
+     - 0.112 mV
+     - 0.112 mV
      -
    * - Wrong demodulated decisions, chopped decide sequence from each start
      - 0
@@ -448,9 +477,9 @@ sequence runs every 3 mV input in both states, and its smallest gap is the demod
      - 0
      - 0
    * - Smallest gap at 3 mV, straight / crossed
-     - 56.3 / 56.3 mV
-     - 49.5 / 49.5 mV
-     - 58.7 / 58.7 mV
+     - 51.1 / 51.1 mV
+     - 45.3 / 45.3 mV
+     - 52.1 / 52.1 mV
      -
    * - Isolation of each input from the node it must not reach, phi2 high
      - 3.1e7 Gohm
@@ -469,16 +498,21 @@ sequence runs every 3 mV input in both states, and its smallest gap is the demod
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise
 is an estimate. The noise bench runs ``.noise`` in the comparison state (to the latch input,
 divided by the gain) and in the auto-zero state (integrated on the stored difference), and adds
-the StrongARM's kT/C on its integration nodes (45.6 fF each on the extracted latch at tt),
+the StrongARM's kT/C on its integration nodes (65.1 fF each on the extracted latch at tt),
 divided by the gain ahead of the latch. The terms at 125 C are plotted below. The preamplifier
 dominates in both states, and the switches' kT/C is already in the auto-zero state's integral.
 
 .. image:: plots/noise_terms.png
 
 The noise bench also prints the densities that the model's chopping mode takes, listed in the
-table below at 125 C (datasheet runs, five extracted cells). The gain stage's and latch's 1 kHz density
+table below at 125 C (CI run, five extracted cells). The gain stage's and latch's 1 kHz density
 is read with op/on held at vref by the closed storage switches and referred to the input by the
-in-band gain A1k*A2. The preamplifier's own 1 kHz density is removed by auto-zero and is given
+in-band gain to gp - gn. The second storage now stands between the gain stage and the latch,
+and the bench holds gp/gn to vrefl through 10 Mohm, which with Cs2 puts a corner near 8 kHz
+ahead of the latch. The figure is therefore the latch's own density and what that corner passes
+of the gain stage's, about a tenth of the 26 nV/rtHz read before the second storage. It is an
+estimate from the bench, not a measure of the correlated double sampling that the second storage
+does in the channel. The preamplifier's own 1 kHz density is removed by auto-zero and is given
 for reference only. The white density is read at 10 MHz, above every flicker corner.
 
 .. list-table::
@@ -490,9 +524,9 @@ for reference only. The white density is read at 10 MHz, above every flicker cor
      - ss
      - ff
    * - Gain stage and latch at 1 kHz
-     - 26.0 nV/rtHz
-     - 25.7 nV/rtHz
-     - 26.5 nV/rtHz
+     - 2.87 nV/rtHz
+     - 3.14 nV/rtHz
+     - 2.64 nV/rtHz
    * - Preamplifier at 1 kHz, removed by auto-zero
      - 63.3 nV/rtHz
      - 62.1 nV/rtHz
@@ -506,8 +540,9 @@ for reference only. The white density is read at 10 MHz, above every flicker cor
 ================
 
 The supply current is the mean over the decide bench's 5 MS/s sequence, the bias and the latch's
-clock inverter included. It is listed with its spread over 10 mismatch samples, from the
-datasheet runs on the five extracted cells, in the table below.
+clock buffer included. It is listed with its spread over 10 mismatch samples, from the CI run on
+the five extracted cells, in the table below. At 5 MS/s a decision costs the supply current times
+vdd times 200 ns: 80 pJ at tt_1v80_27c, 54 pJ at ss_1v70_m40c and 126 pJ at ff_1v90_125c.
 
 .. list-table::
    :header-rows: 1
@@ -517,14 +552,14 @@ datasheet runs on the five extracted cells, in the table below.
      - Nominal
      - 10 samples
    * - tt_1v80_27c
-     - 215.3 uA
-     - 179 to 224 uA
+     - 222.1 uA
+     - 202 to 228 uA
    * - ss_1v70_m40c
-     - 153.3 uA
-     - 118 to 163 uA
+     - 159.4 uA
+     - 141 to 164 uA
    * - ff_1v90_125c
-     - 321.4 uA
-     - 283 to 330 uA
+     - 330.3 uA
+     - 308 to 336 uA
 
 8 Delay against overdrive
 =========================
@@ -539,8 +574,9 @@ ss_1v70_m40c, because the fit serves the model's 1 mV check.
 
 .. image:: plots/delay_overdrive.png
 
-The model's parameters from the block runs of the model bench (datasheet runs, five extracted cells)
-are listed in the table below.
+The model's parameters from the block runs of the model bench (CI run, five extracted cells) are
+listed in the table below. The model takes no gain stage offset, which the second storage holds,
+and refers the latch's offset and its delay by the gain to gp - gn 1 ns before clk.
 
 .. list-table::
    :header-rows: 1
@@ -554,34 +590,34 @@ are listed in the table below.
      - 5.65
      - 5.40
      - 5.77
-   * - A2, gain stage
-     - 3.68
-     - 3.50
-     - 3.65
+   * - A2 at clk, op - on step to gp - gn 1 ns before clk
+     - 3.16
+     - 3.02
+     - 3.10
    * - A, input to gp - gn at decision time
-     - 19.5
      - 17.4
-     - 20.1
+     - 15.8
+     - 17.5
    * - t0
-     - 1.466 ns
-     - 1.867 ns
-     - 1.309 ns
+     - 1.635 ns
+     - 1.923 ns
+     - 1.647 ns
    * - tau
-     - 0.138 ns
-     - 0.221 ns
-     - 0.103 ns
+     - 0.207 ns
+     - 0.207 ns
+     - 0.315 ns
    * - Offset (nominal devices)
-     - -4.5 uV
-     - -1.7 uV
-     - -7.4 uV
+     - 4.3 uV
+     - 4.8 uV
+     - 4.0 uV
    * - Noise sigma
-     - 55.7 uV
-     - 49.1 uV
-     - 67.1 uV
+     - 57.8 uV
+     - 51.5 uV
+     - 69.4 uV
    * - Flicker density at 1 kHz, chop searches only
-     - 25.1 nV/rtHz
-     - 24.7 nV/rtHz
-     - 26.5 nV/rtHz
+     - 2.76 nV/rtHz
+     - 3.01 nV/rtHz
+     - 2.64 nV/rtHz
 
 9 Test mode
 ===========
@@ -622,7 +658,7 @@ two transistor runs in section 9.5, unchopped and chopped.
    * - START_CODE
      - -2048
      - -10
-     - -9
+     - -12
      - First code of a search
    * - COARSE_STEP
      - 16
@@ -658,16 +694,17 @@ code at which both were below 50%, and steps finely from there. Coarse steps res
 one state has both points recorded and the other is still below 50%, and the search returns to
 fine steps from the last code below as before. Both states may cross on one code, as nominal
 transistors do. The search ends when both 84% points are recorded. At a residual of 0.6 mV of
-either sign it takes 188,000 to 198,000 cycles on the model at the three corners (model bench),
-against 150,000 to 165,000 for an unchopped search. Each state counts half of every window, so
+either sign it takes 186,000 to 200,000 cycles on the model at tt_1v80_27c (``make chop-curve``),
+against 147,000 to 170,000 for an unchopped search. Each state counts half of every window, so
 its points carry about 1.4 times the binomial spread of an unchopped search.
 
 The chopped offset is the mean of the two states' readings, the residual offset half their
 difference, and each state's noise its own distance from 50% to 84%. The test-mode offset reading
 on the model at tt_1v80_27c is plotted below against an injected residual, unchopped and chopped
-(``make chop-curve``, with the parameters of the model bench at that corner, the model's white
-noise and its 25 nV/rtHz flicker, one search a point). The unchopped reading follows the residual
-from -0.601 to +0.598 mV, and the chopped mean stays between -0.001 and +0.003 mV.
+(``make chop-curve``, with the parameters of the CI run's model bench at that corner, the
+model's white noise and its 2.8 nV/rtHz flicker, one search a point). The unchopped reading
+follows the residual from -0.595 to +0.606 mV, and the chopped mean stays between -0.0004 and
++0.0035 mV.
 
 .. image:: plots/chop_offset_reading.png
 
@@ -739,7 +776,7 @@ A search is run and read as follows.
    noise sigma is (x84 - x50) x LSB. In chop mode, with s and x the straight and crossed states'
    offsets, the chopped offset is (s + x) / 2 and the residual offset (s - x) / 2.
 
-The counts of a search on the model at tt_1v80_27c (model bench, datasheet runs) are plotted
+The counts of a search on the model at tt_1v80_27c (model bench, CI run) are plotted
 below against the applied difference.
 
 .. image:: plots/testmode_counts.png
@@ -761,7 +798,7 @@ the results of one CI run on a clean clone.
      - The search in Icarus on the model, with the noise, offset, gain and delay that the
        block runs give at that corner, at an LSB of sigma/16, and two chopped searches with
        +0.6 and -0.6 mV of residual injected
-     - noise recovered within -6.8% to +4.2%; chopped half difference within 0.012 mV of the
+     - noise recovered within +3.1% to +3.7%; chopped half difference within 0.006 mV of the
        injected residual and chopped mean within 0.003 mV of 0 (section 4)
    * - testmode bench (RTL and model)
      - Self-checking bench around the model and the RTL: six offset and sigma cases from 50 to
@@ -778,23 +815,26 @@ the results of one CI run on a clean clone.
    * - cosim bench, three corners (extracted channel and RTL)
      - The whole channel on transistors with the logic in Icarus through d_cosim, a window of 4
        decisions, steps of 0.1 mV from -1 mV, against an applied offset of 1.0 mV
-     - trip at code 11, offset read 0.1 mV, no flag, at every corner
+     - trip at code 10, offset read 0 mV, no flag, at every corner
    * - cosim_chop bench, three corners, 3 mismatch samples each (extracted channel and RTL)
      - Each sample searched unchopped and then in chop mode in one transient, with the chop-mode
-       window of 4 decisions (2 a state), coarse steps of 0.3 mV and fine steps of 0.1 mV from
-       -0.9 mV, ``chop`` driven by the logic through a 0 to vdd bridge and 200 ohm
-     - unchopped trips u of 0.05 to 0.25 mV; the straight state reads u and the crossed state
-       -u in every sample, chopped mean 0, no flag
+       window of 4 decisions (2 a state), a code of 25 uV, coarse steps of 75 uV and fine steps
+       of 25 uV from -0.3 mV, ``chop`` driven by the logic through a 0 to vdd bridge and 200 ohm
+     - unchopped trips u of -0.0875 to -0.0125 mV; the straight state reads u and the crossed
+       state -u in 8 of the 9 samples and -u less one code in the ninth (ff_1v90_125c sample
+       3), chopped mean 0 to -0.0125 mV, no flag
    * - flow bench (routed netlist)
      - The logic through the stock OpenROAD flow on sky130hd, timed at the slow (ss, 100 C,
        1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate
      - no route violation, worst slack 0.857 ns (slow) and 0.231 ns (fast), hold binding
 
 The cosim runs judge the code where the count trips, ``done`` and the flags, never the noise,
-because ngspice's devices are silent in a transient. The unchopped run's 0.1 mV reading is the
-upper edge of a 0.1 mV bracket around the channel's own nominal offset. On the chop run's 0.1 mV
-grid a chopped mean of 0 shows that the logic demodulates and averages both states, but it does
-not resolve the chopped offset itself, which the offset bench finds to 0.01 mV (section 5.1).
+because ngspice's devices are silent in a transient. The unchopped run's reading is the upper
+edge of a 0.1 mV bracket around the channel's own nominal offset. The chop run's 25 uV code is a
+quarter of the residual's sigma, so the two states' readings resolve each sample's residual and a
+logic that never chops is seen in every sample. The chopped mean of 0 to one code shows that the
+logic demodulates and averages both states. It does not resolve the chopped offset itself, which
+the offset bench finds to 0.01 mV (section 5.1).
 
 10 Layout
 =========
@@ -827,30 +867,35 @@ run (extracted layout) and the logic's from the flow bench in the same CI run (r
        which are mirrored with op/on on the met4 top plates and only dp/dn beneath; storage
        switches and phi1e wires mirrored about the axis
    * - centaz_gain
-     - 28.0 x 62.6 um (1753 um2)
-     - Pair as a common-centroid ABBA row with dummies, diode loads interdigitated, band-limiting
-       capacitors mirrored on a shared vss bottom plate
+     - 64.0 x 69.7 um (4461 um2)
+     - Pair as a common-centroid ABBA row with dummies and diode loads interdigitated, in one
+       column on the axis between the two 15 x 50 um second-storage capacitors, which are
+       mirrored with gp/gn on the met4 top plates and only gp0/gn0 beneath; storage switches,
+       the phi1 inverter and the phi1 wires mirrored about the axis
    * - centaz_latch
-     - 21.2 x 34.8 um (739 um2)
-     - Mirrored halves with clk on the axis, common-centroid input pair, cross-coupled drains
-       crossed as a twisted pair
+     - 26.6 x 37.4 um (995 um2)
+     - nfet_01v8 pair in two common-centroid rows of 16 fingers (A B B A B A A B over
+       B A A B A B B A) with a dummy at each row end and a vss line beside each row; halves and
+       their buffers mirrored about clk on the axis; each latch node crosses the axis once
    * - centaz_bias
-     - 34.6 x 41.0 um (1419 um2)
+     - 67.8 x 41.0 um (2780 um2)
      - Core units in a common-centroid row D B B A B B D (A the diode unit, B the four units of
-       the 1:4 pair, D dummies), PMOS mirror units D C A B C B A C D with dummies, the
-       gm-setting resistor as one strip between two dummy strips, the nbias MIM over the vref
-       gate capacitors
+       the 1:4 pair, D dummies), PMOS mirror units with dummies, the gm-setting resistor as one
+       strip between two dummy strips, the nbias MIM over the vref gate capacitors, and the vrefl
+       replica's twelve fingers with its 14 matched ratio strips in a column of their own
    * - centaz_channel
-     - 92.6 x 201.0 um (18,613 um2)
+     - 150.8 x 211.0 um (31,819 um2)
      - The signal path on one axis, bottom up: sampler, preamplifier, gain stage, latch (mirrored
        so that its inputs face the gain stage). ap/an, op/on and gp/gn run as mirrored straps
-       of equal length; the bias stands right of the gain stage
+       of equal length; the bias stands right of the gain stage. phi1 rises outside the supply
+       trunks, crosses op and on alike in the gap above the preamplifier, and climbs to the gain
+       stage behind a vss shield, so that every pair sees it alike
    * - centaz_testmode
      - 18,002 um2 die, 9,004 um2 of cells
      - Placed and routed by the stock flow (not part of the drawn channel)
 
 The assembled channel's pins are listed in the table below, in the cell's own coordinates (um),
-whose lower left corner is at (-40, 0). Every pin is labelled on metal at the cell's edge.
+whose lower left corner is at (-44, 0). Every pin is labelled on metal at the cell's edge.
 
 .. list-table::
    :header-rows: 1
@@ -875,26 +920,28 @@ whose lower left corner is at (-40, 0). Every pin is labelled on metal at the ce
    * - vss, vdd
      - met3
      - bottom and top
-     - trunks 3 um wide over the full height, vss at x = -39.5 to -36.5, vdd at x = -35.5 to
-       -32.5, for a peak supply current of 0.97 mA and a mean of 0.32 mA at ff_1v90_125c (the
-       decide bench's deck from ``signoff sim signoff/centaz_channel.toml decide``, run again
-       with the largest vdd current printed, on the extracted channel); every cell's met1 rails
-       reach them through via arrays
+     - trunks 3 um wide over the full height, vss at x = -41.5 to -38.5, vdd at x = -37.5 to
+       -34.5, sized for the peak supply current of 0.97 mA that the channel drew at ff_1v90_125c
+       before the second storage (the decide bench on the extracted channel, with the largest
+       vdd current printed); that peak was not measured again on the redrawn latch, which draws
+       about 0.85 mA for 0.2 ns as it turns on (schematic, tt_1v80_27c). Every cell's met1
+       rails reach the trunks through via arrays
    * - out, outb
      - met3
      - top
-     - x = -5.72 and +5.72, 0.4 um wide
+     - x = +8.62 and -8.62, 0.4 um wide
    * - clk
      - met4
      - top
-     - x = -1.0, 0.4 um wide
+     - x = -0.735, 0.4 um wide
 
 The straps between the cells add capacitance that the cells alone do not hold. ``make
 strap-caps`` reads it from the assembled channel's extracted netlist against the five cells'
 and prints it as capacitors, which stand at the top level of ``spice/centaz_channel.spice`` so
-that every row of ``signoff/centaz.toml`` sees it: 0.13 and 0.12 fF on ap and an (with 0.055 fF
-of an to nbias), 0.72 fF on each of op and on, 0.10 and 0.09 fF on gp and gn, 7.7 fF on nbias
-and 2.9 fF on vref (extracted layout, ``make strap-caps`` on the netlists of the CI run).
+that every row of ``signoff/centaz.toml`` sees it: 0.13 and 0.06 fF on ap and an (with 0.055 fF
+of an to nbias), 0.65 and 0.78 fF in all on op and on (0.124 fF of each to phi1), 0.17 and
+0.11 fF on gp and gn, 6.4 fF on nbias and 1.8 fF on vref (extracted layout, ``make strap-caps``
+on the re-assembled channel).
 
 The cells and the assembled channel are shown below.
 

@@ -1106,3 +1106,26 @@ drew Cs2 5 um long instead of 50 um, and it broke the bottom plate's straps, so 
 would have caught it. The fault kept, ``second_storage_width``, draws and types Cs2 1.5 um wide
 instead of 15 um. The patched cell passes DRC and LVS, and the latch bench's gain at clk falls
 from 3.23 to 1.71 at tt_1v80_27c (schematic), below the new core row ``latch_gain_at_clk``'s 2.1.
+
+12.9 Run time
+-------------
+
+The redesigned channel is about 30% heavier to simulate. Single runs at tt_1v80_27c with
+``signoff sim`` and ``-j 1``, nominal devices, on the channel before and after the change, read
+25.7 and 33.7 s of CPU for the decide bench, 20.2 and 26.5 s for the offset bench, 47.3 and
+66.0 s for the chop bench, 117.6 and 152.4 s for the cosim bench, and 65 and 87 s a sample for
+the chop co-simulation. The channel has about a third more devices: the latch's separate fingers
+and dummies, the bias's replica column with its ratio strips and gate capacitors, and the second
+storage's switches, and ngspice's time goes mostly to device evaluation (55 of 85 s in one run of
+the latch bench). Four benches were made cheaper without moving a figure: the latch bench's time
+step bound (165 to 21 s a corner), the history bench's line aimed at the latch's own trip level
+(97 to 59 s), the preamplifier bench's 41-point sweep (about 12 to 3 s a run), and the chop
+co-simulation's start code, which kept its searches at 64 to 76 cycles on the finer code.
+
+The whole CI run still took 137 CPU-minutes on a clean clone (first run, beside other runs on
+the same machine), against the 70 of the channel before the change. The largest shares are the
+offset bench (90 runs), the chop co-simulation with the rerun of its nine samples under the
+planted fault ``testmode_never_chops``, and the decide bench (33 runs). On 2 cores that is
+about 70 minutes of wall time, within CI's 120, but the issue's ceiling of the previous CPU time
+is not met, and nothing here was cut to meet it: every row keeps its samples and every fault its
+check. The README's section 10 gives the CI run's times.

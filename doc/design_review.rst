@@ -563,3 +563,147 @@ listed in the table below.
      - Minor
      - A bridge of its own for ``chop``, 0 to vdd with 1 ns edges, then 200 ohm.
      - The chop co-simulation bench.
+
+9 Review of the drawn channel
+=============================
+
+With all five cells drawn, the channel assembled and chopping in the logic and the model, the
+drawn channel was reviewed against the specification and the plan. The findings are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The budget's rest was the root of the difference of squares between spreads of separate
+       30-sample draws, so it could have been anything from about 0 to 0.3 mV.
+     - Serious
+     - The offset bench reads each term in its own samples, at the trip that each sample's
+       search finds, and the rest is a figure of each sample.
+     - ``make budget`` before the change: rest 0.043 mV (tt_1v80_27c) and 0.040 mV
+       (ss_1v70_m40c), so the old rest was sampling error. After the change the rest is the
+       first storage's step counted twice (design notes 12.4). ``tests/test_budget.py``.
+   * - SR2
+     - The single-decision residual missed the stretch row (0.587 mV at ss_1v70_m40c) and the
+       route by area was spent.
+     - Serious
+     - The gain stage's output stored too, and the latch on an nfet_01v8 pair at a common mode
+       from a replica.
+     - ``residual_offset_stretch`` met at every corner (0.173, 0.170 and 0.188 mV at tt_1v80_27c, ss_1v70_m40c and ff_1v90_125c with 30
+       samples, CI run; 0.171 to 0.202 mV at the five crossings with 10), and 0.191 mV over 100
+       samples at ss_1v70_m40c (90% interval 0.179 to 0.204 mV, ``make offset-population``).
+   * - SR3
+     - The assembly typed its leaves' rail heights, edges and pin positions.
+     - Moderate
+     - Each leaf's draw function returns its edges, rails and pins, and the assembly places and
+       straps from them.
+     - The channel drawn polygon for polygon as before the change, then re-assembled from the
+       three redrawn cells with no typed position; the channel's LVS (CI run).
+   * - SR4
+     - A strap capacitor typed on ``xdut.<net>`` is left on a floating node in a deck whose
+       instance has another name; the fault ``testmode_never_chops`` takes a third of the faults
+       check.
+     - Minor
+     - Every channel deck names its instance ``xdut``; the fault stays.
+     - Not covered by a test of its own: every channel deck was read for its instance name
+       (all ``xdut``). The fault's time is in the README's run-time table.
+   * - SR5
+     - A reset that drops ``chop`` inside phi2 lets both input sets conduct for 0.13 to 0.23 ns.
+     - Minor
+     - The gating stays until the sampler is redrawn for another reason; the procedure keeps
+       reset inside phi1.
+     - ``make chop-drop`` (design notes 11.7); the sampler was not redrawn.
+
+10 Review of the second storage
+===============================
+
+Two reviewers read the plan's second storage and the draft issue, one after the other, against
+the specification, the plan and the present cells, benches and notes. The findings are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NS1
+     - The budget referred each term by settled gains, and gain bought by a weaker gain-stage
+       load is lost to settling within the comparison window.
+     - Serious
+     - Every term referred by the gain read 1 ns before clk in the same run; the lever moved from
+       A2 to the latch's own mismatch.
+     - The same-sample budget before and after (README section 3); the model bench prints
+       ``latch_gain`` beside A1k and A2.
+   * - NS2
+     - With Cs2 and the diodes' gates on gp0 the auto-zero pole could reach 29 to 35 ns, and
+       1 to 2% of a saturated cycle would be stored.
+     - Serious
+     - Load and current kept, Cs2 1.5 pF, the pole held at 20 ns or less.
+     - Gain bench ``az_tau_ns``: 17.8 ns at ss_1v70_m40c and 19.6 ns at ff_1v70_125c_rchi
+       (extracted gain stage, design notes 12.1). History bench: gp0 - gn0 less its settled
+       value 1 ns before phi1 falls (+/-0.022 mV at tt_1v80_27c, +/-0.075 mV at ss_1v70_m40c and +/-0.008 mV at
+       ff_1v90_125c in the CI run, +/-0.16 mV at ff_1v70_125c_rchi in ``make crossings``, about
+       0.008 mV at the input, where ``history_shift`` reads 0.078 mV); the quiet cycle's known answer under 0.1 mV.
+   * - NS3
+     - No route to an A2 of 6 at 1.7 V with diode loads.
+     - Serious
+     - Gain stage unchanged but for its band-limiting capacitors; the latch's pair moved to
+       nfet_01v8.
+     - Operating run at the three corners and the five crossings (margins in the README).
+   * - NS4
+     - Benches that hold a level through phi1 lose it to the second storage.
+     - Serious
+     - Inputs held only between phi1's fall and clk; the latch bench's gain from a step at
+       150 ns read at clk - 1 ns, with a known-answer line; the model takes ``latch_gain``.
+     - Latch bench ``known_answer_mv`` (0.009 to 0.022 mV nominal on the extracted cells, 0.029 mV or less over 30 samples on
+       the schematic); model bench at the three corners
+       (``model_noise_recovery`` and ``model_delay_agreement`` met, CI run).
+   * - NS5
+     - The latch's offset is more than its pair's, and a fixed vrefl gives 0.6 V of overdrive
+       hot.
+     - Serious
+     - vrefl from a replica of the latch pair; cross-coupled nfet_01v8 of 16 um2 a side; each
+       device group's share listed.
+     - Bias bench ``overdrive_v`` and the own row ``vrefl_window``: 0.184 to 0.218 V at the three
+       corners and five crossings (drawn bias). Latch bench with 30 samples on the schematic, 3 sigma at gp/gn: 2.197 mV (ss_1v70_m40c),
+       2.188 mV (ff_1v90_125c), 2.225 mV (fs_1v70_125c).. ``make latch-sensitivity``: the pair 1.98 to 2.02 mV, the cross-coupled NMOS 0.31
+       to 0.49 mV, every other group 0.46 mV or less, 2.03 to 2.09 mV in all (design notes 12.3).
+   * - NS6
+     - A NAND input on a StrongARM output gives the latch a memory of its last decision.
+     - Serious
+     - Two matched minimum inverters on each output before the NAND SR latch.
+     - Latch bench ``hysteresis_mv`` (0.006 mV or less in every 30-sample run, 0.004 mV or less nominal on the extracted
+       cells and 0.003 mV or less at the five crossings); ``history_shift`` (CI run and the crossings);
+       ``testmode_cosim_chop_states``.
+   * - NS7
+     - The change breaks benches, rows and fault patches beyond the three cells.
+     - Serious
+     - Every deck that places the bias or the gain stage takes the new ports; the noise bench
+       fails a latch capacitance outside 20 to 500 fF; the three patches rewritten.
+     - Each changed deck at tt_1v80_27c, and the CI run with the faults check:
+       ``startup_kick_gate``, ``bias_resistor_length`` and ``channel_gp_strap`` caught.
+   * - NS8
+     - The comparison-state noise deck leaves gp/gn floating at 125 C.
+     - Minor
+     - gp/gn held to vrefl through a noiseless 10 Mohm, their drift printed and held within
+       1 mV.
+     - Noise bench and ``tests/test_noise_terms.py``.
+   * - NS9
+     - The share of the chain's gain that the decision sees depends on gp0's diode gates; the
+       latch cannot decide until vrefl is up; a raised gain-stage tail needs vref's replica
+       raised.
+     - Minor
+     - The share read from the latch bench; the first correct decision after a supply step;
+       the tail was not raised.
+     - Latch bench ``share`` (0.66 to 0.68 on the extracted cells, 0.61 to 0.76 at the crossings); own row ``powerup_decision`` (0.08 to 0.68 us at the three corners and the five crossings); startup bench
+       ``vrefl_settle_us`` (0.58, 1.12 and 0.32 us at tt, ss and ff, drawn bias).

@@ -13,10 +13,10 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A
 CELLS = {
     "centaz_sampler": (800, 900),
     "centaz_preamp":  (800, 820),
-    "centaz_gain":    (500, 1000),
-    "centaz_latch":   (650, 1000),
-    "centaz_bias":    (800, 950),
-    "centaz_channel": (560, 1150),
+    "centaz_gain":    (800, 870),
+    "centaz_latch":   (650, 910),
+    "centaz_bias":    (1000, 610),
+    "centaz_channel": (820, 1150),
 }
 
 

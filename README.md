@@ -57,9 +57,9 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 | Phase | High | Purpose |
 |---|---|---|
 | phi1 | 0 to 145 ns | auto-zero, ap and an tied to vcm, gp and gn tied to vrefl |
-| phi1e | 0 to 140 ns | storage switches closed |
+| phi1e | 0 to 140 ns | first storage's switches closed |
 | phi2 | 150 to 195 ns | comparison, inputs on ap and an (crossed while `chop` is high) |
-| clk | 175 to 198 ns | latch evaluates, then resets low |
+| clk | 175 to 198 ns | latch evaluates, then resets high while the SR latch holds out |
 | chop | moves only while phi1 is high | low for straight inputs, high for crossed inputs |
 
 ## 2 Results
@@ -78,32 +78,33 @@ corner, 10 for the 3 mV decisions, 3 for the chop-mode co-simulation).
 | function_typical (wrong decisions in the 24-decision sequence) | 0 | 0 | tt_1v80_27c | CI | five extracted cells |
 | function_corners | 0 | 0 | every corner | CI | five extracted cells |
 | decision_3mv, mismatch samples included | 0 | 0 | every corner and sample | CI | five extracted cells |
-| supply_current | 600 uA | 215.3 uA | tt_1v80_27c | CI | five extracted cells |
-| residual_offset, mean and 3 sigma | 1.5 mV | 0.587 mV | ss_1v70_m40c (tt 0.524 mV, ff 0.487 mV) | CI | five extracted cells |
-| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.084 mV | ss_1v70_m40c sample 15 | CI | five extracted cells |
-| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 67.1 uVrms | ff_1v90_125c at 125 C | CI | five extracted cells |
-| startup, settling after vdd reaches 95% | 5 us | 0.151 us | ss_1v70_m40c (tt 0.047 us, ff 0.048 us) | CI | extracted bias |
-| residual_offset_stretch (stretch) | 0.5 mV | 0.587 mV, missed | ss_1v70_m40c | CI | five extracted cells |
-| offset_before_az (reported), 3 sigma | 1.5 mV | 3.79 mV | tt_1v80_27c | CI | five extracted cells |
-| model_noise_recovery, test-mode search on the model | +/-20% | -6.8% | ss_1v70_m40c (tt +3.8%, ff +4.2%) | CI | model, parameters from the five extracted cells |
-| model_delay_agreement at 1 mV | +/-20% | -1.5% | ss_1v70_m40c (tt -0.4%, ff +0.4%) | CI | model against the five extracted cells |
+| supply_current | 600 uA | 222.1 uA | tt_1v80_27c | CI | five extracted cells |
+| residual_offset, mean and 3 sigma | 1.5 mV | 0.188 mV | ff_1v90_125c (tt 0.173 mV, ss 0.170 mV) | CI | five extracted cells |
+| cm_shift over vcm 0.8 to 1.2 V | 0.5 mV | 0.103 mV | ss_1v70_m40c sample 10 | CI | five extracted cells |
+| noise_125c, estimate from .noise and sampled kT/C | 250 uVrms | 69.4 uVrms | ff_1v90_125c at 125 C (tt 68.9, ss 69.2) | CI | five extracted cells |
+| startup, settling after vdd reaches 95% | 5 us | 0.144 us | ss_1v70_m40c (tt 0.048 us, ff 0.054 us) | CI | extracted bias |
+| residual_offset_stretch (stretch) | 0.5 mV | 0.188 mV, met | ff_1v90_125c (tt 0.173 mV, ss 0.170 mV) | CI | five extracted cells |
+| offset_before_az (reported), 3 sigma | 1.5 mV | 4.90 mV | tt_1v80_27c | CI | five extracted cells |
+| model_noise_recovery, test-mode search on the model | +/-20% | +3.7% | ff_1v90_125c (tt +3.5%, ss +3.1%) | CI | model, parameters from the five extracted cells |
+| model_delay_agreement at 1 mV | +/-20% | -1.4% | ff_1v90_125c (tt -0.8%, ss +1.3%) | CI | model against the five extracted cells |
 | testmode_bench, failed checks | 0 | 0 | Icarus | CI | RTL and model |
 | testmode_reset, unknown output bits | 0 | 0 | Icarus | CI | RTL |
 | testmode_route, violations after detailed routing | 0 | 0 | sky130hd | CI | stock OpenROAD flow |
 | testmode_slack_slow, 5% derate | 0 ns or more | 0.857 ns | ss, 100 C, 1.60 V Liberty | CI | routed netlist |
 | testmode_slack_fast, 5% derate | 0 ns or more | 0.231 ns | ff, -40 C, 1.95 V Liberty | CI | routed netlist |
-| testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0.1 mV | every corner | CI | five extracted cells and RTL |
+| testmode_cosim_offset (own row), offset read by the logic | +/-0.3 mV | 0 mV | every corner | CI | five extracted cells and RTL |
 | testmode_cosim_flags (own row) | 0 | 0 | every corner | CI | five extracted cells and RTL |
-| model_chop_residual (own row), half the difference of the two states' 50% points minus the injected +/-0.6 mV, worse of two searches | +/-0.06 mV | -0.012 mV | ff_1v90_125c (tt -0.005 mV, ss -0.004 mV) | CI | model, parameters from the five extracted cells |
-| model_chop_mean (own row), mean of the two states' readings, worse of two searches | +/-0.02 mV | +0.003 mV | ff_1v90_125c (tt +0.002 mV, ss +0.001 mV) | CI | model, parameters from the five extracted cells |
-| testmode_cosim_chop (own row), chopped mean read by the logic on transistors, 3 samples | +/-0.15 mV | 0 mV | every corner and sample | CI | five extracted cells and RTL |
-| testmode_cosim_chop_states (own row), larger of \|s - u\| and \|x + u\| | 0.15 mV | 0 mV | every corner and sample | CI | five extracted cells and RTL |
+| model_chop_residual (own row), half the difference of the two states' 50% points minus the injected +/-0.6 mV, worse of two searches | +/-0.06 mV | +0.006 mV | tt_1v80_27c (ss +0.006 mV, ff +0.003 mV) | CI | model, parameters from the five extracted cells |
+| model_chop_mean (own row), mean of the two states' readings, worse of two searches | +/-0.02 mV | +0.003 mV | tt_1v80_27c (ss +0.001 mV, ff -0.002 mV) | CI | model, parameters from the five extracted cells |
+| testmode_cosim_chop (own row), chopped mean read by the logic on transistors, 3 samples | +/-0.15 mV | -0.013 mV | ff_1v90_125c sample 3 | CI | five extracted cells and RTL |
+| testmode_cosim_chop_states (own row), larger of \|s - u\| and \|x + u\| on a 25 uV code | 0.05 mV | 0.025 mV | ff_1v90_125c sample 3 | CI | five extracted cells and RTL |
 | testmode_cosim_chop_flags (own row) | 0 | 0 | every corner and sample | CI | five extracted cells and RTL |
-| history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.039 mV | ss_1v70_m40c (tt 0.0064 mV, ff 0.0010 mV) | CI | five extracted cells |
-| history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.000014 mV | ss_1v70_m40c | CI | five extracted cells |
-| chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.011 mV | ss_1v70_m40c (tt 0.008 mV, ff 0.010 mV) | CI | five extracted cells |
+| history_shift (own row), trip after +300 mV minus trip after -300 mV, nominal, vcm 1.0 V | +/-0.1 mV | 0.028 mV | ss_1v70_m40c (tt 0.0076 mV, ff 0.0080 mV) | CI | five extracted cells |
+| history_repeat (own row), spread of one search repeated under the same history | 0.02 mV | 0.0064 mV | ff_1v90_125c | CI | five extracted cells |
+| chop_offset (own row), mean of the straight and crossed trips at vcm 1.0 V, mean and 3 sigma | +/-0.1 mV | 0.008 mV | ss_1v70_m40c (tt 0.007 mV, ff 0.006 mV) | CI | five extracted cells |
 | chop_isolation (own row), each input to the node it must not reach, phi2 high | 1 Gohm or more | 993 Gohm | ff_1v90_125c | CI | extracted sampler |
 | chop_function (own row), wrong demodulated decisions, chop toggling from each start | 0 | 0 | every corner | CI | five extracted cells |
+| powerup_decision (own row), first correct decision after a 100 ns supply step | 5 us | 0.68 us | ss_1v70_m40c (tt 0.28 us, ff 0.08 us) | CI | five extracted cells |
 
 The characteristics at the three corners, the test mode's registers and procedure, and the
 curves are in the datasheet, `doc/datasheet.rst`.
@@ -117,10 +118,10 @@ copy is rebuilt with `make layout`.
 | Fault | Slip | Caught by |
 |---|---|---|
 | startup_kick_gate | the start-up kick's gate wired to vss, layout and schematic | startup: no settled current at tt_1v80_27c and ss_1v70_m40c |
-| bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.18 to 0.23 V |
+| bias_resistor_length | the bias resistor drawn and typed 2.6 um long instead of 26 um, which moves the noise that the model takes | noise_125c: 0.17 to 0.21 V |
 | testmode_sigma_count | the 84% test compares each state's count with the 50% threshold | testmode_bench: 46 failed checks |
 | testmode_chop_after_toggle | each chopped decision demodulated with the chop value after its edge's toggle | testmode_bench: 11296 failed checks |
-| testmode_never_chops | `chop` held low while the logic still counts two chop states | testmode_cosim_chop_states: 0.5 mV at tt_1v80_27c sample 1, 5 of 9 samples past 0.15 mV |
+| testmode_never_chops | `chop` held low while the logic still counts two chop states | testmode_cosim_chop_states: 0.175 mV at ff_1v90_125c sample 3, 6 of 9 samples past 0.05 mV |
 | chop_crossed_gate | one crossed input gate's NMOS on the ungated phi2, layout and schematic | chop_isolation: 2.3e-7 Gohm at ff_1v90_125c |
 
 The rows of the assembled channel alone (`signoff/centaz_channel.toml`, same CI run) are listed
@@ -133,25 +134,31 @@ it must.
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | channel_decide, wrong decisions in the decide sequence | 0 | 0 | every corner | extracted channel |
-| channel_offset, nominal offset at vcm 1.0 V, trip found to 0.01 mV | +/-0.1 mV | 0.0031 mV | every corner | extracted channel |
+| channel_offset, nominal offset at vcm 1.0 V, trip found to 0.01 mV | +/-0.1 mV | -0.0094 mV | ff_1v90_125c (-0.0031 to -0.0094 mV over the corners) | extracted channel |
 | channel_chop_offset, mean of the straight and crossed trips at vcm 1.0 V | +/-0.05 mV | 0.0016 mV | every corner | extracted channel |
 
 The rows of the drawn cells alone (`signoff/centaz_core.toml`, same CI run) are listed in the
 table below. All five cells pass the kit's KLayout deck and Magic's full rules with no error, and
-match their schematics in LVS. The planted fault `storage_via3_missing` fails LVS as it must.
+match their schematics in LVS. The planted fault `storage_via3_missing` fails LVS as it must. The
+planted fault `second_storage_width`, the second storage's capacitors drawn and typed 1.5 um wide
+instead of 15 um in the gain stage's layout script and schematic alike, is caught by
+latch_gain_at_clk at 1.45 to 1.63.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | sampler_ron, worst switch resistance of both input sets over 0.8 to 1.2 V | 1000 ohm or less | 767 ohm | ss_1v70_m40c (tt 329, ff 247) | extracted sampler |
 | preamp_gain, DC sweep loaded by the gain stage | 6.0 or more | 6.69 | ss_1v70_m40c (tt 7.13, ff 7.46) | extracted preamplifier and gain stage |
-| gain_stage_gain, DC sweep | 3.0 or more | 3.50 | ss_1v70_m40c (tt 3.68, ff 3.65) | extracted gain stage |
-| latch_offset at gp/gn, nominal devices | +/-2 mV | 0.156 mV | ff_1v90_125c (tt 0.094, ss 0.031) | extracted latch and gain stage |
+| gain_stage_gain, DC sweep to gp0/gn0 | 3.0 or more | 3.50 | ss_1v70_m40c (tt 3.68, ff 3.65) | extracted gain stage |
+| latch_offset at gp/gn, read 1 ns before clk, nominal devices | +/-2 mV | -0.075 mV | tt_1v80_27c (ss -0.075, ff -0.070) | extracted latch and gain stage |
+| latch_gain_at_clk, gp - gn 1 ns before clk per volt of an op - on step at 150 ns | 2.1 or more | 3.02 | ss_1v70_m40c (tt 3.16, ff 3.10) | extracted gain stage and latch |
 | bias_unit_current, a tail unit mirrored from the bias after a supply ramp | 6 to 20 uA | 7.38 uA | ss_1v70_m40c (tt 10.24, ff 15.01) | extracted bias |
+| vrefl_window, overdrive that vrefl gives half the latch pair over half its tail | 0.15 to 0.25 V | 0.218 V | ff_1v90_125c (tt 0.200, ss 0.184) | extracted bias |
 
 The decide bench also prints the slowest decision delay, from clk rising to out crossing, in the
-same CI run on the five extracted cells: 2.06 ns at tt_1v80_27c, 2.79 ns at ss_1v70_m40c and
-1.75 ns at ff_1v90_125c. The mean supply current is 153 uA at ss_1v70_m40c and 321 uA at
-ff_1v90_125c (same run).
+same CI run on the five extracted cells: 2.55 ns at tt_1v80_27c, 2.75 ns at ss_1v70_m40c and
+3.07 ns at ff_1v90_125c. The mean supply current is 159 uA at ss_1v70_m40c and 330 uA at
+ff_1v90_125c (same run), and 222 uA at tt_1v80_27c is within the 300 uA that the second storage
+was allowed. A decision costs 80 pJ at tt_1v80_27c.
 
 ## 3 Offset budget
 
@@ -212,42 +219,49 @@ the storage fraction k below 0.8 (design notes 5.3).
 
 `make crossings` runs the switches, preamp, latch and startup benches once and the operating run
 (schematic) at the five crossings of the specification's ranges in `crossings/centaz_crossings.toml`,
-then the decide and offset benches with 10 samples and the history and chop benches on nominal
-devices. The crossings are: ff at 1.7 V and 125 C with resistors and capacitors high
-(ff_1v70_125c_rchi), ss at 1.7 V and -40 C with them low (ss_1v70_m40c_rclo), ss at 1.7 V and
-125 C, sf at 1.7 V and -40 C, and fs at 1.7 V and 125 C. The results of one run of `make
-crossings` on the five drawn cells (4 min 13 s of wall time and 28 min 39 s of user CPU with 8
-jobs) are listed in the table below. Every figure but the operating run's simulates the five
-extracted cells with the straps' typed capacitance; the operating run reads devices by name and
-stays on the schematic. signoff marks the channel rows "on the schematic" because the benches'
-load on out, the kit's sky130_fd_sc_hd__inv_1, is a schematic.
+then the decide and offset benches with 10 samples, the history, chop and power-up benches on
+nominal devices, and the gain and bias benches from `crossings/centaz_runs.toml`. The crossings
+are: ff at 1.7 V and 125 C with resistors and capacitors high (ff_1v70_125c_rchi), ss at 1.7 V
+and -40 C with them low (ss_1v70_m40c_rclo), ss at 1.7 V and 125 C, sf at 1.7 V and -40 C, and
+fs at 1.7 V and 125 C. The results of one run of `make crossings` on the channel with the second
+storage (34 min 23 s of wall time and 65 CPU-minutes with 3 jobs beside other runs) are listed in
+the table below. Its chop step missed `chop_function` at three crossings and stopped the target
+before the gain and bias benches. That miss was a bench start-up slip (design notes 12.6): the
+chop bench and the decide bench now start in the auto-zero state, and those two rows come from
+a second run of each at the crossings, which the table marks. Every figure but the operating
+run's simulates the five extracted cells with the straps' typed capacitance; the operating run
+reads devices by name and stays on the schematic.
 
 | Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
 |---|---|---|---|---|---|
-| residual offset, mean and 3 sigma of 10 samples | 0.542 mV | 0.585 mV | 0.547 mV | 0.587 mV | 0.475 mV |
-| chopped offset, mean and 3 sigma of 10 samples | 0.016 mV | 0.005 mV | 0.007 mV | 0.007 mV | 0.013 mV |
-| history shift, nominal | 0.068 mV | 0.001 mV | 0.013 mV | 0.005 mV | 0.015 mV |
-| wrong decisions, nominal and 10 samples, and chopped | 0 | 0 | 0 | 0 | 0 |
-| supply current | 226 uA | 213 uA | 255 uA | 176 uA | 265 uA |
-| slowest decision delay | 2.10 ns | 2.68 ns | 2.71 ns | 2.50 ns | 2.52 ns |
+| residual offset, mean and 3 sigma of 10 samples | 0.202 mV | 0.187 mV | 0.191 mV | 0.186 mV | 0.171 mV |
+| chopped offset, mean and 3 sigma of 10 samples | 0.012 mV | 0.005 mV | 0.012 mV | 0.007 mV | 0.011 mV |
+| history shift, nominal | 0.078 mV | 0.0003 mV | 0.018 mV | 0.005 mV | 0.023 mV |
+| gp0 - gn0 after +/-300 mV, less its settled value, 1 ns before phi1 falls | +/-0.16 mV | +/-0.004 mV | +/-0.009 mV | +/-0.005 mV | +/-0.027 mV |
+| wrong decisions, nominal and 10 samples | 0 | 0 | 0 | 0 | 0 |
+| wrong chopped decisions (second run) | 0 | 0 | 0 | 0 | 0 |
+| supply current (decide; hot crossings from the second run) | 233 uA | 221 uA | 263 uA | 182 uA | 272 uA |
+| slowest decision delay (hot crossings from the second run) | 3.55 ns | 2.66 ns | 3.71 ns | 2.45 ns | 3.43 ns |
+| first correct decision after a supply step | 0.08 us | 0.48 us | 0.28 us | 0.68 us | 0.28 us |
 | preamplifier gain | 7.35 | 6.70 | 7.10 | 6.77 | 7.31 |
-| latch delay at 1 mV | 2.55 ns | 3.27 ns | 3.38 ns | 3.11 ns | 3.11 ns |
-| startup settling | 0.074 us | 0.139 us | 0.129 us | 0.107 us | 0.126 us |
+| latch delay at 1 mV at gp/gn | 4.49 ns | 3.78 ns | 4.67 ns | 3.57 ns | 4.24 ns |
+| latch offset at gp/gn, nominal | -0.062 mV | -0.083 mV | -0.068 mV | -0.075 mV | -0.068 mV |
+| latch hysteresis at gp/gn | 0.0008 mV | 0.0021 mV | -0.0007 mV | -0.0030 mV | -0.0011 mV |
+| auto-zero pole at gp0 | 19.5 ns | 12.4 ns | 16.1 ns | 15.0 ns | 16.3 ns |
+| vrefl | 0.755 V | 0.996 V | 0.821 V | 0.914 V | 0.847 V |
+| latch pair overdrive from vrefl | 0.193 V | 0.195 V | 0.205 V | 0.184 V | 0.214 V |
+| startup settling | 0.067 us | 0.140 us | 0.135 us | 0.105 us | 0.132 us |
 | worst input gate resistance, both sets | 314 ohm | 768 ohm | 475 ohm | 560 ohm | 363 ohm |
 | chop isolation | 4.27 Gohm | 4.6e12 Gohm | 498 Gohm | 3.4e13 Gohm | 1.26 Gohm |
-| smallest Vds - Vdsat (operating run, schematic) | 87 mV, gain tail | 97 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 99 mV, preamp tail |
-| vref (schematic) | 0.876 V | 0.973 V | 0.992 V | 0.858 V | 1.002 V |
+| smallest Vds - Vdsat (operating run, schematic) | 87 mV, gain tail | 96 mV, preamp tail | 109 mV, preamp tail | 79 mV, gain tail | 98 mV, preamp tail |
+| vref (schematic) | 0.877 V | 0.973 V | 0.991 V | 0.857 V | 1.003 V |
 
-The history shift is largest at ff_1v70_125c_rchi, where the high resistors and capacitors
-lengthen the storage pole, and stays within its 0.1 mV. The chop isolation falls with the supply
-when hot, to 4.27 Gohm at ff_1v70_125c_rchi and 1.26 Gohm at fs_1v70_125c. At fs_1v70_125c the
-off pfet_01v8_lvt of the input set that is off carries 99.9% of the leakage at 1.2 V
-(`make isolation-paths`, schematic, design notes 11.6). It is far above what disturbs a 1 kohm
-source, but it holds little margin over the row's 1 Gohm at fs_1v70_125c. The residual offset at the crossings, 0.475 to
-0.587 mV with 10 samples, stays well within its 1.5 mV.
-
-Every margin in the operating run stays above 50 mV at the three corners and the five crossings.
-The smallest is the gain stage's tail at sf_1v70_m40c.
+The residual at the crossings, 0.171 to 0.202 mV with 10 samples, stays within the stretch
+row's 0.5 mV. The history shift is largest at ff_1v70_125c_rchi (0.078 mV of its 0.1 mV), where
+the high resistors and capacitors lengthen both storage poles. There gp0 - gn0 keeps 0.16 mV of a
+300 mV cycle when the second storage opens, which is about 0.008 mV at the input behind the gain
+to gp0, within the second storage's 0.03 mV share. The latch decides in 4.2 to 4.7 ns at 1 mV on
+the hot crossings, well inside the 23 ns that clk is high.
 
 ## 5 Own runs
 
@@ -258,33 +272,44 @@ the extracted sampler and preamplifier.
 
 | Figure | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
 |---|---|---|---|
-| vref | 0.924 V | 0.929 V | 0.948 V |
-| gp/gn common mode | 0.741 V | 0.608 V | 0.841 V |
+| vref | 0.923 V | 0.929 V | 0.949 V |
+| vrefl, the latch's input common mode (gp/gn held by the second storage) | 0.895 V | 0.973 V | 0.791 V |
+| latch pair overdrive from vrefl, half the input stage as a probe | 200 mV | 184 mV | 218 mV |
+| gp0/gn0 common mode | 0.741 V | 0.608 V | 0.840 V |
+| vrefl mirror, abs(Vds) - abs(Vdsat) | 625 mV | 535 mV | 695 mV |
 | preamp load drop, vcm 0.8 / 1.2 V | 0.38 / 0.39 V | 0.29 / 0.31 V | 0.51 / 0.53 V |
 | preamp pair gm/Id | 20.1 | 24.1 | 15.6 |
-| preamp tail, Vds - Vdsat | 133 mV | 119 mV | 131 mV |
-| gain stage pair, Vds - Vdsat | 410 mV | 338 mV | 405 mV |
+| preamp tail, Vds - Vdsat | 133 mV | 118 mV | 131 mV |
+| gain stage pair, Vds - Vdsat | 411 mV | 338 mV | 403 mV |
 | gain stage tail, Vds - Vdsat | 106 mV | 113 mV | 102 mV |
 | switch resistance, worst over 0.8 to 1.2 V | 329 ohm | 768 ohm | 247 ohm |
 
 `make startup-samples` runs the startup bench with 5 mismatch samples at each corner, on the
-extracted bias (18 s of wall time with 8 jobs). Every sample started. On the 10 us and 1 ms ramps
-every copy's current is within 2% of its operating point by the time vdd reaches 95%, so the
-settling is 0 there. On the 100 ns step the samples settle within 0.075 us at tt_1v80_27c,
-0.153 us at ss_1v70_m40c and 0.060 us at ff_1v90_125c.
+extracted bias with its vrefl branch (1 min 0 s of wall time with 4 jobs). Every sample started.
+On the 10 us and 1 ms ramps every copy's current is within 2% of its operating point by the time
+vdd reaches 95%, so the settling is 0 there. On the 100 ns step the samples settle within
+0.081 us at tt_1v80_27c, 0.157 us at ss_1v70_m40c and 0.067 us at ff_1v90_125c, and vrefl comes
+within 2% of its final level within 0.65, 1.41 and 0.33 us.
 
 ## 6 Latch timing
 
-The latch bench drives the latch from the gain stage and prints its delay from clk to `out` at
-four input levels. The results on the extracted latch, from the CI run of
-`signoff/centaz_core.toml`, are listed in the table below.
+The latch bench drives the latch from the gain stage through the second storage, steps its input
+at 150 ns, and prints its delay from clk to `out` at four levels of gp - gn 1 ns before clk. The
+results on the extracted cells, from the CI run of `signoff/centaz_core.toml`, are listed in the
+table below.
 
 | Input at gp - gn | tt_1v80_27c | ss_1v70_m40c | ff_1v90_125c |
 |---|---|---|---|
-| 1 mV | 2.48 ns | 3.40 ns | 2.14 ns |
-| 3 mV | 2.33 ns | 3.18 ns | 2.00 ns |
-| 10 mV | 2.18 ns | 3.00 ns | 1.85 ns |
-| 100 mV | 1.86 ns | 2.49 ns | 1.61 ns |
+| 1 mV | 3.23 ns | 3.83 ns | 3.77 ns |
+| 3 mV | 2.98 ns | 3.41 ns | 3.57 ns |
+| 10 mV | 2.71 ns | 2.99 ns | 3.30 ns |
+| 100 mV | 2.23 ns | 2.51 ns | 2.58 ns |
+
+The nfet_01v8 latch is slower than the former pfet_01v8_lvt latch (2.48 and 3.40 ns at 1 mV at
+tt_1v80_27c and ss_1v70_m40c). Behind Cs2 the pair's turn-on charge pulls gp/gn down by about
+0.14 V, so it decides at less overdrive than vrefl sets, and the first buffer waits for a latch
+node to fall below its low threshold (design notes 12.3). The decision still settles within
+4.7 ns at every corner and crossing, and `out` is read at the next edge of phi1.
 
 ## 7 Layout
 
@@ -322,11 +347,14 @@ make test
 samples, and `make cosim_chop CORNER=...` the chop-mode co-simulation with its 3 samples.
 `make corners`, `make crossings`, `make budget` and `make startup-samples` run the tables above,
 `make offset-population`, `make isolation-paths`, `make chop-drop` and `make chop-curve` the own
-runs of the chopping review and the datasheet's chopping curve, and `make signoff` runs the whole sign-off of the channel. Runs go to `build/`. The channel
-benches need the drawn core, so `make layout` comes first, and the cosim bench needs the logic
-compiled for Icarus (`make rtl`). `make datasheet-runs` makes the runs behind the datasheet, and
-`make plots` draws its curves and the layout views into `doc/plots/`, with matplotlib installed
-in the project's own virtual environment.
+runs of the chopping review and the datasheet's chopping curve, `make latch-sensitivity` the
+latch's sensitivity to each device group's threshold, and `make signoff` runs the whole sign-off
+of the channel. Runs go to `build/`. The channel benches need the drawn core, so `make layout`
+comes first, and the cosim bench needs the logic compiled for Icarus (`make rtl`). `make
+datasheet-runs` makes the runs behind the datasheet, and `make plots` draws its curves and the
+layout views into `doc/plots/`, with matplotlib installed in the project's own virtual
+environment. The present curves were drawn from the folders of the CI run behind section 2,
+linked under `build/sim` where `make datasheet-runs` would write them.
 
 ## 9 Tools
 
@@ -411,8 +439,8 @@ fault `testmode_never_chops` runs again one at a time, and the self-checking ben
 | `benches/` | ngspice testbenches, the noise post script, the budget script, the model bench and the test-mode benches |
 | `layout/` | one layout script a cell, the assembly of the channel, the device primitives, the LEF script, the strap capacitance script and the plot script |
 | `signoff/` | sign-off configurations, the locked limits, and the open items |
-| `crossings/` | configurations of the crossings and of the review's own runs (`make crossings`, `make isolation-paths`, `make chop-drop`), not run by CI |
-| `tests/` | tests of the noise post script, the model and the model bench, and the planted faults |
+| `crossings/` | configurations of the crossings and of the own runs (`make crossings`, `make isolation-paths`, `make chop-drop`, `make latch-sensitivity`), not run by CI |
+| `tests/` | tests of the noise post script, the budget script, the offset population script, the model and the model bench, and the planted faults |
 | `doc/design_review.rst` | review findings with their fixes and the runs that cover them |
 | `doc/design_notes.rst` | design failures met on the way, with cause and fix |
 | `doc/datasheet.rst` | the datasheet |
