@@ -1122,8 +1122,8 @@ step bound (165 to 21 s a corner), the history bench's line aimed at the latch's
 (97 to 59 s), the preamplifier bench's 41-point sweep (about 12 to 3 s a run), and the chop
 co-simulation's start code, which kept its searches at 64 to 76 cycles on the finer code.
 
-The whole CI run still took 137 CPU-minutes on a clean clone (first run, beside other runs on
-the same machine), against the 70 of the channel before the change. The largest shares are the
+The whole CI run still took 122 CPU-minutes on a clean clone of 604084c (137 in a first run
+beside other runs on the same machine), against the 72 of the channel before the change. The largest shares are the
 offset bench (90 runs), the chop co-simulation with the rerun of its nine samples under the
 planted fault ``testmode_never_chops``, and the decide bench (33 runs). On 2 cores that is
 about 70 minutes of wall time, within CI's 120, but the issue's ceiling of the previous CPU time

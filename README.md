@@ -64,7 +64,7 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 
 ## 2 Results
 
-The results of one CI run on a clean clone (`.ci/run`, which runs `signoff run` on
+The results of one CI run on a clean clone of 604084c (`.ci/run`, which runs `signoff run` on
 `signoff/centaz.toml`, `signoff/centaz_channel.toml` and `signoff/centaz_core.toml` with 8 jobs)
 are listed in the tables below. The channel rows of `signoff/centaz.toml` simulate the five
 extracted cells (capacitance only) with the straps' capacitance from the assembly typed in at the
@@ -375,58 +375,58 @@ The project needs the tools listed in the table below. They are found on PATH, a
 | GNU make | the targets above |
 
 Only SIGNOFF PASS on the last line of `signoff run` is signed off. All three configurations end
-with SIGNOFF PASS. The stretch rows gate nothing, and the two that are missed are listed in
-`signoff/pending` under keys of the project's own.
+with SIGNOFF PASS. The stretch rows gate nothing. residual_offset_stretch is met at every corner,
+and offset_before_az, the one that is missed, is listed in `signoff/pending` under a key of the
+project's own.
 
 ## 10 Run time
 
 The CPU time of one run of each testbench at tt_1v80_27c on nominal devices, one ngspice thread,
-measured with `signoff sim` and `-j 1` on the extracted core so that the command's own start-up
-and the extraction are included, is listed in the table below.
+measured with `signoff sim` and `-j 1` on the five extracted cells so that the command's own
+start-up and the extraction are included, is listed in the table below with the number of runs
+that a sign-off makes. The channel's benches were timed on the channel with the second storage;
+the testmode, startup, switches and flow times are from earlier records and were not measured
+again. The decide and offset times were taken before their decks gained the start in the
+auto-zero state and the offset bench its budget cycle, which add about one cycle each.
 
 | Testbench | CPU of one run | Runs in a sign-off |
 |---|---|---|
-| decide | 24.7 s | 33 |
-| offset | 23.1 s | 90 |
-| preamp | 5.4 s | 30, and 3 on the drawn core |
-| latch | 12.9 s | 3 on the drawn core |
-| noise | 9.2 s | 3, and 3 with the planted bias fault |
-| startup | 4.0 s | 3, and 3 with the planted start-up fault |
-| model (command: gains, latch and noise runs, the search in Icarus, the channel at 1 mV) | 50.1 s | 3 |
-| cosim (channel on transistors with the logic under d_cosim) | 130 s | 3 |
-| history | 31.1 s | 3 |
-| chop | 45.6 s | 3 |
-| switches | 5.2 s | 3, and 3 with the planted chop fault |
+| offset | 26.5 s | 90 |
+| cosim_chop (a mismatch sample searched unchopped and chopped under d_cosim, 25 uV code) | about 120 s a sample | 9, and 9 with the planted never-chops fault |
+| decide | 33.7 s | 33 |
+| cosim (channel on transistors with the logic under d_cosim) | 152 s | 3 |
+| model (command: gains, latch and noise runs, the searches in Icarus, the channel at 1 mV) | 70.4 s | 3 |
+| chop | 66.0 s | 3 |
+| history | 59 s | 3 |
+| powerup | 30.8 s | 3 |
+| latch (core configuration and the model bench) | 21.6 s | 3, 3 with the planted second-storage fault, and 3 inside the model bench |
+| preamp (41-point sweep) | about 3 s | 30, and 3 on the drawn core |
 | testmode (command: self-checking bench and reset test in Icarus) | 90 s | 1, and 2 with the planted logic faults |
-| cosim_chop (a mismatch sample searched unchopped and chopped under d_cosim) | 60 to 73 s a sample | 9, and 9 with the planted never-chops fault |
 | flow (command: the stock flow and two timing runs) | 4 min 43 s | 1 |
 
-These times were measured on the two-cell core (the preamplifier and latch extracted, the other
-cells on the schematic) and were not measured again on the five extracted cells; the CI times
-below are. The testmode time is one run of `bash benches/testmode.sh` on the chop-mode logic, and
-the cosim_chop time is each sample's ngspice process at the three corners, on the five extracted
-cells. The model, cosim and flow times are single `signoff sim` runs at
-tt_1v80_27c with `-j 1` (CPU as user and system time). The benches that simulate the channel (decide, offset,
-noise, model, cosim, history, chop and switches) were timed on the present phases. The preamp,
-latch, startup, testmode and flow times are from an earlier measurement, since none of those
-benches holds the sampler or the phases. The offset bench stays well within its 60 s of CPU a
-sample. The flow runs its tools on two cores, and its run took
-3 min 21 s of wall time.
+By these figures the five longest benches of `signoff/centaz.toml` are the offset bench (about
+40 CPU-minutes), the chop co-simulation with the fault's rerun (about 36), the decide bench
+(about 19), the cosim bench (about 8) and the testmode command (about 5). The two drawn-cell
+configurations take under 3 CPU-minutes each, most of it the latch bench in
+`signoff/centaz_core.toml` (six runs).
 
-The times of one CI run on a clean clone with 8 cores and an empty HOME are listed in the table
-below (CPU is user and system).
+The times of one CI run on a clean clone of 604084c with 8 cores and an empty HOME are listed in
+the table below (CPU is user and system). The run shared the machine with the end of an earlier
+CI run and a short model run for its first minutes.
 
 | Step | Wall | CPU |
 |---|---|---|
-| `signoff run signoff/centaz.toml`, the six planted faults included | 16 min 2 s | 68 min 18 s |
-| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 24 s | 1 min 43 s |
-| `signoff run signoff/centaz_core.toml`, the planted layout fault included | 24 s | 1 min 29 s |
-| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 17 min 12 s | 71 min 52 s |
+| `signoff run signoff/centaz.toml`, the six planted faults included | 28 min 10 s | 116 min 45 s |
+| `signoff run signoff/centaz_channel.toml`, the planted assembly fault included | 36 s | 2 min 41 s |
+| `signoff run signoff/centaz_core.toml`, the planted layout and second-storage faults included | 45 s | 2 min 27 s |
+| whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 29 min 53 s | 122 min 15 s |
 
-The run of `signoff/centaz.toml` takes about twice as long as before chop mode. Most of the
-increase is the nine samples of the chop-mode co-simulation and the nine that the check of the
-fault `testmode_never_chops` runs again one at a time, and the self-checking bench, which takes
-90 s and runs three times.
+The whole run's CPU time is about 1.7 times the 72 CPU-minutes of the channel before the second
+storage. Each channel bench is about 30% heavier to simulate (a third more devices, design notes
+12.9), and the chop co-simulation, now on the 25 uV code that the check of the never-chops
+fault needs on the smaller residual, went from 60 to 73 s a sample to about 120 s. On 2 cores the
+run would take about an hour, within CI's 120 minutes, but it is over the CPU time of the channel
+before the change, which this change was asked to keep.
 
 ## 11 Files
 
