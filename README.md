@@ -186,7 +186,7 @@ The budget of the channel with the second storage and the nfet_01v8 latch, in th
 (the same seeds, dealt to the new cells' devices), is listed in the table below. The tt_1v80_27c
 samples are one run of the offset bench with 30 samples (6 min 4 s of wall time with 2 jobs),
 and the ss_1v70_m40c samples are the first 30 of the 100 of `make offset-population` (section
-4 of the datasheet), read by `benches/budget.py`. The second injection is the step of gp - gn
+5 of the datasheet), read by `benches/budget.py`. The second injection is the step of gp - gn
 while phi1 opens the second storage.
 
 | Corner | Samples | A1k at clk | Gain to gp - gn at clk | Latch | Gain stage | Injection | Second injection | Rest | Trip at vcm 1.0 V |
