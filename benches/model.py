@@ -226,7 +226,7 @@ def main():
     # gains to the storage nodes and to the latch, at decision time
     gains = figures(simulate("gains", deck("benches/model/gains.sp"), folder), ["a1k", "latch_gain"])
 
-    # gain stage and latch offsets, latch delays
+    # latch offset, its gain at clk and delays; the gain stage's offset is stored
     latch = figures(simulate("latch", deck("benches/latch.sp"), folder),
                     ["gain", "offset_mv", "delay_10mv_ns", "delay_100mv_ns"])
 

@@ -109,32 +109,17 @@ def test_no_samples_fail(tmp_path):
     assert "no offset samples" in result.stderr
 
 
-def test_missing_term_fails(tmp_path):
-    texts = [log_text(0.1, 0, 0, 0), log_text(0.2, 0, 0, 0).replace("budget_gain_mv", "other")]
+@pytest.mark.parametrize("slip, message", [
+    (lambda text: text.replace("budget_gain_mv", "other"), "budget_gain_mv is missing"),
+    (lambda text: text.replace("budget_rest_mv = 0", "budget_rest_mv = nan"), "not a number"),
+    (lambda text: text + "budget_latch_mv = 0.2\n", "printed twice"),
+    (lambda text: text.replace("budget_trip_mv = 0.2", "budget_trip_mv = 0.4"), "not the trip"),
+])
+def test_bad_sample_fails(tmp_path, slip, message):
+    texts = [log_text(0.1, 0, 0, 0), slip(log_text(0.2, 0, 0, 0))]
     result = script(write_run(tmp_path, texts))
     assert result.returncode != 0
-    assert "budget_gain_mv is missing" in result.stderr
-
-
-def test_garbled_number_fails(tmp_path):
-    texts = [log_text(0.1, 0, 0, 0), log_text(0.2, 0, 0, 0).replace("budget_rest_mv = 0", "budget_rest_mv = nan")]
-    result = script(write_run(tmp_path, texts))
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
-
-
-def test_figure_printed_twice_fails(tmp_path):
-    texts = [log_text(0.1, 0, 0, 0), log_text(0.2, 0, 0, 0, extra="budget_latch_mv = 0.2\n")]
-    result = script(write_run(tmp_path, texts))
-    assert result.returncode != 0
-    assert "printed twice" in result.stderr
-
-
-def test_terms_that_do_not_close_the_trip_fail(tmp_path):
-    texts = [log_text(0.1, 0, 0, 0), log_text(0.2, 0, 0, 0).replace("budget_trip_mv = 0.2", "budget_trip_mv = 0.4")]
-    result = script(write_run(tmp_path, texts))
-    assert result.returncode != 0
-    assert "not the trip" in result.stderr
+    assert message in result.stderr
 
 
 def test_single_sample_fails(tmp_path):
