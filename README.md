@@ -183,7 +183,8 @@ wall time with 3 jobs), is listed in the table below. All figures are in mV exce
 | ss_1v70_m40c | 30 | 5.38 | 16.95 | 0.345 | 0.453 | 0.067 | 0.040 | 0.524 |
 
 The budget of the channel with the second storage and the nfet_01v8 latch, in the same samples
-(the same seeds, dealt to the new cells' devices), is listed in the table below. The tt_1v80_27c
+(the same seeds, dealt to the new cells' devices), on the five extracted cells with the straps'
+capacitance, is listed in the table below. The tt_1v80_27c
 samples are one run of the offset bench with 30 samples (6 min 4 s of wall time with 2 jobs),
 and the ss_1v70_m40c samples are the first 30 of the 100 of `make offset-population` (section
 5 of the datasheet), read by `benches/budget.py`. The second injection is the step of gp - gn
