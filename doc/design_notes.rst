@@ -1057,6 +1057,11 @@ tenths of a millivolt on gn alone in every cycle. The riser now runs outside the
 beside the gain stage is on met3 with a met4 vss shield between it and the cell, and every pair
 sees phi1 alike (ap/an 0.137 fF, op/on 0.124 fF, gp/gn 0.244 fF, assembled extraction).
 
+Two met3 spacing errors came with the new lanes (KLayout m3.2 and Magic met3.2): the via that
+takes vrefl up from the bias stood 0.28 um from the vref lane, and the via that ties the shield to
+the vss rail stood 0.1 um from the nbias lane. The lanes right of the gain stage were spread and
+the bias moved out to 7 um from it, and the channel's DRC is clean.
+
 12.6 Benches of the second storage
 ----------------------------------
 
@@ -1072,6 +1077,16 @@ sees phi1 alike (ap/an 0.137 fF, op/on 0.124 fF, gp/gn 0.244 fF, assembled extra
   auto-zero pulled vrefl away. At ff_1v90_125c the first timed 1 mV decision then took 9.0 ns and
   the next ones 3.35, 2.60, 2.44 and 2.47 ns, so model_delay_agreement read -47%. phi1 and phi1e
   now start high, and the deck reads -0.9% there.
+- Chop and decide benches at the crossings. ``make crossings`` found one wrong demodulated
+  decision at ff_1v70_125c_rchi, ss_1v70_125c and fs_1v70_125c, always the third decision, and
+  slowest decision delays of 15.6, 18.9 and 402 ns there with no wrong decision. Both decks start
+  from the same operating point with floating plates as the model's delay deck, which the hot
+  crossings take about three cycles to recover from. Both now start in the auto-zero state; the
+  chop bench reads 0 wrong at all five crossings and the decide bench 3.43 to 3.71 ns at the hot
+  ones.
+- Operating run. It held phi1 low, which left gp/gn floating behind the second storage, and at
+  ff_1v90_125c leakage took them to 0.23 V. phi1 is now held high with the inputs at vcm, and
+  gp/gn read vrefl.
 - Latch bench time. The redrawn latch bench first took 165 s of CPU a corner at a 0.05 ns bound on
   the time step. A 1 ns bound moved no figure by more than 1%, and the two history searches now
   start beside the trip without history, which brought it to about 21 s.
