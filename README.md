@@ -422,7 +422,11 @@ CI run and a short model run for its first minutes.
 | `signoff run signoff/centaz_core.toml`, the planted layout and second-storage faults included | 45 s | 2 min 27 s |
 | whole `.ci/run` (layout and LEF build, logic build, the three configurations and the tests) | 29 min 53 s | 122 min 15 s |
 
-The whole run's CPU time is about 1.7 times the 72 CPU-minutes of the channel before the second
+A later run of `/usr/bin/time -v bash .ci/run` on a clean clone of e9bad48 (alone on the
+machine, empty HOME) passed all three configurations and the tests in 27 min 19 s of wall time
+and 114 min 22 s of CPU (user 6,782 s, system 80 s).
+
+The whole run's CPU time is about 1.6 to 1.7 times the 72 CPU-minutes of the channel before the second
 storage. Each channel bench is about 30% heavier to simulate (a third more devices, design notes
 12.9), and the chop co-simulation, now on the 25 uV code that the check of the never-chops
 fault needs on the smaller residual, went from 60 to 73 s a sample to about 120 s. On 2 cores the
