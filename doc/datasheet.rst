@@ -210,6 +210,9 @@ drive them through 200 ohm with 1 ns edges, and the inputs and ``vcm`` through 1
      - moves only while phi1 is high
      - Selects the straight or crossed input gates for the next phi2
 
+While the clock is stopped, phi1 and phi1e must rest high, so that both storages stay tied to
+their references. After a start with every phase low, the first decisions can be wrong at 125 C.
+
 ``out`` settles about 2 to 3 ns after ``clk`` rises and holds until the next decision, so the
 test-mode logic reads it at the next rising edge of phi1. A code that the logic sets at one edge
 of phi1 is applied during that period's phi2, and its decision is read at the following edge.

@@ -707,3 +707,9 @@ the table below.
        the tail was not raised.
      - Latch bench ``share`` (0.66 to 0.68 on the extracted cells, 0.61 to 0.76 at the crossings); own row ``powerup_decision`` (0.08 to 0.68 us at the three corners and the five crossings); startup bench
        ``vrefl_settle_us`` (0.58, 1.12 and 0.32 us at tt, ss and ff, drawn bias).
+   * - NS10
+     - Seen at the hot crossings (design notes 12.6): after a start with every phase low, the
+       first decisions are wrong.
+     - Serious
+     - phi1 and phi1e rest high while the clock is stopped (datasheet section 3).
+     - No row covers it.

@@ -62,6 +62,9 @@ The phases of one 200 ns period are given in the table below. The testbenches dr
 | clk | 175 to 198 ns | latch evaluates, then resets high while the SR latch holds out |
 | chop | moves only while phi1 is high | low for straight inputs, high for crossed inputs |
 
+While the clock is stopped, phi1 and phi1e must rest high, so that both storages stay tied to
+their references. After a start with every phase low, the first decisions can be wrong at 125 C.
+
 ## 2 Results
 
 The results of one CI run on a clean clone of 604084c (`.ci/run`, which runs `signoff run` on
@@ -227,11 +230,12 @@ and -40 C with them low (ss_1v70_m40c_rclo), ss at 1.7 V and 125 C, sf at 1.7 V 
 fs at 1.7 V and 125 C. The results of one run of `make crossings` on the channel with the second
 storage (34 min 23 s of wall time and 65 CPU-minutes with 3 jobs beside other runs) are listed in
 the table below. Its chop step missed `chop_function` at three crossings and stopped the target
-before the gain and bias benches. That miss was a bench start-up slip (design notes 12.6): the
-chop bench and the decide bench now start in the auto-zero state, and those two rows come from
-a second run of each at the crossings, which the table marks. Every figure but the operating
-run's simulates the five extracted cells with the straps' typed capacitance; the operating run
-reads devices by name and stays on the schematic.
+before the gain and bias benches. The chop and decide benches then started with every phase low,
+a start that gave wrong first decisions at the hot crossings (design notes 12.6), so both now
+start in the auto-zero state, and their two rows come from a second run of each at the
+crossings, which the table marks. Every figure but the operating run's simulates the five
+extracted cells with the straps' typed capacitance; the operating run reads devices by name and
+stays on the schematic.
 
 | Figure | ff_1v70_125c_rchi | ss_1v70_m40c_rclo | ss_1v70_125c | sf_1v70_m40c | fs_1v70_125c |
 |---|---|---|---|---|---|
